@@ -1,0 +1,19 @@
+khobridge offset referred to the bridge input: awake, hold, read held
+.include $ROOT/benches/awake_static.inc
+Vtrack track_drive 0 pwl(0 {vddd} 8u {vddd} 8.005u 0)
+
+.control
+set num_threads=1
+save v(held) v(bridge) v(xdut.bias_good)
+tran 20n 20u
+meas tran bias_good_v find v(xdut.bias_good) at=7u
+meas tran held_v find v(held) at=18u
+meas tran bridge_v find v(bridge) at=18u
+if bias_good_v < 1
+  echo "offset: the bias generator is not running"
+  quit 1
+end
+let offset_mv = (held_v - bridge_v)/(-10)*1e3
+echo "offset_mv = $&offset_mv"
+.endc
+.end

@@ -1,0 +1,74 @@
+khobridge test modes on transistors: step and input short, and vtest moving in a normal wake-up
+.include $ROOT/cells/khobridge_filter.sp
+.include $ROOT/cells/khobridge.sp
+.include $ROOT/benches/khobridge_sequencer_cosim.inc
+
+* SUPPLIES
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+
+* COMMON MODE, BRIDGE AND TESTER
+Vcm vcm_source 0 {vdd/2}
+Rcm vcm_source vcm 100
+Vbridge bridge 0 pwl(0 {vdd/2+0.1} 365u {vdd/2+0.1} 366u {vdd/2-0.1})
+Rbridge bridge vin 1k
+Vtest vtest_source 0 pwl(0 {vdd/2+0.5} 145u {vdd/2+0.5} 146u {vdd/2-0.5} 180u {vdd/2-0.5} 181u {vdd/2+0.5})
+Rtest vtest_source vtest 1k
+
+* CLOCK AND PINS, 5 NS EDGES
+Vclk clk_source 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u)
+Rclk clk_source clk 100
+Vrst rst_source 0 pwl(0 0 2u 0 2.005u {vddd})
+Rrst rst_source rst_n 1k
+
+* WAKE-UPS: NORMAL, NORMAL WITH VTEST MOVING IN SETTLE, STEP, SHORT AT +100 MV, SHORT AT -100 MV
+Ven en_source 0 pwl(0 0 10u 0 10.005u {vddd} 85u {vddd} 85.005u 0 100u 0 100.005u {vddd}
++ 175u {vddd} 175.005u 0 190u 0 190.005u {vddd} 265u {vddd} 265.005u 0 280u 0 280.005u {vddd}
++ 355u {vddd} 355.005u 0 370u 0 370.005u {vddd} 445u {vddd} 445.005u 0)
+Ren en_source en 1k
+
+* TMODE 00, 10 FROM 180 US, 01 FROM 270 US, CHANGED ONLY IN SLEEP; ATB_SEL 1 IN STEP
+Vtmode0 tmode0_source 0 pwl(0 0 270u 0 270.005u {vddd})
+Rtmode0 tmode0_source tmode0 1k
+Vtmode1 tmode1_source 0 pwl(0 0 180u 0 180.005u {vddd} 270u {vddd} 270.005u 0)
+Rtmode1 tmode1_source tmode1 1k
+Vatb_sel atb_sel_source 0 pwl(0 0 180u 0 180.005u {vddd} 270u {vddd} 270.005u 0)
+Ratb_sel atb_sel_source atb_sel 1k
+
+* SEQUENCER AND KHOBRIDGE
+Xseq clk rst_n en tmode0 tmode1 atb_sel bias_good_l pwr_l cf_vcm_l cf_sum_l track_l inj_l in_short_l
++ atb_out_l atb_held_l sample ready vddd 0 khobridge_sequencer_cosim
+Xdut vdda vddd 0 vin vcm vtest held atb pwr_l cf_vcm_l cf_sum_l track_l inj_l in_short_l atb_out_l
++ atb_held_l bias_good_l khobridge
+
+* TEST BUS AND ADC
+Xatb_bus atb 0 cap_cmim w=57.7u l=57.7u
+Catb_tester atb 0 22p
+Sadc held adc sample 0 adc_switch
+Cadc adc 0 1p
+.model adc_switch sw vt={vddd/2} vh=0.05 ron=200 roff=1e12
+
+.control
+set num_threads=1
+save v(held) v(atb) v(xdut.out)
+tran 20n 450u
+meas tran normal find v(held) at=84u
+meas tran moved find v(held) at=174u
+meas tran step find v(held) at=264u
+meas tran step_atb find v(atb) at=264u
+meas tran short_plus find v(held) at=354u
+meas tran short_plus_atb find v(atb) at=354u
+meas tran short_plus_out find v(xdut.out) at=354u
+meas tran short_minus find v(held) at=444u
+let tm_vtest_coupling_mv = (moved - normal)*1e3
+let tm_step_mv = (step - normal)*1e3
+let tm_step_atb_error_mv = (step_atb - step)*1e3
+let tm_short_atb_error_mv = (short_plus_atb - short_plus_out)*1e3
+let tm_short_rejection_db = 20*log10(abs(short_plus - short_minus)/(10*0.2))
+echo "tm_vtest_coupling_mv = $&tm_vtest_coupling_mv"
+echo "tm_step_mv = $&tm_step_mv"
+echo "tm_step_atb_error_mv = $&tm_step_atb_error_mv"
+echo "tm_short_atb_error_mv = $&tm_short_atb_error_mv"
+echo "tm_short_rejection_db = $&tm_short_rejection_db"
+.endc
+.end

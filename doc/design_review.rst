@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who were given only
+the requirements and the plan. They worked concrete cases through it and reported faults that they
+could show. A second reading of the plan and the specification later added four cases (rows 8 to 11).
+Each row below gives the failing case, its severity, the fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The ADC's 1 pF, starting at the opposite full scale, shares charge with the held sample after
+       ready and reads a gain of -8.26.
+     - serious
+     - The ADC's sampling capacitor sits on held while sample (equal to track) is high and is released
+       on the hold edge.
+     - chain bench (ADC switch on sample, 1 pF reset to the opposite full scale), rows function_tt and
+       function.
+   * - 2
+     - rppd units at w = 0.5 um give a ratio 3-sigma of 1.0 %, so the gain misses -9.9 at tt and fast_hot.
+     - serious
+     - Units of 10 kohm at w = 2 um, l = 77.115 um (khobridge/passives.py).
+     - gain bench, row gain, 20 samples at every corner.
+   * - 3
+     - Equation 4.30 of "Noise and Its Analysis" prints the op-amp term with the noise gain not squared,
+       which would put the model 1.3 to 1.5 dB low.
+     - serious
+     - The model squares the noise gain.
+     - not built yet (the model and its unit test are open in signoff/pending).
+   * - 4
+     - vdda arrives after vddd with en high, and ready rises over a dead sample.
+     - serious
+     - bias_good from the bias generator, shifted down and synchronised. PRECHARGE ends only after its
+       count and bias_good. A low bias_good returns to SLEEP from every later state.
+     - sequencer directed tests (make seq-test); the transistor run with vdda late is not built yet.
+   * - 5
+     - Flops clocked in SLEEP draw about 40 % of the sleep bar, and a d_cosim sequencer draws nothing.
+     - serious
+     - A clock gate (sg13g2_lgcp_1) stops every flop but the en synchroniser in SLEEP. Currents are
+       measured with the sequencer as its gate netlist on the kit's cells.
+     - power bench, rows sleep (fast_hot) and active (tt).
+   * - 6
+     - In step mode inj and track fall together, and the plate's return moves the held step by half.
+     - minor
+     - inj stays 1 through HOLD and returns to vcm only in SLEEP.
+     - sequencer directed tests; the step mode on transistors is row 11.
+   * - 7
+     - tmode and atb_sel moved while ready is high dump the idle test bus onto held.
+     - minor
+     - tmode and atb_sel are registered on leaving SLEEP and held until SLEEP.
+     - sequencer directed tests.
+   * - 8
+     - vdda arrives 40 us after en, the 16 PRECHARGE cycles have already run out, and PRECHARGE ends
+       2 to 3 us after bias_good rises, leaving up to 38 mV on Cf.
+     - serious
+     - The PRECHARGE count restarts in every cycle in which the synchronised bias_good is low, so the
+       op-amp always gets 16 cycles after the bias is up.
+     - sequencer directed test of a late bias_good.
+   * - 9
+     - The bias_good synchroniser is frozen at 1 by the clock gate in SLEEP, so the next wake-up aborts
+       and can loop when the bias starts within 2 us.
+     - serious
+     - The synchroniser is cleared on the way into SLEEP, and a low bias_good aborts only the states
+       after PRECHARGE.
+     - sequencer directed test of repeated wake-ups.
+   * - 10
+     - The held node follows the filter while tracking, so the band-entry time can pass although ready
+       comes after 100 us.
+     - serious
+     - wakeup_us is the later of the final band entry and the rising edge of ready, both from en.
+     - tests/test_settle.py (late ready, band entry after the hold edge); chain bench.
+   * - 11
+     - No bench runs the short or step test mode on transistors, so swapped inj lines or a dead input
+       short pass every row.
+     - serious
+     - A transistor bench of the test modes.
+     - not built yet (listed in signoff/pending).

@@ -1,0 +1,1 @@
+"""khobridge design scripts: tables, noise integration, settling extraction and the chain model."""
