@@ -1,0 +1,77 @@
+# SEQUENCER: RTL tests, gate netlist, d_cosim build
+
+PDK_ROOT ?= /opt/pdk
+
+SEQ_BUILD := build/seq
+SEQ_RTL   := rtl/khobridge_sequencer.sv
+SEQ_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+SEQ_TESTS := reset timeline step pins bias_late bias_drop rewake
+SEQ_TB    := tb/khobridge_sequencer_tb.sv tb/khobridge_sequencer_ref.sv
+
+seq_need = command -v $(1) >/dev/null 2>&1 || { echo "$@: $(1) not found ($(2))" >&2; exit 1; }
+seq_kit  = test -f $(SEQ_CELLS)/$(1) || { echo "$@: $(SEQ_CELLS)/$(1) missing; set PDK_ROOT to the kit's root" >&2; exit 1; }
+
+.PHONY: seq-test seq-gates seq-gatesim seq-cosim seq-clean
+
+seq-test: $(SEQ_BUILD)/khobridge_sequencer_tb.vvp
+	@$(call seq_need,vvp,Icarus Verilog 13)
+	@$(call seq_need,python3,Python 3)
+	python3 tb/run_tests.py $< $(SEQ_TESTS)
+
+seq-gates: $(SEQ_BUILD)/khobridge_sequencer_gates.sp
+
+seq-gatesim: $(SEQ_BUILD)/khobridge_sequencer_gatesim.vvp
+	@$(call seq_need,vvp,Icarus Verilog 13)
+	python3 tb/run_tests.py $< $(SEQ_TESTS)
+
+seq-cosim: $(SEQ_BUILD)/khobridge_sequencer_cosim.vvp
+
+seq-clean:
+	rm -rf $(SEQ_BUILD)
+
+# CLOCK GATE MODEL
+# Only the kit's sg13g2_lgcp_1 and its latch primitive are taken, because the whole library
+# makes Icarus print a warning for nearly every cell.
+$(SEQ_BUILD)/sg13g2_lgcp_1.v:
+	@$(call seq_kit,verilog/sg13g2_stdcell.v)
+	@$(call seq_kit,verilog/sg13g2_udp.v)
+	@mkdir -p $(@D)
+	awk '/^`timescale/ { scale = $$0 } /^module sg13g2_lgcp_1 / { print scale; keep = 1 } keep { print } keep && /^endmodule/ { exit }' \
+	  $(SEQ_CELLS)/verilog/sg13g2_stdcell.v > $@.tmp
+	awk '/^`ifdef _udp_def_ihp_latch_$$/ { keep = 1 } keep { print } keep && /^`endif/ { exit }' \
+	  $(SEQ_CELLS)/verilog/sg13g2_udp.v >> $@.tmp
+	@grep -q '^module sg13g2_lgcp_1 ' $@.tmp && grep -q '^primitive ihp_latch ' $@.tmp || \
+	  { echo "$@: sg13g2_lgcp_1 or ihp_latch not found in the kit's Verilog" >&2; rm -f $@.tmp; exit 1; }
+	mv $@.tmp $@
+
+# RTL TESTBENCH
+$(SEQ_BUILD)/khobridge_sequencer_tb.vvp: $(SEQ_TB) $(SEQ_RTL) $(SEQ_BUILD)/sg13g2_lgcp_1.v
+	@$(call seq_need,iverilog,Icarus Verilog 13)
+	iverilog -g2012 -Wall -s khobridge_sequencer_tb -o $@ $^
+
+# SYNTHESIS AND GATE NETLIST
+$(SEQ_BUILD)/khobridge_sequencer.json: $(SEQ_RTL) flow/synth.tcl
+	@$(call seq_need,yosys,Yosys with read_slang)
+	@$(call seq_kit,lib/sg13g2_stdcell_typ_1p20V_25C.lib)
+	@mkdir -p $(@D)
+	PDK_ROOT=$(PDK_ROOT) yosys -q -l $(SEQ_BUILD)/synth.log -c flow/synth.tcl
+
+$(SEQ_BUILD)/khobridge_sequencer_gates.v: $(SEQ_BUILD)/khobridge_sequencer.json
+
+$(SEQ_BUILD)/khobridge_sequencer_gates.sp: $(SEQ_BUILD)/khobridge_sequencer.json flow/spice_netlist.py
+	@$(call seq_need,python3,Python 3)
+	@$(call seq_kit,spice/sg13g2_stdcell.spice)
+	python3 flow/spice_netlist.py $< --kit-spice $(SEQ_CELLS)/spice/sg13g2_stdcell.spice -o $@
+
+# The mapped netlist runs the same scenarios on the kit's own cell models.
+$(SEQ_BUILD)/khobridge_sequencer_gatesim.vvp: $(SEQ_TB) $(SEQ_BUILD)/khobridge_sequencer_gates.v
+	@$(call seq_need,iverilog,Icarus Verilog 13)
+	@$(call seq_kit,verilog/sg13g2_stdcell.v)
+	iverilog -g2012 -s khobridge_sequencer_tb -o $@ $^ $(SEQ_CELLS)/verilog/sg13g2_udp.v \
+	  $(SEQ_CELLS)/verilog/sg13g2_stdcell.v 2> $(SEQ_BUILD)/gatesim.log || { cat $(SEQ_BUILD)/gatesim.log >&2; exit 1; }
+
+# D_COSIM
+$(SEQ_BUILD)/khobridge_sequencer_cosim.vvp: tb/khobridge_sequencer_cosim.sv $(SEQ_RTL) $(SEQ_BUILD)/sg13g2_lgcp_1.v
+	@$(call seq_need,iverilog,Icarus Verilog 13)
+	@test -f /usr/local/lib/ngspice/ivlng.vpi || { echo "$@: ngspice's ivlng.vpi is not installed" >&2; exit 1; }
+	iverilog -g2012 -Wall -s khobridge_sequencer_cosim -o $@ $^

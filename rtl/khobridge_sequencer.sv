@@ -1,0 +1,179 @@
+// Wake-up and test-mode sequencer of the khobridge bridge front end.
+`timescale 1ns / 1ps
+
+module khobridge_sequencer (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       en,
+    input  logic [1:0] tmode,
+    input  logic       atb_sel,
+    input  logic       bias_good,
+    output logic       pwr,
+    output logic       cf_vcm,
+    output logic       cf_sum,
+    output logic       track,
+    output logic       inj,
+    output logic       in_short,
+    output logic       atb_out,
+    output logic       atb_held,
+    output logic       sample,
+    output logic       ready
+);
+
+  typedef enum logic [2:0] {
+    SLEEP     = 3'd0,
+    PRECHARGE = 3'd1,
+    GAP       = 3'd2,
+    SETTLE    = 3'd3,
+    STEP      = 3'd4,
+    HOLD      = 3'd5
+  } state_t;
+
+  localparam logic [4:0] PRECHARGE_LAST = 5'd15;  // 16 cycles with bias_good
+  localparam logic [4:0] SETTLE_LAST    = 5'd31;  // 32 cycles
+  localparam logic [4:0] STEP_LAST      = 5'd7;   // 8 cycles
+
+  localparam logic [1:0] MODE_NORMAL = 2'b00;
+  localparam logic [1:0] MODE_SHORT  = 2'b01;
+  localparam logic [1:0] MODE_STEP   = 2'b10;
+
+  state_t     state, state_next;
+  logic [4:0] count, count_next;
+  logic [1:0] mode, mode_next;
+  logic       select, select_next;
+  logic [1:0] en_meta;
+  logic [1:0] bias_meta;
+  logic       en_sync, bias_sync;
+  logic       gate_enable, gclk;
+  logic       awake_next;
+
+  // EN SYNCHRONISER
+
+  // The only flops on the free-running clock, so that en can wake the gate.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) en_meta <= 2'b00;
+    else        en_meta <= {en_meta[0], en};
+
+  assign en_sync = en_meta[1];
+
+  // CLOCK GATE
+
+  assign gate_enable = (state != SLEEP) | en_sync;
+
+  sg13g2_lgcp_1 clock_gate (
+      .GCLK(gclk),
+      .CLK (clk),
+      .GATE(gate_enable)
+  );
+
+  // BIAS_GOOD SYNCHRONISER
+
+  // Cleared on the edge into SLEEP, so a fresh PRECHARGE always starts from 0.
+  always_ff @(posedge gclk or negedge rst_n)
+    if (!rst_n)                   bias_meta <= 2'b00;
+    else if (state_next == SLEEP) bias_meta <= 2'b00;
+    else                          bias_meta <= {bias_meta[0], bias_good};
+
+  assign bias_sync = bias_meta[1];
+
+  // NEXT STATE
+
+  always_comb begin
+    state_next = state;
+    count_next = count + 5'd1;
+
+    case (state)
+      SLEEP: begin
+        count_next = 5'd0;
+        if (en_sync) state_next = PRECHARGE;
+      end
+      PRECHARGE: begin
+        if (!bias_sync) begin
+          count_next = 5'd0;
+        end else if (count == PRECHARGE_LAST) begin
+          state_next = GAP;
+          count_next = 5'd0;
+        end
+      end
+      GAP: begin
+        state_next = SETTLE;
+        count_next = 5'd0;
+      end
+      SETTLE: begin
+        if (count == SETTLE_LAST) begin
+          if (mode == MODE_STEP) state_next = STEP;
+          else                   state_next = HOLD;
+          count_next = 5'd0;
+        end
+      end
+      STEP: begin
+        if (count == STEP_LAST) begin
+          state_next = HOLD;
+          count_next = 5'd0;
+        end
+      end
+      HOLD: begin
+        count_next = 5'd0;
+      end
+      default: begin
+        state_next = SLEEP;
+        count_next = 5'd0;
+      end
+    endcase
+
+    // A collapsing bias ends every state after PRECHARGE.
+    if (!bias_sync && state != SLEEP && state != PRECHARGE) state_next = SLEEP;
+    if (!en_sync) state_next = SLEEP;
+    if (state_next == SLEEP) count_next = 5'd0;
+  end
+
+  // TEST MODE REGISTER
+
+  // Loaded only on the edge out of SLEEP, the one gated edge seen there.
+  assign mode_next   = (state == SLEEP) ? tmode : mode;
+  assign select_next = (state == SLEEP) ? atb_sel : select;
+  assign awake_next  = (state_next != SLEEP);
+
+  always_ff @(posedge gclk or negedge rst_n)
+    if (!rst_n) begin
+      state  <= SLEEP;
+      count  <= 5'd0;
+      mode   <= MODE_NORMAL;
+      select <= 1'b0;
+    end else begin
+      state  <= state_next;
+      count  <= count_next;
+      mode   <= mode_next;
+      select <= select_next;
+    end
+
+  // OUTPUT REGISTERS
+
+  // Every control leaves a flop, so the switches never see a decoding glitch.
+  always_ff @(posedge gclk or negedge rst_n)
+    if (!rst_n) begin
+      pwr      <= 1'b0;
+      cf_vcm   <= 1'b0;
+      cf_sum   <= 1'b0;
+      track    <= 1'b0;
+      inj      <= 1'b0;
+      in_short <= 1'b0;
+      atb_out  <= 1'b0;
+      atb_held <= 1'b0;
+      ready    <= 1'b0;
+    end else begin
+      pwr      <= awake_next;
+      cf_vcm   <= (state_next == PRECHARGE);
+      cf_sum   <= (state_next == SETTLE) | (state_next == STEP) | (state_next == HOLD);
+      track    <= (state_next == PRECHARGE) | (state_next == GAP) | (state_next == SETTLE) |
+                  (state_next == STEP);
+      inj      <= (state_next == STEP) | ((state_next == HOLD) & (mode_next == MODE_STEP));
+      in_short <= awake_next & (mode_next == MODE_SHORT);
+      atb_out  <= awake_next & (mode_next != MODE_NORMAL) & ~select_next;
+      atb_held <= awake_next & (mode_next != MODE_NORMAL) & select_next;
+      ready    <= (state == HOLD) & (state_next == HOLD);
+    end
+
+  assign sample = track;
+
+endmodule

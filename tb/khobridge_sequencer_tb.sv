@@ -1,0 +1,548 @@
+// Self-checking testbench of the khobridge sequencer, one scenario a run (+test=NAME).
+`timescale 1ns / 1ps
+
+module khobridge_sequencer_tb;
+
+  localparam int PERIOD_NS = 1000;
+
+  // Rising edges from en to ready with bias_good already high: 2 through the synchroniser, PRECHARGE
+  // (one cycle with the bias synchroniser still clear, then 16 counted), GAP, 32 of SETTLE, the first
+  // HOLD cycle, and the edge that sets ready.
+  localparam int READY_EDGE      = 2 + 1 + 16 + 1 + 32 + 1 + 1;
+  localparam int READY_EDGE_STEP = READY_EDGE + 8;
+  localparam int BIAS_TO_GAP     = 2 + 16;  // edges from a bias_good rise in PRECHARGE to GAP
+
+  // DUT AND MODEL
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b0;
+  logic       en = 1'b0;
+  logic [1:0] tmode = 2'b00;
+  logic       atb_sel = 1'b0;
+  logic       bias_good;
+
+  logic [9:0] dut_out, ref_out;
+  int         ref_phase;
+
+  khobridge_sequencer dut (
+      .clk      (clk),
+      .rst_n    (rst_n),
+      .en       (en),
+      .tmode    (tmode),
+      .atb_sel  (atb_sel),
+      .bias_good(bias_good),
+      .pwr      (dut_out[9]),
+      .cf_vcm   (dut_out[8]),
+      .cf_sum   (dut_out[7]),
+      .track    (dut_out[6]),
+      .inj      (dut_out[5]),
+      .in_short (dut_out[4]),
+      .atb_out  (dut_out[3]),
+      .atb_held (dut_out[2]),
+      .sample   (dut_out[1]),
+      .ready    (dut_out[0])
+  );
+
+  khobridge_sequencer_ref model (
+      .clk      (clk),
+      .rst_n    (rst_n),
+      .en       (en),
+      .tmode    (tmode),
+      .atb_sel  (atb_sel),
+      .bias_good(bias_good),
+      .pwr      (ref_out[9]),
+      .cf_vcm   (ref_out[8]),
+      .cf_sum   (ref_out[7]),
+      .track    (ref_out[6]),
+      .inj      (ref_out[5]),
+      .in_short (ref_out[4]),
+      .atb_out  (ref_out[3]),
+      .atb_held (ref_out[2]),
+      .sample   (ref_out[1]),
+      .ready    (ref_out[0]),
+      .phase    (ref_phase)
+  );
+
+  wire pwr      = dut_out[9];
+  wire cf_vcm   = dut_out[8];
+  wire cf_sum   = dut_out[7];
+  wire track    = dut_out[6];
+  wire inj      = dut_out[5];
+  wire in_short = dut_out[4];
+  wire atb_out  = dut_out[3];
+  wire atb_held = dut_out[2];
+  wire sample   = dut_out[1];
+  wire ready    = dut_out[0];
+
+  function automatic string output_name(input int index);
+    case (index)
+      0: return "pwr";
+      1: return "cf_vcm";
+      2: return "cf_sum";
+      3: return "track";
+      4: return "inj";
+      5: return "in_short";
+      6: return "atb_out";
+      7: return "atb_held";
+      8: return "sample";
+      default: return "ready";
+    endcase
+  endfunction
+
+  always #(PERIOD_NS / 2) clk = ~clk;
+
+  // BIAS GENERATOR MODEL
+
+  // bias_good follows pwr and the supply with start and stop times, or is forced low.
+  logic supply_ok = 1'b1;
+  logic bias_kill = 1'b0;
+  logic bias_follow = 1'b0;
+  logic bias_tied = 1'b0;  // bias_good high before pwr, as on a bench that ties it
+  int   bias_rise_ns = 600;
+  int   bias_fall_ns = 300;
+  int   on_ns = 0, off_ns = 0;
+
+  // Steps fall 3 ns off the clock grid, so the DUT and the model never race a clock edge.
+  initial begin
+    #3;
+    forever begin
+      #10;
+      if (pwr === 1'b1 && supply_ok) begin
+        on_ns  += 10;
+        off_ns = 0;
+      end else begin
+        off_ns += 10;
+        on_ns  = 0;
+      end
+      if (on_ns >= bias_rise_ns) bias_follow = 1'b1;
+      if (off_ns >= bias_fall_ns) bias_follow = 1'b0;
+    end
+  end
+
+  assign bias_good = (bias_follow | bias_tied) & ~bias_kill;
+
+  // CHECKS
+
+  int    failures = 0;
+  int    unknown_outputs = 0;
+  logic  checking = 1'b0;
+  string test_name;
+  logic [9:0] unknown_seen = '0;
+
+  task automatic fail(input string message);
+    failures++;
+    $display("FAIL %s at %0t ns: %s", test_name, $time, message);
+  endtask
+
+  task automatic expect_true(input logic condition, input string message);
+    if (condition !== 1'b1) fail(message);
+  endtask
+
+  // Mid-cycle comparison with the model and the properties that hold in every scenario.
+  int bias_high_edges = 0;
+  always @(posedge clk) bias_high_edges = (bias_good === 1'b1) ? bias_high_edges + 1 : 0;
+
+  always @(negedge clk) begin
+    if (checking) begin
+      for (int i = 0; i < 10; i++) begin
+        if (!(dut_out[9-i] === 1'b0 || dut_out[9-i] === 1'b1) && !unknown_seen[i]) begin
+          unknown_seen[i] = 1'b1;
+          unknown_outputs++;
+          fail($sformatf("%s is %b", output_name(i), dut_out[9-i]));
+        end
+      end
+      if (dut_out !== ref_out)
+        fail($sformatf("outputs %b, model %b (pwr cf_vcm cf_sum track inj in_short atb_out atb_held sample ready), model phase %0d",
+                       dut_out, ref_out, ref_phase));
+      if (cf_vcm && cf_sum) fail("both plate switches closed");
+      if (sample !== track) fail("sample differs from track");
+      if (ready && track) fail("ready while tracking");
+      if (ready && !pwr) fail("ready while asleep");
+    end
+  end
+
+  // ready may rise only over a sample taken with the bias up through the whole wake-up.
+  always @(posedge ready) begin
+    if (checking && bias_high_edges < 16 + 1 + 32 + 1)
+      fail($sformatf("ready rose with bias_good high for only %0d edges", bias_high_edges));
+  end
+
+  // ready must fall within the synchroniser latency of a bias loss.
+  int bias_low_edges = 0;
+  always @(posedge clk) begin
+    bias_low_edges = (bias_good === 1'b0) ? bias_low_edges + 1 : 0;
+    #1;
+    if (checking && ready && bias_low_edges > 3)
+      fail($sformatf("ready still high %0d edges after bias_good fell", bias_low_edges));
+  end
+
+  // HELPERS
+
+  task automatic edges(input int count);
+    repeat (count) @(posedge clk);
+    #1;
+  endtask
+
+  // Moves to a point in the cycle, 0 to 999 ns after a rising edge.
+  task automatic to_phase(input int offset_ns);
+    @(posedge clk);
+    #(offset_ns);
+  endtask
+
+  task automatic start(input logic [1:0] mode, input logic select);
+    tmode   = mode;
+    atb_sel = select;
+    en      = 1'b0;
+    rst_n   = 1'b0;
+    edges(3);
+    to_phase(200);
+    rst_n    = 1'b1;
+    checking = 1'b1;
+    edges(4);
+  endtask
+
+  // Raises en and returns the number of rising edges, counting the first after en, up to ready.
+  task automatic wake(input int offset_ns, input int limit, output int ready_edge);
+    to_phase(offset_ns);
+    en = 1'b1;
+    ready_edge = 0;
+    for (int n = 1; n <= limit; n++) begin
+      edges(1);
+      if (ready === 1'b1) begin
+        ready_edge = n;
+        break;
+      end
+    end
+  endtask
+
+  task automatic sleep_and_check();
+    to_phase(300);
+    en = 1'b0;
+    edges(3);
+    expect_true(dut_out === 10'b0, $sformatf("outputs %b three edges after en fell", dut_out));
+  endtask
+
+  // Counts cycles of each output pattern through one wake-up.
+  task automatic profile(output int precharge, output int gap, output int settle, output int step_cycles);
+    precharge = 0;
+    gap = 0;
+    settle = 0;
+    step_cycles = 0;
+    while (!ready) begin
+      @(negedge clk);
+      if (pwr && cf_vcm && track && !cf_sum) precharge++;
+      if (pwr && !cf_vcm && track && !cf_sum) gap++;
+      if (pwr && cf_sum && track && !inj) settle++;
+      if (pwr && cf_sum && track && inj) step_cycles++;
+    end
+  endtask
+
+  // SCENARIOS
+
+  task automatic test_reset();
+    // Inputs and state start unknown, and the reset alone must make every output known.
+    en        = 1'bx;
+    tmode     = 2'bxx;
+    atb_sel   = 1'bx;
+    rst_n     = 1'bx;
+    #1700;
+    rst_n = 1'b0;
+    #1;
+    for (int i = 0; i < 10; i++)
+      if (!(dut_out[9-i] === 1'b0 || dut_out[9-i] === 1'b1)) begin
+        unknown_outputs++;
+        fail($sformatf("%s is %b during reset", output_name(i), dut_out[9-i]));
+        unknown_seen[i] = 1'b1;
+      end
+    en      = 1'b0;
+    tmode   = 2'b00;
+    atb_sel = 1'b0;
+    edges(2);
+    to_phase(400);
+    rst_n    = 1'b1;
+    checking = 1'b1;
+    edges(20);
+    expect_true(dut_out === 10'b0, "outputs not in the sleep state after reset");
+
+    // Reset in the middle of HOLD clears everything at once.
+    begin
+      int n;
+      bias_tied = 1'b1;
+      wake(100, 80, n);
+      expect_true(n == READY_EDGE, $sformatf("ready after %0d edges", n));
+      to_phase(250);
+      checking = 1'b0;
+      rst_n    = 1'b0;
+      #1;
+      expect_true(dut_out === 10'b0, $sformatf("outputs %b 1 ns into reset", dut_out));
+      en = 1'b0;
+      to_phase(600);
+      rst_n    = 1'b1;
+      checking = 1'b1;
+      edges(5);
+      expect_true(dut_out === 10'b0, "outputs not asleep after the second reset");
+      bias_tied = 1'b0;
+    end
+  endtask
+
+  task automatic test_timeline();
+    int n, precharge, gap, settle, step_cycles;
+    start(2'b00, 1'b0);
+    for (int k = 0; k < 10; k++) begin
+      int offset = (k % 5 == 0) ? 5 : (k % 5 == 4) ? 995 : 250 * (k % 5);
+      int late = (k < 5) ? 0 : 1;  // a bias that starts with pwr is seen one cycle later
+      bias_tied    = (k < 5);
+      bias_rise_ns = 20;
+      to_phase(offset);
+      en = 1'b1;
+      profile(precharge, gap, settle, step_cycles);
+      expect_true(precharge == 17 + late, $sformatf("PRECHARGE lasted %0d cycles", precharge));
+      expect_true(gap == 1, $sformatf("GAP lasted %0d cycles", gap));
+      expect_true(settle == 32, $sformatf("SETTLE lasted %0d cycles", settle));
+      expect_true(step_cycles == 0, "STEP in normal mode");
+      expect_true(!inj && !in_short && !atb_out && !atb_held, "test controls set in mode 00");
+      edges(40);
+      expect_true(ready && pwr && cf_sum && !track, "HOLD pattern lost");
+      sleep_and_check();
+      edges(5);
+      wake(offset, 80, n);
+      expect_true(n == READY_EDGE + late, $sformatf("ready after %0d edges with en at +%0d ns, %0d expected",
+                                                    n, offset, READY_EDGE + late));
+      sleep_and_check();
+      edges(5);
+    end
+    bias_tied = 1'b0;
+  endtask
+
+  task automatic test_step();
+    int n, precharge, gap, settle, step_cycles;
+    start(2'b10, 1'b1);
+    bias_tied = 1'b1;
+    to_phase(300);
+    en = 1'b1;
+    profile(precharge, gap, settle, step_cycles);
+    expect_true(precharge == 17 && gap == 1 && settle == 32,
+                $sformatf("timeline %0d/%0d/%0d", precharge, gap, settle));
+    expect_true(step_cycles == 8, $sformatf("STEP lasted %0d cycles", step_cycles));
+    for (int i = 0; i < 100; i++) begin
+      @(negedge clk);
+      expect_true(inj && cf_sum && !track && ready, "inj or HOLD pattern lost in HOLD");
+    end
+    expect_true(atb_held && !atb_out && !in_short, "mux controls wrong in mode 10, atb_sel 1");
+    to_phase(300);
+    en = 1'b0;
+    // inj must stay up until the edge that turns pwr off.
+    while (pwr) begin
+      @(negedge clk);
+      if (pwr) expect_true(inj, "inj fell before SLEEP");
+    end
+    expect_true(!inj, "inj still high in SLEEP");
+    edges(5);
+    wake(700, 90, n);
+    expect_true(n == READY_EDGE_STEP, $sformatf("ready after %0d edges in step mode", n));
+    sleep_and_check();
+    bias_tied = 1'b0;
+  endtask
+
+  task automatic test_pins();
+    logic [2:0] expected;
+    bias_rise_ns = 20;
+    start(2'b00, 1'b0);
+    for (int code = 0; code < 8; code++) begin
+      logic [1:0] mode;
+      logic select;
+      mode   = code[2:1];
+      select = code[0];
+      tmode   = mode;
+      atb_sel = select;
+      expected[2] = (mode == 2'b01);
+      expected[1] = (mode != 2'b00) && !select;
+      expected[0] = (mode != 2'b00) && select;
+      to_phase(450);
+      en = 1'b1;
+      edges(3);  // through the synchroniser into PRECHARGE
+      for (int i = 0; i < 90; i++) begin
+        #(137 + (i * 53) % 700);
+        {tmode, atb_sel} = (code + 1 + i) % 8;
+        @(negedge clk);
+        expect_true({in_short, atb_out, atb_held} === expected,
+                    $sformatf("test controls %b, %b expected, pins at %b", {in_short, atb_out, atb_held},
+                              expected, {tmode, atb_sel}));
+      end
+      expect_true(ready, "no ready while the pins moved");
+      tmode   = mode;
+      atb_sel = select;
+      sleep_and_check();
+      edges(3);
+    end
+  endtask
+
+  task automatic test_bias_late();
+    int edges_after_bias, rise_edge, gap_edge, n;
+    start(2'b00, 1'b0);
+    bias_rise_ns = 2000;
+    supply_ok    = 1'b0;
+    to_phase(100);
+    en = 1'b1;
+    // vdda arrives 40 us after en
+    #40000;
+    supply_ok = 1'b1;
+    wait (bias_good === 1'b1);
+    n = 0;
+    while (cf_vcm) begin
+      @(posedge clk);
+      n++;
+      #1;
+      expect_true(!ready, "ready during PRECHARGE");
+    end
+    expect_true(n == BIAS_TO_GAP, $sformatf("PRECHARGE ended %0d edges after bias_good rose, %0d expected",
+                                            n, BIAS_TO_GAP));
+    edges(34);
+    expect_true(ready, "no ready after a late bias");
+
+    // bias_good that never comes: PRECHARGE forever, never ready
+    sleep_and_check();
+    supply_ok = 1'b0;
+    edges(5);
+    to_phase(100);
+    en = 1'b1;
+    for (int i = 0; i < 300; i++) begin
+      @(negedge clk);
+      if (i > 3) expect_true(pwr && cf_vcm && !ready, "left PRECHARGE without bias_good");
+    end
+    sleep_and_check();
+    supply_ok = 1'b1;
+  endtask
+
+  // Drops bias_good for a few cycles once the model reaches the given phase, plus a delay.
+  task automatic drop_in(input int target, input int mode, input int delay_cycles, input int low_cycles);
+    int n, lost_edge;
+    logic saw_sleep;
+    start(mode[1:0], 1'b0);
+    bias_rise_ns = 1500;
+    bias_fall_ns = 300;
+    to_phase(100);
+    en = 1'b1;
+    // Wait for the phase in which the synchronised bias_good is to read 0.
+    while (ref_phase != target) @(negedge clk);
+    if (delay_cycles > 0) edges(delay_cycles);
+    to_phase(300);
+    bias_kill = 1'b1;
+    saw_sleep = 1'b0;
+    for (int i = 0; i < low_cycles; i++) begin
+      @(negedge clk);
+      if (!pwr) saw_sleep = 1'b1;
+    end
+    bias_kill = 1'b0;
+    if (target == 1)
+      expect_true(!saw_sleep, "bias loss in PRECHARGE went to SLEEP");
+    else
+      expect_true(saw_sleep, $sformatf("bias loss in phase %0d did not reach SLEEP", target));
+    // The machine wakes again by itself, with a full PRECHARGE after the bias returns.
+    wake(0, 120, n);
+    expect_true(ready, $sformatf("no ready after a bias loss in phase %0d", target));
+    sleep_and_check();
+  endtask
+
+  task automatic test_bias_drop();
+    // GAP is one cycle long, so the loss is timed from the PRECHARGE cycle two edges before it.
+    drop_in(1, 0, 3, 5);     // PRECHARGE, early
+    drop_in(1, 0, 12, 1);    // PRECHARGE, late
+    begin
+      start(2'b00, 1'b0);
+      bias_rise_ns = 20;
+      to_phase(100);
+      en = 1'b1;
+      while (!(ref_phase == 1 && model.good_cycles == 13)) @(negedge clk);
+      to_phase(300);
+      bias_kill = 1'b1;
+      repeat (3) @(negedge clk);
+      expect_true(!cf_vcm && !cf_sum && track, "the loss was not seen in GAP");
+      @(negedge clk);
+      expect_true(dut_out === 10'b0, $sformatf("bias loss in GAP left %b", dut_out));
+      bias_kill = 1'b0;
+      sleep_and_check();
+    end
+    drop_in(3, 0, 0, 4);     // SETTLE, first cycles
+    drop_in(3, 0, 25, 4);    // SETTLE, late
+    drop_in(4, 2, 2, 4);     // STEP
+    drop_in(5, 0, 0, 4);     // HOLD, before ready
+    drop_in(5, 0, 20, 4);    // HOLD, with ready
+    drop_in(5, 2, 20, 4);    // HOLD in step mode
+  endtask
+
+  task automatic test_rewake();
+    int rise_ns[2] = '{600, 5500};
+    int fall_ns[2] = '{300, 3000};
+    int gap_ns[3] = '{1300, 3000, 12000};
+    start(2'b00, 1'b0);
+    foreach (rise_ns[r])
+      foreach (fall_ns[f])
+        foreach (gap_ns[g]) begin
+          int n, wakes;
+          logic previous;
+          bias_rise_ns = rise_ns[r];
+          bias_fall_ns = fall_ns[f];
+          wake(100, 80 + rise_ns[r] / PERIOD_NS, n);
+          expect_true(n > 0, $sformatf("no ready on the first wake-up (rise %0d ns)", rise_ns[r]));
+          edges(10);
+          to_phase(700);
+          en = 1'b0;
+          #(gap_ns[g]);
+          en = 1'b1;
+          // A low en longer than a cycle always reaches SLEEP.
+          for (n = 0; n < 5 && pwr; n++) @(negedge clk);
+          expect_true(!pwr, $sformatf("en low for %0d ns did not reach SLEEP", gap_ns[g]));
+
+          // count PRECHARGE entries until ready; more than one means a loop
+          wakes = 0;
+          previous = pwr;
+          for (n = 0; n < 300 && !ready; n++) begin
+            @(negedge clk);
+            if (pwr && !previous) wakes++;
+            previous = pwr;
+          end
+          expect_true(wakes <= 1, $sformatf("%0d wake-ups for one en (gap %0d ns, rise %0d, fall %0d)",
+                                            wakes, gap_ns[g], rise_ns[r], fall_ns[f]));
+          expect_true(ready, $sformatf("hang after en low %0d ns, rise %0d ns, fall %0d ns",
+                                       gap_ns[g], rise_ns[r], fall_ns[f]));
+          for (int i = 0; i < 200; i++) begin
+            @(negedge clk);
+            expect_true(ready, $sformatf("ready lost while awake (gap %0d ns, rise %0d, fall %0d)",
+                                         gap_ns[g], rise_ns[r], fall_ns[f]));
+          end
+          sleep_and_check();
+          edges(8);
+        end
+  endtask
+
+  // RUN
+
+  initial begin
+    if (!$value$plusargs("test=%s", test_name)) test_name = "timeline";
+    if (test_name == "reset") test_reset();
+    else if (test_name == "timeline") test_timeline();
+    else if (test_name == "step") test_step();
+    else if (test_name == "pins") test_pins();
+    else if (test_name == "bias_late") test_bias_late();
+    else if (test_name == "bias_drop") test_bias_drop();
+    else if (test_name == "rewake") test_rewake();
+    else fail("unknown test");
+    checking = 1'b0;
+    $display("test = %s", test_name);
+    $display("failures = %0d", failures);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    if (failures != 0) $fatal(1, "%0d failures", failures);
+    $finish;
+  end
+
+  // A hung scenario is a failure, not a time-out of the runner.
+  initial begin
+    #50ms;
+    fail("scenario did not finish");
+    $display("failures = %0d", failures);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $fatal(1, "time limit");
+  end
+
+endmodule
