@@ -1,0 +1,195 @@
+#!/usr/bin/env python3
+"""Write the sequencer's Yosys JSON netlist as a SPICE subcircuit of kit standard cells."""
+
+import argparse
+import json
+import re
+import sys
+from pathlib import Path
+
+SUBCIRCUIT = "khobridge_sequencer_gates"
+PORTS = [
+    "clk", "rst_n", "en", "tmode0", "tmode1", "atb_sel", "bias_good",
+    "pwr", "cf_vcm", "cf_sum", "track", "inj", "in_short", "atb_out", "atb_held", "sample", "ready",
+    "vddd", "vss",
+]
+SUPPLIES = {"VDD": "vddd", "VSS": "vss"}
+WIRE_BASE_FF = 1.0      # estimated routing load of a net before placement
+WIRE_PIN_FF = 0.5       # and for each pin it reaches
+
+
+class NetlistError(Exception):
+    pass
+
+
+def read_kit_ports(path):
+    """Port order of every .subckt in a kit SPICE file, continuation lines joined."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise NetlistError(f"cannot read the kit SPICE file {path}: {error.strerror}")
+    text = re.sub(r"\n\+", " ", text)
+    ports = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt":
+            ports[fields[1]] = [field for field in fields[2:] if "=" not in field]
+    if not ports:
+        raise NetlistError(f"no .subckt line in {path}")
+    return ports
+
+
+def read_yosys(path, top):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise NetlistError(f"cannot read the Yosys netlist {path}: {error.strerror}")
+    try:
+        design = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise NetlistError(f"{path} is not a Yosys JSON netlist: {error}")
+    if not isinstance(design, dict) or not isinstance(design.get("modules"), dict):
+        raise NetlistError(f"{path} has no 'modules' table, so it is not a Yosys JSON netlist")
+    module = design["modules"].get(top)
+    if not isinstance(module, dict):
+        raise NetlistError(f"{path} has no module {top}")
+    for key in ("ports", "cells", "netnames"):
+        if not isinstance(module.get(key), dict):
+            raise NetlistError(f"module {top} in {path} has no '{key}' table")
+    return module
+
+
+def spice_name(name):
+    return re.sub(r"[^A-Za-z0-9_]", "_", name.lstrip("\\$")).lower()
+
+
+def port_bits(module):
+    """Port bit number to SPICE port name; buses become name plus bit index (tmode0, tmode1)."""
+    names = {}
+    order = []
+    for name, port in module["ports"].items():
+        bits = port.get("bits")
+        if not isinstance(bits, list) or not bits:
+            raise NetlistError(f"port {name} has no bits")
+        for index, bit in enumerate(bits):
+            label = name if len(bits) == 1 else f"{name}{index}"
+            if not isinstance(bit, int):
+                raise NetlistError(f"port {label} is tied to the constant {bit!r}; map it to a tie cell")
+            if bit in names:
+                raise NetlistError(f"ports {names[bit]} and {label} are one net; buffer one of them")
+            names[bit] = label
+            order.append(label)
+    return names, order
+
+
+def net_names(module, ports):
+    """A SPICE node name for every bit, ports first, then public wires, then the rest."""
+    names = dict(ports)
+    used = set(names.values())
+    ranked = sorted(module["netnames"].items(), key=lambda item: (item[1].get("hide_name", 0), item[0]))
+    for name, net in ranked:
+        bits = net.get("bits", [])
+        for index, bit in enumerate(bits):
+            if not isinstance(bit, int) or bit in names:
+                continue
+            base = spice_name(name) if len(bits) == 1 else f"{spice_name(name)}_{index}"
+            label = f"n_{base}"
+            while label in used:
+                label += "_"
+            names[bit] = label
+            used.add(label)
+    return names
+
+
+def build(module, kit_ports):
+    ports, order = port_bits(module)
+    expected = PORTS[:-2]
+    if order != expected:
+        raise NetlistError(f"netlist ports {' '.join(order)} differ from {' '.join(expected)}")
+    names = net_names(module, ports)
+
+    lines = []
+    driven = set()
+    pins = {}
+    for count, (instance, cell) in enumerate(sorted(module["cells"].items()), start=1):
+        kind = cell.get("type", "")
+        if kind not in kit_ports:
+            raise NetlistError(f"cell {instance} is a {kind!r}, which the kit SPICE file does not define")
+        connections = cell.get("connections", {})
+        directions = cell.get("port_directions", {})
+        order_in_kit = kit_ports[kind]
+        signals = [pin for pin in order_in_kit if pin not in SUPPLIES]
+        missing = [pin for pin in signals if pin not in connections]
+        extra = [pin for pin in connections if pin not in order_in_kit]
+        if missing or extra:
+            raise NetlistError(f"cell {instance} ({kind}) pins differ from the kit: missing {missing}, unknown {extra}")
+        nodes = []
+        for pin in order_in_kit:
+            if pin in SUPPLIES:
+                nodes.append(SUPPLIES[pin])
+                continue
+            bits = connections[pin]
+            if len(bits) != 1:
+                raise NetlistError(f"cell {instance} pin {pin} has {len(bits)} bits")
+            bit = bits[0]
+            if not isinstance(bit, int):
+                raise NetlistError(f"cell {instance} pin {pin} is tied to {bit!r}; map constants to tie cells")
+            if directions.get(pin) == "output":
+                driven.add(bit)
+            if bit not in names:
+                names[bit] = f"n_bit{bit}"
+            nodes.append(names[bit])
+            pins[names[bit]] = pins.get(names[bit], 0) + 1
+        lines.append(f"x{count} {' '.join(nodes)} {kind}")
+
+    inputs = {bit for bit, label in ports.items() if label in PORTS[:7]}
+    for bit, label in ports.items():
+        if label not in PORTS[:7] and bit not in driven:
+            raise NetlistError(f"output {label} is driven by no cell")
+    for instance, cell in module["cells"].items():
+        for pin, bits in cell.get("connections", {}).items():
+            if cell.get("port_directions", {}).get(pin) == "input":
+                for bit in bits:
+                    if bit not in driven and bit not in inputs:
+                        raise NetlistError(f"cell {instance} pin {pin} reads a net that nothing drives")
+    if not lines:
+        raise NetlistError("the netlist has no cells")
+
+    # WIRE LOADS
+    for index, (node, count) in enumerate(sorted(pins.items()), start=1):
+        load = WIRE_BASE_FF + WIRE_PIN_FF * count
+        lines.append(f"xcw{index} {node} vss cparasitic c={load:g}f")
+    return lines
+
+
+def write(lines, source, output):
+    text = [
+        f"* Generated by flow/spice_netlist.py from the Yosys netlist {source} (flow/synth.tcl); do not edit.",
+        f"* Cells are the kit's sg13g2 standard cells, supplied from vddd, with estimated wire loads.",
+        f".subckt {SUBCIRCUIT} {' '.join(PORTS)}",
+        *lines,
+        f".ends {SUBCIRCUIT}",
+        "",
+    ]
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    Path(output).write_text("\n".join(text))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("netlist", help="Yosys JSON netlist (write_json)")
+    parser.add_argument("--kit-spice", required=True, help="the kit's sg13g2_stdcell.spice")
+    parser.add_argument("--top", default="khobridge_sequencer")
+    parser.add_argument("-o", "--output", required=True)
+    args = parser.parse_args(argv)
+    try:
+        lines = build(read_yosys(args.netlist, args.top), read_kit_ports(args.kit_spice))
+    except NetlistError as error:
+        print(f"spice_netlist: error: {error}", file=sys.stderr)
+        return 1
+    write(lines, args.netlist, args.output)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
