@@ -17,7 +17,7 @@ Rtest vtest_source vtest 1k
 
 * CLOCK AND PINS FROM THE CHIP, 5 NS EDGES
 Vclk clk_source 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u)
-Rclk clk_source clk 100
+Rclk clk_source clk 1k
 Vrst rst_source 0 pwl(0 0 2u 0 2.005u {vddd})
 Rrst rst_source rst_n 1k
 Ven en_source 0 pwl(0 0 10u 0 10.005u {vddd} 170u {vddd} 170.005u 0 190u 0 190.005u {vddd} 350u {vddd} 350.005u 0)

@@ -13,10 +13,11 @@ ac lin 1 1k 1k
 let gain = v(held)/v(bridge)
 let gain_mag = mag(gain)
 let gain_re = real(gain)
-if gain_re[0] < 0
-  let gain_1k = -gain_mag[0]
+* a one-point sweep gives scalars, which cannot be indexed
+if gain_re < 0
+  let gain_1k = -gain_mag
 else
-  let gain_1k = gain_mag[0]
+  let gain_1k = gain_mag
 end
 echo "gain_1k = $&gain_1k"
 .endc

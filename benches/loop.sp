@@ -57,11 +57,12 @@ alter vprobe acmag = 1
 alter iprobe acmag = 0
 ac dec 40 10 1g
 let tv = -v(out)/v(fb)
+set first = $curplot
 alter vprobe acmag = 0
 alter iprobe acmag = 1
 ac dec 40 10 1g
 let ti = (1 + i(vprobe))/(-i(vprobe))
-let t = (tv*ti - 1)/(tv + ti + 2)
+let t = ({$first}.tv*ti - 1)/({$first}.tv + ti + 2)
 let t_db = db(t)
 let t_deg = 180/pi*cph(t)
 meas ac crossing when t_db=0 fall=1
@@ -79,11 +80,12 @@ alter vprobe acmag = 1
 alter iprobe acmag = 0
 ac dec 40 10 1g
 let tv = -v(out)/v(fb)
+set first = $curplot
 alter vprobe acmag = 0
 alter iprobe acmag = 1
 ac dec 40 10 1g
 let ti = (1 + i(vprobe))/(-i(vprobe))
-let t = (tv*ti - 1)/(tv + ti + 2)
+let t = ({$first}.tv*ti - 1)/({$first}.tv + ti + 2)
 let t_db = db(t)
 let t_deg = 180/pi*cph(t)
 meas ac crossing when t_db=0 fall=1
@@ -101,11 +103,12 @@ alter vprobe acmag = 1
 alter iprobe acmag = 0
 ac dec 40 10 1g
 let tv = -v(out)/v(fb)
+set first = $curplot
 alter vprobe acmag = 0
 alter iprobe acmag = 1
 ac dec 40 10 1g
 let ti = (1 + i(vprobe))/(-i(vprobe))
-let t = (tv*ti - 1)/(tv + ti + 2)
+let t = ({$first}.tv*ti - 1)/({$first}.tv + ti + 2)
 let t_db = db(t)
 let t_deg = 180/pi*cph(t)
 meas ac crossing when t_db=0 fall=1
@@ -123,11 +126,12 @@ alter vprobe acmag = 1
 alter iprobe acmag = 0
 ac dec 40 10 1g
 let tv = -v(out)/v(fb)
+set first = $curplot
 alter vprobe acmag = 0
 alter iprobe acmag = 1
 ac dec 40 10 1g
 let ti = (1 + i(vprobe))/(-i(vprobe))
-let t = (tv*ti - 1)/(tv + ti + 2)
+let t = ({$first}.tv*ti - 1)/({$first}.tv + ti + 2)
 let t_db = db(t)
 let t_deg = 180/pi*cph(t)
 meas ac crossing when t_db=0 fall=1

@@ -16,11 +16,12 @@ Vtest vtest_source 0 {vdd/2}
 Rtest vtest_source vtest 1k
 
 * CLOCK AND PINS FROM THE CHIP, 5 NS EDGES
+* The clock comes through 1 kohm: behind 100 ohm the kit's cells stopped ngspice with a timestep too small.
 Vclk clk_source 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u)
-Rclk clk_source clk 100
+Rclk clk_source clk 1k
 Vrst rst_source 0 pwl(0 0 2u 0 2.005u {vddd})
 Rrst rst_source rst_n 1k
-Ven en_source 0 pwl(0 0 40u 0 40.005u {vddd})
+Ven en_source 0 pwl(0 0 20.3u 0 20.305u {vddd})
 Ren en_source en 1k
 Rtmode0 tmode0 0 1k
 Rtmode1 tmode1 0 1k
@@ -40,14 +41,14 @@ Cadc held 0 1p
 .control
 set num_threads=1
 save i(vdda) i(vddd) v(ready)
-tran 10n 110u
+tran 10n 76u
 let supply = -i(vdda) - i(vddd)
-meas tran sleep_a avg supply from=20u to=40u
-meas tran active_a avg supply from=95u to=110u
+meas tran sleep_a avg supply from=10u to=20u
+meas tran active_a avg supply from=50u to=70u
 meas tran ready_at when v(ready)=0.6 rise=1
 let sleep_ua = sleep_a*1e6
 let active_ua = active_a*1e6
-let ready_us = (ready_at - 40u)*1e6
+let ready_us = (ready_at - 20.3u)*1e6
 echo "ready_us = $&ready_us"
 echo "sleep_ua = $&sleep_ua"
 echo "active_ua = $&active_ua"
