@@ -19,9 +19,9 @@ Rtest vtest_source vtest 1k
 * The clock comes through 1 kohm: behind 100 ohm the kit's cells stopped ngspice with a timestep too small.
 Vclk clk_source 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u)
 Rclk clk_source clk 1k
-Vrst rst_source 0 pwl(0 0 2u 0 2.005u {vddd})
+Vrst rst_source 0 pwl(0 0 1u 0 1.005u {vddd})
 Rrst rst_source rst_n 1k
-Ven en_source 0 pwl(0 0 20.3u 0 20.305u {vddd})
+Ven en_source 0 pwl(0 0 5.3u 0 5.305u {vddd})
 Ren en_source en 1k
 Rtmode0 tmode0 0 1k
 Rtmode1 tmode1 0 1k
@@ -40,17 +40,29 @@ Cadc held 0 1p
 
 .control
 set num_threads=1
-save i(vdda) i(vddd) v(ready)
-tran 10n 76u
+save i(vdda) i(vddd) v(vdda) v(xdut.pwr)
+* The gate netlist costs seconds of CPU at every awake clock edge, so the run stops after the active
+* window. Sleep: two whole clock cycles after reset, clock running, en low. Active: five whole cycles in
+* PRECHARGE, about 5 us after pwr rises. No block changes its bias between the awake states (the
+* switches draw no static current), so PRECHARGE draws what SETTLE and HOLD draw, apart from the
+* clocked logic, which runs its counter in each of them.
+tran 10n 17u
 let supply = -i(vdda) - i(vddd)
-meas tran sleep_a avg supply from=10u to=20u
-meas tran active_a avg supply from=50u to=70u
-meas tran ready_at when v(ready)=0.6 rise=1
+let half = v(vdda)[0]/2
+let pwr_at = -1
+meas tran pwr_at when v(xdut.pwr)=$&half rise=1
+meas tran sleep_a avg supply from=2.75u to=4.75u
+meas tran active_a avg supply from=11.75u to=16.75u
 let sleep_ua = sleep_a*1e6
 let active_ua = active_a*1e6
-let ready_us = (ready_at - 20.3u)*1e6
-echo "ready_us = $&ready_us"
 echo "sleep_ua = $&sleep_ua"
-echo "active_ua = $&active_ua"
+* The active figure stands only if the shifted pwr rose within three cycles of en, before the window.
+if (pwr_at gt 5.3u) & (pwr_at lt 8.3u)
+  let pwr_us = (pwr_at - 5.3u)*1e6
+  echo "pwr_us = $&pwr_us"
+  echo "active_ua = $&active_ua"
+else
+  echo "power: pwr did not rise within three cycles of en, so no active figure"
+end
 .endc
 .end

@@ -60,6 +60,7 @@ meas tran short_plus find v(held) at=354u
 meas tran short_plus_atb find v(atb) at=354u
 meas tran short_plus_out find v(xdut.out) at=354u
 meas tran short_minus find v(held) at=444u
+* meas keeps seven significant digits, so each difference below resolves 0.1 uV on a 1.6 V node
 let tm_vtest_coupling_mv = (moved - normal)*1e3
 let tm_step_mv = (step - normal)*1e3
 let tm_step_atb_error_mv = (step_atb - step)*1e3

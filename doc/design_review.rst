@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who were given only
-the requirements and the plan. They worked concrete cases through it and reported faults that they
-could show. A second reading of the plan and the specification later added four cases (rows 8 to 11).
+The plan's review worked concrete cases through the plan with only the specification beside it and
+kept the faults it could show (rows 1 to 7). A second reading of the plan and the specification, with
+nothing simulated, added four cases (rows 8 to 11); each held for the plan and is fixed as below.
 Each row below gives the failing case, its severity, the fix and the test or run that covers it.
 
 .. list-table::
@@ -50,7 +50,7 @@ Each row below gives the failing case, its severity, the fix and the test or run
      - In step mode inj and track fall together, and the plate's return moves the held step by half.
      - minor
      - inj stays 1 through HOLD and returns to vcm only in SLEEP.
-     - sequencer directed tests; the step mode on transistors is row 11.
+     - sequencer directed tests (step); test_modes bench, row tm_step.
    * - 7
      - tmode and atb_sel moved while ready is high dump the idle test bus onto held.
      - minor
@@ -80,5 +80,7 @@ Each row below gives the failing case, its severity, the fix and the test or run
      - No bench runs the short or step test mode on transistors, so swapped inj lines or a dead input
        short pass every row.
      - serious
-     - A transistor bench of the test modes.
-     - not built yet (listed in signoff/pending).
+     - A transistor bench wakes the whole circuit in normal, step and short modes and moves vtest
+       during a normal wake-up.
+     - test_modes bench, rows tm_step (sign and size), tm_short_rejection, tm_vtest_coupling,
+       tm_step_atb and tm_short_atb.

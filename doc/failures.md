@@ -60,3 +60,25 @@ simulations in ngspice unless an entry says otherwise.
   node. The d_cosim chain never failed, because only ten buffers switch there. A 20 ns clock edge, looser
   tolerances, gmin and maxord did not help. cshunt = 1e-16 (0.1 fF on every node) did. The clock also
   moved from 100 ohm to 1 kohm, which is closer to a small clock buffer and removed one of the failures.
+- **Timestep too small in the long power run.** With the gate netlist awake, the power run over 76 us
+  stopped with timestep too small 1 to 2 ns into a clock edge in SETTLE (57.5 us at tt after 13 minutes,
+  22.5 us at fast_hot), where only the counter switches. In scratch runs at tt, cshunt = 1e-15, trap,
+  reltol = 1e-3, abstol = 1e-13, itl4 = 100 and a kit clock buffer in front of clk each failed at another
+  edge; a 2 ns step limit with trtol = 1 ran through 35 us but took 21 minutes. The cause was not found.
+  The power bench now ends at 17 us, after five awake cycles in PRECHARGE, and runs through at tt and
+  fast_hot in 5 to 7 minutes (`signoff sim` of the power bench, schematic). A bench that meets this
+  again gets no figure and fails, as a time-out or a stopped run does.
+
+## Sleep current
+
+- **Standard-cell leakage alone exceeds the sleep bar at fast_hot.** The plan gave the clock-gated
+  sequencer 0.3 uA. The power bench at fast_hot (ff, 3.6 V, 1.32 V, 125 C; `signoff sim` of the power
+  bench, schematic) read 3.22 uA in all, of which 3.18 uA from vddd and 0.047 uA from vdda. The gate
+  netlist alone in sleep (a scratch deck at fast_hot, schematic) drew 3.12 uA with the clock running and
+  2.68 uA with it stopped, so leakage of the 91 kit cells is most of it; the Liberty file's leakage at
+  slow, 1.08 V and 125 C puts 62 % of it in the 24 flops. The clock gate works. Scaling these figures
+  (not simulated), a sequencer cut to the 15 flops that hold state, count and synchronisers would still
+  draw about 2 uA. Not fixed yet: the fix is to cut the
+  supply of the awake logic in SLEEP (a header switch with isolated outputs, keeping only the en
+  synchroniser and the clock gate on vddd), an architecture change that gets its own review. The row
+  sleep stays in signoff/pending with its figure.
