@@ -57,6 +57,11 @@ The project's own test-mode rows (S1, schematic): the step in step mode is -19.1
 (-51.1 dB worst, slow_cold), and moving vtest by 1 V in a normal wake-up moves held by less than 0.1 uV,
 the resolution of the measure.
 
+What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints. In run
+S1, signoff also notes that the operating points of the chain, power and test_modes benches converged
+only by ngspice's transient fallback; their figures are taken after microseconds of transient, and the
+power-up state of the level shifters in that fallback has not been examined yet.
+
 ## Running it
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Yosys, Python 3 with NumPy and pytest, the
@@ -73,7 +78,8 @@ signoff sim signoff/khobridge.toml chain --corner tt
 ```
 
 `make test` is what CI runs before `signoff run signoff/khobridge.toml`. `.ci/run` does both and prints
-`signoff/pending`. `make tables` writes the gm/ID and driver delay tables that the sizes cite.
+`signoff/pending`. On this machine's 8 cores, `.ci/run` on a clean clone with an empty HOME took 7 minutes
+7 seconds on 2026-12-25 (427 s, ending SIGNOFF OPEN). `make tables` writes the gm/ID and driver delay tables that the sizes cite.
 
 ## Repository
 
