@@ -13,6 +13,8 @@ PORTS = [
     "pwr", "cf_vcm", "cf_sum", "track", "inj", "in_short", "atb_out", "atb_held", "sample", "ready",
     "vddd", "vss",
 ]
+INPUTS = PORTS[:7]
+OUTPUTS = PORTS[7:-2]
 SUPPLIES = {"VDD": "vddd", "VSS": "vss"}
 WIRE_BASE_FF = 1.0      # estimated routing load of a net before placement
 WIRE_PIN_FF = 0.5       # and for each pin it reaches
@@ -103,7 +105,7 @@ def net_names(module, ports):
 
 def build(module, kit_ports):
     ports, order = port_bits(module)
-    expected = PORTS[:-2]
+    expected = INPUTS + OUTPUTS
     if order != expected:
         raise NetlistError(f"netlist ports {' '.join(order)} differ from {' '.join(expected)}")
     names = net_names(module, ports)
@@ -142,9 +144,9 @@ def build(module, kit_ports):
             pins[names[bit]] = pins.get(names[bit], 0) + 1
         lines.append(f"x{count} {' '.join(nodes)} {kind}")
 
-    inputs = {bit for bit, label in ports.items() if label in PORTS[:7]}
+    inputs = {bit for bit, label in ports.items() if label in INPUTS}
     for bit, label in ports.items():
-        if label not in PORTS[:7] and bit not in driven:
+        if label in OUTPUTS and bit not in driven:
             raise NetlistError(f"output {label} is driven by no cell")
     for instance, cell in module["cells"].items():
         for pin, bits in cell.get("connections", {}).items():
