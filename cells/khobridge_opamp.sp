@@ -20,12 +20,14 @@ XM6 out first vss vss sg13_hv_nmos w=100u l=1u ng=10             ; gm/ID 9 at 20
 
 * COMPENSATION
 * Cc is four equal plates so that the layout can tile it. Their bottom plates face the output,
-* the low-impedance side.
-XRZ first comp vss rppd w=2u l=8.2u                              ; 1.1 kohm, zero near p2 with 40 pF
-XCC1 comp out cap_cmim w=89u l=89u                                ; 4 x 11.9 pF, GBW 2.8 MHz at gm 830 uS
-XCC2 comp out cap_cmim w=89u l=89u
-XCC3 comp out cap_cmim w=89u l=89u
-XCC4 comp out cap_cmim w=89u l=89u
+* the low-impedance side. Rz puts the zero below p2, and with Cc sets the pre-charge loop (noise gain 11,
+* pair capacitance against Rf parallel Rin), whose margin was 56 degrees at sf, 3.6 V, -40 C with low
+* passives before; 1.1 kohm and 47.6 pF left it there.
+XRZ first comp vss rppd w=2u l=14u                               ; 1.9 kohm, LHP zero near 1.5 MHz
+XCC1 comp out cap_cmim w=105u l=105u                              ; 4 x 16.5 pF, GBW 2.2 MHz at gm 830 uS
+XCC2 comp out cap_cmim w=105u l=105u
+XCC3 comp out cap_cmim w=105u l=105u
+XCC4 comp out cap_cmim w=105u l=105u
 
 * POWER DOWN
 XMPU ibias pwr vdda vdda sg13_hv_pmos w=2u l=0.4u                ; bias line to vdda, tail and XM7 off

@@ -1,7 +1,8 @@
 """Integrate an output noise density from ngspice's .noise and add the hold capacitor's kT/C.
 
-python3 -m khobridge.noise SPECTRUM --from 1 --to 1e6 [--ktc-pf 10 --temp 27] [--name noise_uv]
-SPECTRUM is what `wrdata FILE onoise_spectrum` writes (frequency, density in V/rtHz).
+python3 -m khobridge.noise SPECTRUM --from 1 --to 1e6 [--ktc-pf 10 | --ktc-pf-file FILE] [--temp 27]
+SPECTRUM is what `wrdata FILE onoise_spectrum` writes (frequency, density in V/rtHz). FILE holds the hold
+capacitance in pF as one number, as the noise bench writes it from the kit's model at the corner.
 """
 
 import argparse
@@ -73,15 +74,42 @@ def held_noise_uv(frequency, density, f_low, f_high, hold_capacitance=None, temp
     return math.sqrt(v2) * 1e6
 
 
+def read_capacitance_pf(path):
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise ValueError(f"cannot read the hold capacitance from {path}: {error.strerror}")
+    fields = text.split()
+    if len(fields) != 1:
+        raise ValueError(f"{path} must hold one number, the hold capacitance in pF, not {len(fields)} fields")
+    try:
+        value = float(fields[0])
+    except ValueError:
+        raise ValueError(f"{path}: {fields[0]!r} is not a capacitance in pF")
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{path}: hold capacitance {value} pF is not positive")
+    return value
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("spectrum")
     parser.add_argument("--from", dest="f_low", type=float, required=True)
     parser.add_argument("--to", dest="f_high", type=float, required=True)
     parser.add_argument("--ktc-pf", type=float, default=None, help="hold capacitance whose kT/C is added")
+    parser.add_argument("--ktc-pf-file", default=None, help="file holding the hold capacitance in pF")
     parser.add_argument("--temp", type=float, default=None, help="temperature in C (default SIGNOFF_TEMP)")
     parser.add_argument("--name", default="noise_uv")
     arguments = parser.parse_args(argv)
+
+    if arguments.ktc_pf is not None and arguments.ktc_pf_file is not None:
+        parser.error("give --ktc-pf or --ktc-pf-file, not both")
+    if arguments.ktc_pf_file is not None:
+        try:
+            arguments.ktc_pf = read_capacitance_pf(arguments.ktc_pf_file)
+        except ValueError as error:
+            print(f"noise: {error}", file=sys.stderr)
+            return 2
 
     temp = arguments.temp
     if temp is None and arguments.ktc_pf is not None:

@@ -102,3 +102,36 @@ def test_band_outside_spectrum_fails():
 def test_negative_density_fails():
     with pytest.raises(ValueError, match="negative"):
         noise.integrate_v2([1, 10], [1e-9, -1e-9], 1, 10)
+
+
+def test_capacitance_file_sets_ktc(tmp_path, capsys):
+    path = write_spectrum(tmp_path / "s.txt", np.logspace(0, 6, 7), np.full(7, 10e-9))
+    (tmp_path / "chold.txt").write_text("5.0\n")
+    assert noise.main([str(path), "--from", "1", "--to", "1e6", "--ktc-pf-file", str(tmp_path / "chold.txt"),
+                       "--temp", "27"]) == 0
+    value = float(capsys.readouterr().out.split(" = ")[1])
+    assert value == pytest.approx(math.hypot(10.0, 20.35 * math.sqrt(2)), abs=0.02)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "one number"),
+    ("10 pF\n", "one number"),
+    ("ten\n", "not a capacitance"),
+    ("-10\n", "not positive"),
+    ("0\n", "not positive"),
+])
+def test_garbled_capacitance_file_fails(tmp_path, capsys, text, message):
+    path = write_spectrum(tmp_path / "s.txt", np.logspace(0, 6, 7), np.full(7, 10e-9))
+    (tmp_path / "chold.txt").write_text(text)
+    assert noise.main([str(path), "--from", "1", "--to", "1e6", "--ktc-pf-file", str(tmp_path / "chold.txt"),
+                       "--temp", "27"]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert message in captured.err
+
+
+def test_missing_capacitance_file_fails(tmp_path, capsys):
+    path = write_spectrum(tmp_path / "s.txt", np.logspace(0, 6, 7), np.full(7, 10e-9))
+    assert noise.main([str(path), "--from", "1", "--to", "1e6", "--ktc-pf-file", str(tmp_path / "none.txt"),
+                       "--temp", "27"]) == 2
+    assert "cannot read the hold capacitance" in capsys.readouterr().err
