@@ -1,13 +1,17 @@
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all test pytest passives-check tables clean
+.PHONY: all test pytest passives-check tables layout layout-rules layout-plot crossings clean
 
-all: seq-gates seq-cosim
+LAYOUT_CELLS := khobridge_opamp khobridge_passives
+LAYOUT_GDS   := $(LAYOUT_CELLS:%=build/layout/%.gds)
+CROSSING_BENCHES := bias_start opamp_ol loop sh_pedestal switches_ron mux_ron level_shift
+
+all: seq-gates seq-cosim layout
 
 include mk/seq.mk
 
-test: all pytest passives-check seq-test
+test: all pytest passives-check seq-test layout-rules
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -17,6 +21,25 @@ passives-check:
 
 cells/khobridge_passives.sp: khobridge/passives.py
 	$(PYTHON) -m khobridge.passives
+
+# DRAWN CORE
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS) &: layout/core.py layout/kit.py layout/opamp.py layout/passives.py cells/khobridge_opamp.sp cells/khobridge_passives.sp
+	$(PYTHON) -m layout.core --out build/layout
+
+layout-rules: $(LAYOUT_GDS)
+	$(PYTHON) -m layout.rules $^
+
+layout-plot: $(LAYOUT_GDS)
+	$(PYTHON) -m layout.plot $^ -o doc/layout.png
+
+# CROSSINGS
+# The block benches at every crossing of the specification's ranges, outside CI; doc/crossings.md
+# records the last run.
+crossings: $(LAYOUT_GDS) seq-gates
+	$(PYTHON) -m khobridge.crossings --check
+	for bench in $(CROSSING_BENCHES); do signoff sim sweeps/crossings.toml $$bench || exit 1; done
 
 tables:
 	$(PYTHON) -m khobridge.tables --corner tt

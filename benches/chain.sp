@@ -3,22 +3,22 @@ khobridge chain: two wake-ups at +100 mV and -100 mV with the sequencer in d_cos
 .include $ROOT/cells/khobridge.sp
 .include $ROOT/benches/khobridge_sequencer_cosim.inc
 
-* SUPPLIES
-Vdda vdda 0 {vdd}
-Vddd vddd 0 {vddd}
+* SUPPLIES FROM 0 V, VDDA FIRST
+Vdda vdda 0 pwl(0 0 1u 0 3u {vdd})
+Vddd vddd 0 pwl(0 0 4u 0 5u {vddd})
 
-* COMMON MODE AND BRIDGE
-Vcm vcm_source 0 {vdd/2}
+* COMMON MODE AND BRIDGE, UP WITH VDDA
+Vcm vcm_source 0 pwl(0 0 1u 0 3u {vdd/2})
 Rcm vcm_source vcm 100
-Vbridge bridge 0 pwl(0 {vdd/2+0.1} 180u {vdd/2+0.1} 181u {vdd/2-0.1})
+Vbridge bridge 0 pwl(0 0 1u 0 3u {vdd/2+0.1} 180u {vdd/2+0.1} 181u {vdd/2-0.1})
 Rbridge bridge vin 1k
-Vtest vtest_source 0 {vdd/2}
+Vtest vtest_source 0 pwl(0 0 1u 0 3u {vdd/2})
 Rtest vtest_source vtest 1k
 
 * CLOCK AND PINS FROM THE CHIP, 5 NS EDGES
 Vclk clk_source 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u)
 Rclk clk_source clk 1k
-Vrst rst_source 0 pwl(0 0 2u 0 2.005u {vddd})
+Vrst rst_source 0 pwl(0 0 6u 0 6.005u {vddd})
 Rrst rst_source rst_n 1k
 Ven en_source 0 pwl(0 0 10u 0 10.005u {vddd} 170u {vddd} 170.005u 0 190u 0 190.005u {vddd} 350u {vddd} 350.005u 0)
 Ren en_source en 1k
@@ -49,8 +49,14 @@ Radc_reset adc_reset_source adc_reset 100
 
 .control
 set num_threads=1
-save v(en) v(sample) v(ready) v(held) v(xdut.out) v(xdut.bias_good)
+set t_up = 5u
+set t_en = 10u
+save v(en) v(sample) v(ready) v(held) v(xdut.out) v(xdut.bias_good) v(vdda) v(bias_good_l)
+save v(xdut.pwr) v(xdut.cf_vcm) v(xdut.cf_sum) v(xdut.track) v(xdut.inj) v(xdut.in_short) v(xdut.atb_out)
+save v(xdut.atb_held) v(xdut.pwr_b) v(xdut.cf_vcm_b) v(xdut.cf_sum_b) v(xdut.track_b) v(xdut.inj_b)
+save v(xdut.in_short_b) v(xdut.atb_out_b) v(xdut.atb_held_b)
 tran 20n 360u
 wrdata chain.txt v(en) v(sample) v(ready) v(held) v(xdut.out)
+source $ROOT/benches/shifter_sleep.inc
 .endc
 .end

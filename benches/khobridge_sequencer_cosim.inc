@@ -6,9 +6,10 @@ Ain [clk rst_n en tmode0 tmode1 atb_sel bias_good]
 + [d_clk d_rst_n d_en d_tmode0 d_tmode1 d_atb_sel d_bias_good] seq_threshold
 .model seq_threshold adc_bridge in_low={vddd/2} in_high={vddd/2}
 
-* SEQUENCER
-* The RTL runs in Icarus from the file that make seq-cosim builds. The first node of each list is
-* the most significant bit of the module's vector.
+* POWER CONTROL AND SEQUENCER
+* Both modules run as RTL in one Icarus instance, from the file that make seq-cosim builds. The
+* switched rail is not modelled here. The first node of each list is the most significant bit of the
+* module's vector.
 Aseq [d_clk d_rst_n d_en d_tmode0 d_tmode1 d_atb_sel d_bias_good]
 + [d_pwr d_cf_vcm d_cf_sum d_track d_inj d_in_short d_atb_out d_atb_held d_sample d_ready] seq_rtl
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/khobridge_sequencer_cosim.vvp"]

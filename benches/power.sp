@@ -1,35 +1,76 @@
-khobridge supply current asleep with the clock running, then awake, with the sequencer on the kit's cells
+khobridge supply current asleep, awake and asleep again, with the logic on the kit's cells behind the header
 .include $ROOT/cells/khobridge_filter.sp
 .include $ROOT/cells/khobridge.sp
+.include $ROOT/build/seq/khobridge_power_control_gates.sp
 .include $ROOT/build/seq/khobridge_sequencer_gates.sp
 
-* SUPPLIES
-Vdda vdda 0 {vdd}
-Vddd vddd 0 {vddd}
+* SUPPLIES FROM 0 V, VDDD FIRST
+Vdda vdda 0 pwl(0 0 3u 0 5u {vdd})
+Vddd vddd 0 pwl(0 0 1u 0 2u {vddd})
 
-* COMMON MODE, BRIDGE AND TEST VOLTAGE
-Vcm vcm_source 0 {vdd/2}
+* COMMON MODE, BRIDGE AND TEST VOLTAGE, UP WITH VDDA
+Vcm vcm_source 0 pwl(0 0 3u 0 5u {vdd/2})
 Rcm vcm_source vcm 100
-Vbridge bridge 0 {vdd/2+0.1}
+Vbridge bridge 0 pwl(0 0 3u 0 5u {vdd/2+0.1})
 Rbridge bridge vin 1k
-Vtest vtest_source 0 {vdd/2}
+Vtest vtest_source 0 pwl(0 0 3u 0 5u {vdd/2})
 Rtest vtest_source vtest 1k
 
 * CLOCK AND PINS FROM THE CHIP, 5 NS EDGES
-* The clock comes through 1 kohm: behind 100 ohm the kit's cells stopped ngspice with a timestep too small.
-Vclk clk_source 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u)
+* The clock starts once vddd is up and comes through 1 kohm. It is written out every 0.2 ns through each
+* edge and 0.4 ns past it, one period repeated, because ngspice stopped with a timestep too small at
+* one edge or another of the kit's flops when it could step over an edge (see the design failure
+* notes). The points only bound the step there; the waveform is the 5 ns trapezoid. en is written out
+* in the same way.
+Vclk clk_source 0 pwl(
++ 0.0000u 0 2.4995u 0 2.4997u 0 2.4999u 0 2.5001u {0.02*vddd} 2.5003u {0.06*vddd}
++ 2.5005u {0.1*vddd} 2.5007u {0.14*vddd} 2.5009u {0.18*vddd} 2.5011u {0.22*vddd} 2.5013u {0.26*vddd} 2.5015u {0.3*vddd}
++ 2.5017u {0.34*vddd} 2.5019u {0.38*vddd} 2.5021u {0.42*vddd} 2.5023u {0.46*vddd} 2.5025u {0.5*vddd} 2.5027u {0.54*vddd}
++ 2.5029u {0.58*vddd} 2.5031u {0.62*vddd} 2.5033u {0.66*vddd} 2.5035u {0.7*vddd} 2.5037u {0.74*vddd} 2.5039u {0.78*vddd}
++ 2.5041u {0.82*vddd} 2.5043u {0.86*vddd} 2.5045u {0.9*vddd} 2.5047u {0.94*vddd} 2.5049u {0.98*vddd} 2.5051u {vddd}
++ 2.5053u {vddd} 2.5055u {vddd} 2.9995u {vddd} 2.9997u {vddd} 2.9999u {vddd} 3.0001u {0.98*vddd}
++ 3.0003u {0.94*vddd} 3.0005u {0.9*vddd} 3.0007u {0.86*vddd} 3.0009u {0.82*vddd} 3.0011u {0.78*vddd} 3.0013u {0.74*vddd}
++ 3.0015u {0.7*vddd} 3.0017u {0.66*vddd} 3.0019u {0.62*vddd} 3.0021u {0.58*vddd} 3.0023u {0.54*vddd} 3.0025u {0.5*vddd}
++ 3.0027u {0.46*vddd} 3.0029u {0.42*vddd} 3.0031u {0.38*vddd} 3.0033u {0.34*vddd} 3.0035u {0.3*vddd} 3.0037u {0.26*vddd}
++ 3.0039u {0.22*vddd} 3.0041u {0.18*vddd} 3.0043u {0.14*vddd} 3.0045u {0.1*vddd} 3.0047u {0.06*vddd} 3.0049u {0.02*vddd}
++ 3.0051u 0 3.0053u 0 3.0055u 0 3.4995u 0)
++ r=2.4995u
 Rclk clk_source clk 1k
-Vrst rst_source 0 pwl(0 0 1u 0 1.005u {vddd})
+Vrst rst_source 0 pwl(0 0 3u 0 3.005u {vddd})
 Rrst rst_source rst_n 1k
-Ven en_source 0 pwl(0 0 5.3u 0 5.305u {vddd})
+Ven en_source 0 pwl(
++ 0 0 10.2995u 0 10.2997u 0 10.2999u 0 10.3001u {0.02*vddd} 10.3003u {0.06*vddd}
++ 10.3005u {0.1*vddd} 10.3007u {0.14*vddd} 10.3009u {0.18*vddd} 10.3011u {0.22*vddd} 10.3013u {0.26*vddd} 10.3015u {0.3*vddd}
++ 10.3017u {0.34*vddd} 10.3019u {0.38*vddd} 10.3021u {0.42*vddd} 10.3023u {0.46*vddd} 10.3025u {0.5*vddd} 10.3027u {0.54*vddd}
++ 10.3029u {0.58*vddd} 10.3031u {0.62*vddd} 10.3033u {0.66*vddd} 10.3035u {0.7*vddd} 10.3037u {0.74*vddd} 10.3039u {0.78*vddd}
++ 10.3041u {0.82*vddd} 10.3043u {0.86*vddd} 10.3045u {0.9*vddd} 10.3047u {0.94*vddd} 10.3049u {0.98*vddd} 10.3051u {vddd}
++ 10.3053u {vddd} 10.3055u {vddd} 10.3057u {vddd} 10.3059u {vddd} 23.2995u {vddd} 23.2997u {vddd}
++ 23.2999u {vddd} 23.3001u {0.98*vddd} 23.3003u {0.94*vddd} 23.3005u {0.9*vddd} 23.3007u {0.86*vddd} 23.3009u {0.82*vddd}
++ 23.3011u {0.78*vddd} 23.3013u {0.74*vddd} 23.3015u {0.7*vddd} 23.3017u {0.66*vddd} 23.3019u {0.62*vddd} 23.3021u {0.58*vddd}
++ 23.3023u {0.54*vddd} 23.3025u {0.5*vddd} 23.3027u {0.46*vddd} 23.3029u {0.42*vddd} 23.3031u {0.38*vddd} 23.3033u {0.34*vddd}
++ 23.3035u {0.3*vddd} 23.3037u {0.26*vddd} 23.3039u {0.22*vddd} 23.3041u {0.18*vddd} 23.3043u {0.14*vddd} 23.3045u {0.1*vddd}
++ 23.3047u {0.06*vddd} 23.3049u {0.02*vddd} 23.3051u 0 23.3053u 0 23.3055u 0 23.3057u 0
++ 23.3059u 0)
 Ren en_source en 1k
 Rtmode0 tmode0 0 1k
+
+* STEP CONTROL AT SWITCH-ON
+* The same failure met the sequencer's rail coming up after switch_on rises at 12.5 us. This source
+* drives only its resistor, and its points bound the step to 0.2 ns for the 300 ns of the rail's rise.
+Vstep step 0 pulse(0 1m 12.5u 0.2n 0.2n 0 0.4n 750)
+Rstep step 0 1k
 Rtmode1 tmode1 0 1k
 Ratb_sel atb_sel 0 1k
 
-* SEQUENCER GATES AND KHOBRIDGE
-Xseq clk rst_n en tmode0 tmode1 atb_sel bias_good_l pwr_l cf_vcm_l cf_sum_l track_l inj_l in_short_l
-+ atb_out_l atb_held_l sample ready vddd 0 khobridge_sequencer_gates
+* POWER CONTROL ON VDDD, SEQUENCER ON VDDD_SEQ
+Xcontrol clk rst_n en seq_pwr seq_cf_vcm seq_cf_sum seq_track seq_inj seq_in_short seq_atb_out seq_atb_held
++ seq_sample seq_ready en_sync seq_clk seq_rst_n switch_on_b live pwr_l cf_vcm_l cf_sum_l track_l inj_l
++ in_short_l atb_out_l atb_held_l sample ready vddd 0 khobridge_power_control_gates
+Xswitch vddd vddd_seq switch_on_b 0 khobridge_logic_switch
+Xseq seq_clk seq_rst_n en_sync tmode0 tmode1 atb_sel bias_good_l seq_pwr seq_cf_vcm seq_cf_sum seq_track
++ seq_inj seq_in_short seq_atb_out seq_atb_held seq_sample seq_ready vddd_seq 0 khobridge_sequencer_gates
+
+* KHOBRIDGE
 Xdut vdda vddd 0 vin vcm vtest held atb pwr_l cf_vcm_l cf_sum_l track_l inj_l in_short_l atb_out_l
 + atb_held_l bias_good_l khobridge
 
@@ -37,32 +78,76 @@ Xdut vdda vddd 0 vin vcm vtest held atb pwr_l cf_vcm_l cf_sum_l track_l inj_l in
 Xatb_bus atb 0 cap_cmim w=57.7u l=57.7u
 Catb_tester atb 0 22p
 Cadc held 0 1p
+Csample sample 0 1p
+Cready ready 0 1p
 
 .control
 set num_threads=1
-save i(vdda) i(vddd) v(vdda) v(xdut.pwr)
-* The gate netlist costs seconds of CPU at every awake clock edge, so the run stops after the active
-* window. Sleep: two whole clock cycles after reset, clock running, en low. Active: five whole cycles in
-* PRECHARGE, about 5 us after pwr rises. No block changes its bias between the awake states (the
-* switches draw no static current), so PRECHARGE draws what SETTLE and HOLD draw, apart from the
-* clocked logic, which runs its counter in each of them.
-tran 10n 17u
+set t_up = 5u
+set t_en = 10.3u
+save i(vdda) i(vddd) v(vdda) v(vddd) v(vddd_seq) v(switch_on_b) v(clk) v(live) v(bias_good_l)
+save v(xdut.pwr) v(xdut.cf_vcm) v(xdut.cf_sum) v(xdut.track) v(xdut.inj) v(xdut.in_short) v(xdut.atb_out)
+save v(xdut.atb_held) v(xdut.pwr_b) v(xdut.cf_vcm_b) v(xdut.cf_sum_b) v(xdut.track_b) v(xdut.inj_b)
+save v(xdut.in_short_b) v(xdut.atb_out_b) v(xdut.atb_held_b)
+
+* The gate netlist costs seconds of CPU at every awake clock edge, and a long awake run stopped with a
+* timestep too small (see the design failure notes), so the run holds en for 13 us only. en_sync rises
+* at 11.5 us, switch_on at 12.5 us and live at 13.5 us; en_sync falls at 24.5 us, live at 25.5 us and
+* switch_on at 26.5 us.
+tran 10n 33u
+
+* SLEEP, BEFORE THE FIRST WAKE-UP AND AFTER ONE
+* Three whole clock cycles each, with the clock running and en low: supplies up at 5 us, and the rail
+* off for three cycles after switch_on falls.
 let supply = -i(vdda) - i(vddd)
-let half = v(vdda)[0]/2
+meas tran sleep_first avg supply from=6.5u to=9.5u
+meas tran sleep_after avg supply from=29.5u to=32.5u
+let sleep_ua = sleep_first*1e6
+echo "sleep_ua = $&sleep_ua"
+let sleep_ua = sleep_after*1e6
+echo "sleep_ua = $&sleep_ua"
+
+* SWITCHED RAIL
+* Rise from switch_on_b falling through half of vddd to vddd_seq at 0.95 of vddd, and the lowest
+* vddd_seq from live rising to live falling, which takes in every awake clock edge.
+let vddd_final = v(vddd)[length(v(vddd))-1]
+let half_vddd = vddd_final/2
+let rail_good = 0.95*vddd_final
+let switch_at = -1
+let rail_at = -1
+let live_at = -1
+meas tran switch_at when v(switch_on_b)=$&half_vddd fall=1 from=10u
+meas tran rail_at when v(vddd_seq)=$&rail_good rise=1 from=10u
+meas tran live_at when v(live)=$&half_vddd rise=1 from=10u
+if (switch_at lt 12u) | (rail_at lt switch_at) | (live_at lt switch_at)
+  echo "power: switch_on, the rail or live did not rise after en"
+  quit 1
+end
+let rail_up_us = (rail_at - switch_at)*1e6
+echo "rail_up_us = $&rail_up_us"
+let awake = (time ge live_at) * (time le 25.4u)
+let rail_min_ratio = vecmin(v(vddd_seq)/vddd_final*awake + 10*(1 - awake))
+echo "rail_min_ratio = $&rail_min_ratio"
+
+* WAKE-UP TO PWR
+let half = v(vdda)[length(v(vdda))-1]/2
 let pwr_at = -1
 meas tran pwr_at when v(xdut.pwr)=$&half rise=1
-meas tran sleep_a avg supply from=2.75u to=4.75u
-meas tran active_a avg supply from=11.75u to=16.75u
-let sleep_ua = sleep_a*1e6
-let active_ua = active_a*1e6
-echo "sleep_ua = $&sleep_ua"
-* The active figure stands only if the shifted pwr rose within three cycles of en, before the window.
-if (pwr_at gt 5.3u) & (pwr_at lt 8.3u)
-  let pwr_us = (pwr_at - 5.3u)*1e6
-  echo "pwr_us = $&pwr_us"
-  echo "active_ua = $&active_ua"
-else
-  echo "power: pwr did not rise within three cycles of en, so no active figure"
+if (pwr_at lt 10.3u) | (pwr_at gt 16.3u)
+  echo "power: pwr did not rise within six cycles of en"
+  quit 1
 end
+let pwr_us = (pwr_at - 10.3u)*1e6
+echo "pwr_us = $&pwr_us"
+
+* ACTIVE
+* Four whole cycles in PRECHARGE, from about 4 us after pwr rises. No block changes its bias between
+* the awake states (the switches draw no static current), so PRECHARGE draws what SETTLE and HOLD draw,
+* apart from the clocked logic, which runs its counter in each of them.
+meas tran active_a avg supply from=18.75u to=22.75u
+let active_ua = active_a*1e6
+echo "active_ua = $&active_ua"
+
+source $ROOT/benches/shifter_sleep.inc
 .endc
 .end

@@ -47,11 +47,12 @@ meas tran ready_at when v(ready)=v(half) rise=1
 meas tran precharge_end when v(cf_vcm)=v(half) fall=1
 let later = time gt (ready_at + 50n)
 let ready_low = vecmin(v(ready) * later + 10 * (1 - later))
+let half_level = v(half)[0]
 if pwr_at gt 20.3u
   let pwr_us = (pwr_at - 20.3u) * 1e6
   echo "seq_cosim_pwr_us = $&pwr_us"
 end
-if (ready_at gt 20.3u) & (ready_low gt v(half)[0])
+if (ready_at gt 20.3u) & (ready_low gt half_level)
   let ready_us = (ready_at - 20.3u) * 1e6
   echo "ready_us = $&ready_us"
 else

@@ -1,9 +1,13 @@
-khobridge sequencer gate netlist on transistors: wake-up and sleep current
+khobridge power control and sequencer gate netlists on transistors: wake-up and sleep current
 
+.include $ROOT/build/seq/khobridge_power_control_gates.sp
 .include $ROOT/build/seq/khobridge_sequencer_gates.sp
 
 * SUPPLY AND PINS
+* This block bench has no header: vddd_seq is tied to vddd through a 0 V source that reads the
+* sequencer's own current, so the sequencer leaks here in SLEEP as well.
 Vddd vddd 0 {vddd}
+Vseq_rail vddd vddd_seq 0
 Vss vss 0 0
 Vhalf half 0 {vddd/2}
 
@@ -19,8 +23,11 @@ Rtmode1 tmode1 vss 1k
 Ratb atb_sel vss 1k
 Rbias bias_good vddd 1k
 
-Xseq clk rst_n en tmode0 tmode1 atb_sel bias_good pwr cf_vcm cf_sum track inj in_short atb_out atb_held
-+ sample ready vddd vss khobridge_sequencer_gates
+Xcontrol clk rst_n en seq_pwr seq_cf_vcm seq_cf_sum seq_track seq_inj seq_in_short seq_atb_out seq_atb_held
++ seq_sample seq_ready en_sync seq_clk seq_rst_n switch_on_b live pwr cf_vcm cf_sum track inj in_short atb_out
++ atb_held sample ready vddd vss khobridge_power_control_gates
+Xseq seq_clk seq_rst_n en_sync tmode0 tmode1 atb_sel bias_good seq_pwr seq_cf_vcm seq_cf_sum seq_track seq_inj
++ seq_in_short seq_atb_out seq_atb_held seq_sample seq_ready vddd_seq vss khobridge_sequencer_gates
 
 * level-shifter inputs and wiring
 Cpwr pwr 0 10f
@@ -39,14 +46,17 @@ Cready ready 0 10f
 
 .control
 set num_threads=1
-save v(ready) v(pwr) v(half) i(Vddd)
-tran 100n 64u
+save v(ready) v(pwr) v(half) i(Vddd) i(Vseq_rail)
+tran 100n 66u
 
 * SLEEP CURRENT
 * three whole clock cycles after reset and before en
 meas tran sleep_avg avg i(Vddd) from=3u to=6u
-let seq_sleep_na = -sleep_avg * 1e9
-echo "seq_sleep_na = $&seq_sleep_na"
+meas tran sleep_seq_avg avg i(Vseq_rail) from=3u to=6u
+let logic_sleep_na = -sleep_avg * 1e9
+let control_sleep_na = -(sleep_avg + sleep_seq_avg) * 1e9
+echo "logic_sleep_na = $&logic_sleep_na"
+echo "control_sleep_na = $&control_sleep_na"
 
 * WAKE-UP
 let pwr_at = -1
@@ -56,11 +66,12 @@ meas tran ready_at when v(ready)=v(half) rise=1
 * lowest ready after its first rise, which must stay above half the supply
 let later = time gt (ready_at + 50n)
 let ready_low = vecmin(v(ready) * later + 10 * (1 - later))
+let half_level = v(half)[0]
 if pwr_at gt 6.3u
   let pwr_us = (pwr_at - 6.3u) * 1e6
   echo "seq_pwr_us = $&pwr_us"
 end
-if (ready_at gt 6.3u) & (ready_low gt v(half)[0])
+if (ready_at gt 6.3u) & (ready_low gt half_level)
   let ready_us = (ready_at - 6.3u) * 1e6
   echo "ready_us = $&ready_us"
 else
@@ -68,7 +79,7 @@ else
 end
 
 meas tran active_avg avg i(Vddd) from=30u to=50u
-let seq_active_na = -active_avg * 1e9
-echo "seq_active_na = $&seq_active_na"
+let logic_active_na = -active_avg * 1e9
+echo "logic_active_na = $&logic_active_na"
 .endc
 .end

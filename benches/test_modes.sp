@@ -3,22 +3,22 @@ khobridge test modes on transistors: step and input short, and vtest moving in a
 .include $ROOT/cells/khobridge.sp
 .include $ROOT/benches/khobridge_sequencer_cosim.inc
 
-* SUPPLIES
-Vdda vdda 0 {vdd}
-Vddd vddd 0 {vddd}
+* SUPPLIES FROM 0 V, VDDD FIRST
+Vddd vddd 0 pwl(0 0 1u 0 2u {vddd})
+Vdda vdda 0 pwl(0 0 3u 0 5u {vdd})
 
-* COMMON MODE, BRIDGE AND TESTER
-Vcm vcm_source 0 {vdd/2}
+* COMMON MODE, BRIDGE AND TESTER, UP WITH VDDA
+Vcm vcm_source 0 pwl(0 0 3u 0 5u {vdd/2})
 Rcm vcm_source vcm 100
-Vbridge bridge 0 pwl(0 {vdd/2+0.1} 365u {vdd/2+0.1} 366u {vdd/2-0.1})
+Vbridge bridge 0 pwl(0 0 3u 0 5u {vdd/2+0.1} 365u {vdd/2+0.1} 366u {vdd/2-0.1})
 Rbridge bridge vin 1k
-Vtest vtest_source 0 pwl(0 {vdd/2+0.5} 145u {vdd/2+0.5} 146u {vdd/2-0.5} 180u {vdd/2-0.5} 181u {vdd/2+0.5})
+Vtest vtest_source 0 pwl(0 0 3u 0 5u {vdd/2+0.5} 145u {vdd/2+0.5} 146u {vdd/2-0.5} 180u {vdd/2-0.5} 181u {vdd/2+0.5})
 Rtest vtest_source vtest 1k
 
 * CLOCK AND PINS, 5 NS EDGES
 Vclk clk_source 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u)
 Rclk clk_source clk 1k
-Vrst rst_source 0 pwl(0 0 2u 0 2.005u {vddd})
+Vrst rst_source 0 pwl(0 0 3u 0 3.005u {vddd})
 Rrst rst_source rst_n 1k
 
 * WAKE-UPS: NORMAL, NORMAL WITH VTEST MOVING IN SETTLE, STEP, SHORT AT +100 MV, SHORT AT -100 MV
@@ -50,8 +50,14 @@ Cadc adc 0 1p
 
 .control
 set num_threads=1
-save v(held) v(atb) v(xdut.out)
+set t_up = 5u
+set t_en = 10u
+save v(held) v(atb) v(xdut.out) v(vdda) v(bias_good_l)
+save v(xdut.pwr) v(xdut.cf_vcm) v(xdut.cf_sum) v(xdut.track) v(xdut.inj) v(xdut.in_short) v(xdut.atb_out)
+save v(xdut.atb_held) v(xdut.pwr_b) v(xdut.cf_vcm_b) v(xdut.cf_sum_b) v(xdut.track_b) v(xdut.inj_b)
+save v(xdut.in_short_b) v(xdut.atb_out_b) v(xdut.atb_held_b)
 tran 20n 450u
+source $ROOT/benches/shifter_sleep.inc
 meas tran normal find v(held) at=84u
 meas tran moved find v(held) at=174u
 meas tran step find v(held) at=264u

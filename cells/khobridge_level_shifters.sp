@@ -57,6 +57,7 @@ Xatb_held atb_held_l atb_held atb_held_b vddd vdda vss khobridge_level_shifter_u
 XMn7 bias_good_b bias_good vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 XMp7 bias_good_b bias_good vddd vddd sg13_hv_pmos w=2u l=0.45u ng=1   ; pmos_l0.5 4.2 uA/um at 1.08 V, slow_cold
 Xinv_bias bias_good_l bias_good_b vddd vss sg13g2_inv_1
+XCdown vddd bias_good_b cap_cmim w=3.65u l=3.65u                ; 20 fF lifts bias_good_b with vddd while XMp7 is still below threshold
 XCw8 bias_good_b vss cparasitic c=2f
 XCw9 bias_good_l vss cparasitic c=5f
 .ends khobridge_level_shifters

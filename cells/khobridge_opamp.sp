@@ -34,14 +34,4 @@ XMPU ibias pwr vdda vdda sg13_hv_pmos w=2u l=0.4u                ; bias line to 
 XMPD1 first pwr_b vss vss sg13_hv_nmos w=2u l=0.45u              ; XM6 gate to vss, output floats
 XMPD2 mirror pwr_b vss vss sg13_hv_nmos w=2u l=0.45u
 
-* WIRE LOADS
-XW1 ibias vss cparasitic c=30f                                   ; bias line from khobridge_bias
-XW2 out vss cparasitic c=25f                                     ; output to the hold switch and test mux
-XW3 inn vss cparasitic c=10f
-XW4 inp vss cparasitic c=10f
-XW5 tail vss cparasitic c=15f
-XW6 first vss cparasitic c=8f
-XW7 mirror vss cparasitic c=8f
-XW8 comp vss cparasitic c=10f
-
 .ends khobridge_opamp

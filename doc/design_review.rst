@@ -4,7 +4,10 @@ Design review
 The plan's review worked concrete cases through the plan with only the specification beside it and
 kept the faults it could show (rows 1 to 7). A second reading of the plan and the specification, with
 nothing simulated, added four cases (rows 8 to 11); each held for the plan and is fixed as below.
-Each row below gives the failing case, its severity, the fix and the test or run that covers it.
+The switched logic supply changed the architecture, so it was reviewed in the same way, with the
+specification and the new plan only, and with sub-second ngspice runs of single kit cells and devices
+(rows 12 to 14). Each row below gives the failing case, its severity, the fix and the test or run
+that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -39,12 +42,14 @@ Each row below gives the failing case, its severity, the fix and the test or run
      - serious
      - bias_good from the bias generator, shifted down and synchronised. PRECHARGE ends only after its
        count and bias_good. A low bias_good returns to SLEEP from every later state.
-     - sequencer directed tests (make seq-test); the transistor run with vdda late is not built yet.
+     - sequencer directed tests (make seq-test); late_vdda bench (vddd, rst_n and en up, vdda ramping
+       40 us after en), row late_vdda_ready at every corner.
    * - 5
      - Flops clocked in SLEEP draw about 40 % of the sleep bar, and a d_cosim sequencer draws nothing.
      - serious
      - A clock gate (sg13g2_lgcp_1) stops every flop but the en synchroniser in SLEEP. Currents are
-       measured with the sequencer as its gate netlist on the kit's cells.
+       measured with the logic as its gate netlist on the kit's cells. The gate alone left 2.68 uA of
+       cell leakage at fast_hot, so the sequencer's rail is now switched off in SLEEP (rows 12 to 14).
      - power bench, rows sleep (fast_hot) and active (tt).
    * - 6
      - In step mode inj and track fall together, and the plate's return moves the held step by half.
@@ -84,3 +89,32 @@ Each row below gives the failing case, its severity, the fix and the test or run
        during a normal wake-up.
      - test_modes bench, rows tm_step (sign and size), tm_short_rejection, tm_vtest_coupling,
        tm_step_atb and tm_short_atb.
+   * - 12
+     - The header and its decoupling are sized at slow_cold, but the only bench that held them ran at
+       tt and fast_hot and printed currents only. A clock edge takes about 0.3 pC and the cells give
+       under 1 pF, so with the capacitor left out vddd_seq falls about 0.35 V at every edge and every
+       row still passes.
+     - serious
+     - 16.7 pF of thick-oxide NMOS capacitors on vddd_seq in khobridge_logic_switch (a first 10 pF
+       left 0.953 of vddd at fast_hot). The power bench runs at every corner and prints the lowest
+       vddd_seq at an awake clock edge, the rail's rise time and en to pwr at the level shifter's
+       output.
+     - power bench, rows rail_min (at least 0.95 of vddd), rail_up (at most 1 us) and pwr_delay at
+       every corner, beside sleep and active; planted fault logic_switch_no_decap (decoupling left
+       out) must fail rail_min.
+   * - 13
+     - The sleep estimate left out the running clock (0.16 to 0.25 uA of crowbar current with 5 ns
+       edges) and the decap cells that a stock flow puts into free sites (about 0.3 uA at fast_hot).
+     - minor
+     - The always-on logic is budgeted at 1.0 uA with the clock running. The power control's macro
+       takes fill cells only.
+     - power bench, row sleep at fast_hot, measured before the first wake-up and after one.
+   * - 14
+     - With the switch_on and live flops written as edge events, an en pulse of one cycle raises
+       switch_on, then live after en_sync has fallen, and the rail stays on (3.2 uA) until the next en.
+     - minor
+     - Both flops follow levels: switch_on takes en_sync or live, and live takes en_sync and switch_on.
+     - power-control directed tests in make seq-test (pulse, switch_edge, drop, reset_asleep,
+       reset_awake): en pulses of one, two and three cycles, en dropping on the switch-on edge and in
+       every state, with live and switch_on both low two edges after en_sync falls and no isolated
+       output at 1 while live is 0.

@@ -1,21 +1,28 @@
 #!/usr/bin/env python3
-"""Write the sequencer's Yosys JSON netlist as a SPICE subcircuit of kit standard cells."""
-
 import argparse
 import json
 import re
 import sys
 from pathlib import Path
 
-SUBCIRCUIT = "khobridge_sequencer_gates"
-PORTS = [
-    "clk", "rst_n", "en", "tmode0", "tmode1", "atb_sel", "bias_good",
-    "pwr", "cf_vcm", "cf_sum", "track", "inj", "in_short", "atb_out", "atb_held", "sample", "ready",
-    "vddd", "vss",
-]
-INPUTS = PORTS[:7]
-OUTPUTS = PORTS[7:-2]
-SUPPLIES = {"VDD": "vddd", "VSS": "vss"}
+CONTROLS = ["pwr", "cf_vcm", "cf_sum", "track", "inj", "in_short", "atb_out", "atb_held", "sample", "ready"]
+
+# Signal ports in the order of the RTL, then the supply and vss.
+MODULES = {
+    "khobridge_power_control": {
+        "subcircuit": "khobridge_power_control_gates",
+        "inputs": ["clk", "rst_n", "en"] + [f"seq_{name}" for name in CONTROLS],
+        "outputs": ["en_sync", "seq_clk", "seq_rst_n", "switch_on_b", "live"] + CONTROLS,
+        "supply": "vddd",
+    },
+    "khobridge_sequencer": {
+        "subcircuit": "khobridge_sequencer_gates",
+        "inputs": ["clk", "rst_n", "en_sync", "tmode0", "tmode1", "atb_sel", "bias_good"],
+        "outputs": CONTROLS,
+        "supply": "vddd_seq",
+    },
+}
+GROUND = "vss"
 WIRE_BASE_FF = 1.0      # estimated routing load of a net before placement
 WIRE_PIN_FF = 0.5       # and for each pin it reaches
 
@@ -103,9 +110,24 @@ def net_names(module, ports):
     return names
 
 
-def build(module, kit_ports):
+def ports_of(top, supply):
+    table = MODULES[top]
+    return table["inputs"], table["outputs"], table["inputs"] + table["outputs"] + [supply, GROUND]
+
+
+def check_supply(top, supply):
+    inputs, outputs, _ = ports_of(top, supply)
+    if not re.fullmatch(r"[a-z][a-z0-9_]*", supply):
+        raise NetlistError(f"supply name {supply!r} is not a plain lower-case node name")
+    if supply == GROUND or supply in inputs + outputs:
+        raise NetlistError(f"supply name {supply!r} is already a port of {top}")
+
+
+def build(module, kit_ports, top, supply):
+    inputs, outputs, _ = ports_of(top, supply)
+    supplies = {"VDD": supply, "VSS": GROUND}
     ports, order = port_bits(module)
-    expected = INPUTS + OUTPUTS
+    expected = inputs + outputs
     if order != expected:
         raise NetlistError(f"netlist ports {' '.join(order)} differ from {' '.join(expected)}")
     names = net_names(module, ports)
@@ -120,15 +142,15 @@ def build(module, kit_ports):
         connections = cell.get("connections", {})
         directions = cell.get("port_directions", {})
         order_in_kit = kit_ports[kind]
-        signals = [pin for pin in order_in_kit if pin not in SUPPLIES]
+        signals = [pin for pin in order_in_kit if pin not in supplies]
         missing = [pin for pin in signals if pin not in connections]
         extra = [pin for pin in connections if pin not in order_in_kit]
         if missing or extra:
             raise NetlistError(f"cell {instance} ({kind}) pins differ from the kit: missing {missing}, unknown {extra}")
         nodes = []
         for pin in order_in_kit:
-            if pin in SUPPLIES:
-                nodes.append(SUPPLIES[pin])
+            if pin in supplies:
+                nodes.append(supplies[pin])
                 continue
             bits = connections[pin]
             if len(bits) != 1:
@@ -144,15 +166,15 @@ def build(module, kit_ports):
             pins[names[bit]] = pins.get(names[bit], 0) + 1
         lines.append(f"x{count} {' '.join(nodes)} {kind}")
 
-    inputs = {bit for bit, label in ports.items() if label in INPUTS}
+    input_bits = {bit for bit, label in ports.items() if label in inputs}
     for bit, label in ports.items():
-        if label in OUTPUTS and bit not in driven:
+        if label in outputs and bit not in driven:
             raise NetlistError(f"output {label} is driven by no cell")
     for instance, cell in module["cells"].items():
         for pin, bits in cell.get("connections", {}).items():
             if cell.get("port_directions", {}).get(pin) == "input":
                 for bit in bits:
-                    if bit not in driven and bit not in inputs:
+                    if bit not in driven and bit not in input_bits:
                         raise NetlistError(f"cell {instance} pin {pin} reads a net that nothing drives")
     if not lines:
         raise NetlistError("the netlist has no cells")
@@ -160,17 +182,19 @@ def build(module, kit_ports):
     # WIRE LOADS
     for index, (node, count) in enumerate(sorted(pins.items()), start=1):
         load = WIRE_BASE_FF + WIRE_PIN_FF * count
-        lines.append(f"xcw{index} {node} vss cparasitic c={load:g}f")
+        lines.append(f"xcw{index} {node} {GROUND} cparasitic c={load:g}f")
     return lines
 
 
-def write(lines, source, output):
+def write(lines, source, output, top, supply):
+    subcircuit = MODULES[top]["subcircuit"]
+    _, _, ports = ports_of(top, supply)
     text = [
         f"* Generated by flow/spice_netlist.py from the Yosys netlist {source} (flow/synth.tcl); do not edit.",
-        f"* Cells are the kit's sg13g2 standard cells, supplied from vddd, with estimated wire loads.",
-        f".subckt {SUBCIRCUIT} {' '.join(PORTS)}",
+        f"* Cells are the kit's sg13g2 standard cells, supplied from {supply}, with estimated wire loads.",
+        f".subckt {subcircuit} {' '.join(ports)}",
         *lines,
-        f".ends {SUBCIRCUIT}",
+        f".ends {subcircuit}",
         "",
     ]
     Path(output).parent.mkdir(parents=True, exist_ok=True)
@@ -178,18 +202,24 @@ def write(lines, source, output):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(
+        description="Write a Yosys JSON netlist of kit cells as a SPICE subcircuit with estimated wire loads.")
     parser.add_argument("netlist", help="Yosys JSON netlist (write_json)")
     parser.add_argument("--kit-spice", required=True, help="the kit's sg13g2_stdcell.spice")
-    parser.add_argument("--top", default="khobridge_sequencer")
+    parser.add_argument("--top", required=True, choices=sorted(MODULES),
+                        help="module to write; sets the subcircuit name, port order and supply")
+    parser.add_argument("--supply", help="supply node of the cells (default: the module's own, "
+                        + ", ".join(f"{name} {table['supply']}" for name, table in MODULES.items()) + ")")
     parser.add_argument("-o", "--output", required=True)
     args = parser.parse_args(argv)
+    supply = args.supply if args.supply is not None else MODULES[args.top]["supply"]
     try:
-        lines = build(read_yosys(args.netlist, args.top), read_kit_ports(args.kit_spice))
+        check_supply(args.top, supply)
+        lines = build(read_yosys(args.netlist, args.top), read_kit_ports(args.kit_spice), args.top, supply)
     except NetlistError as error:
         print(f"spice_netlist: error: {error}", file=sys.stderr)
         return 1
-    write(lines, args.netlist, args.output)
+    write(lines, args.netlist, args.output, args.top, supply)
     return 0
 
 

@@ -1,10 +1,11 @@
 """Wake-up time and held gain from the chain bench's transient.
 
-python3 -m khobridge.settle WAVEFORM --band-mv 1 --vin-mv 100 -100 [--threshold V]
+python3 -m khobridge.settle WAVEFORM --band-mv 1 --vin-mv 100 -100 [--threshold V] [--ready-margin]
 WAVEFORM is what `wrdata FILE v(en) v(sample) v(ready) v(held) v(out)` writes. It holds one wake-up for each
 input level, in order. For each, the final value is the filter output at the end of that wake-up shifted
 by the pedestal that the hold edge produced, and the wake-up time is the later of the held node's last
-entry into the band and the rising edge of ready, both from the rising edge of en.
+entry into the band and the rising edge of ready, both from the rising edge of en. With --ready-margin it also
+prints the least time from band entry to ready (negative where ready came first), and one level is enough.
 """
 
 import argparse
@@ -35,6 +36,10 @@ class WakeUp:
     @property
     def wakeup(self):
         return max(self.band_entry, self.ready_rise) - self.en_rise
+
+    @property
+    def ready_margin(self):
+        return self.ready_rise - self.band_entry
 
 
 def crossings(time, signal, threshold, rising):
@@ -122,6 +127,8 @@ def main(argv=None):
     parser.add_argument("--vin-mv", type=float, nargs="+", required=True, help="input level of each wake-up")
     parser.add_argument("--threshold", type=float, default=None,
                         help="logic threshold of en, sample and ready in V (default: half of SIGNOFF_VDDD, else 0.6)")
+    parser.add_argument("--ready-margin", action="store_true",
+                        help="print ready_margin_us; with one input level, print no gain")
     arguments = parser.parse_args(argv)
     threshold = arguments.threshold
     if threshold is None:
@@ -129,7 +136,11 @@ def main(argv=None):
     try:
         time, columns = read_columns(arguments.waveform, SIGNALS)
         results = wakeups(time, columns, arguments.band_mv * 1e-3, threshold)
-        gain = held_gain(results, [value * 1e-3 for value in arguments.vin_mv])
+        gain = None
+        if not (arguments.ready_margin and len(arguments.vin_mv) == 1):
+            gain = held_gain(results, [value * 1e-3 for value in arguments.vin_mv])
+        elif len(results) != 1:
+            raise SettleError(f"{len(results)} wake-ups found for one input level")
     except (WaveformError, SettleError) as error:
         print(f"settle: {error}", file=sys.stderr)
         return 2
@@ -137,7 +148,10 @@ def main(argv=None):
         print(f"wake-up {index}: band entry {(result.band_entry - result.en_rise) * 1e6:.3f} us, "
               f"ready {(result.ready_rise - result.en_rise) * 1e6:.3f} us, final {result.final:.6f} V")
     print(f"wakeup_us = {max(result.wakeup for result in results) * 1e6:.6g}")
-    print(f"held_gain = {gain:.6g}")
+    if arguments.ready_margin:
+        print(f"ready_margin_us = {min(result.ready_margin for result in results) * 1e6:.6g}")
+    if gain is not None:
+        print(f"held_gain = {gain:.6g}")
     return 0
 
 

@@ -1,12 +1,19 @@
-# SEQUENCER: RTL tests, gate netlist, d_cosim build
+# LOGIC: POWER CONTROL AND SEQUENCER, RTL TESTS, GATE NETLISTS, D_COSIM BUILD
 
 PDK_ROOT ?= /opt/pdk
 
-SEQ_BUILD := build/seq
-SEQ_RTL   := rtl/khobridge_sequencer.sv
-SEQ_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-SEQ_TESTS := reset timeline step pins bias_late bias_drop rewake
-SEQ_TB    := tb/khobridge_sequencer_tb.sv tb/khobridge_sequencer_ref.sv
+SEQ_BUILD   := build/seq
+SEQ_MODULES := khobridge_power_control khobridge_sequencer
+SEQ_RTL     := $(SEQ_MODULES:%=rtl/%.sv) rtl/khobridge_logic.sv
+SEQ_CELLS   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+SEQ_TESTS   := reset timeline step pins bias_late bias_drop rewake pulse switch_edge drop reset_asleep reset_awake
+SEQ_TB      := tb/khobridge_sequencer_tb.sv tb/khobridge_sequencer_ref.sv
+SEQ_JSON    := $(SEQ_MODULES:%=$(SEQ_BUILD)/%.json)
+SEQ_GATES_V := $(SEQ_MODULES:%=$(SEQ_BUILD)/%_gates.v)
+SEQ_GATES   := $(SEQ_MODULES:%=$(SEQ_BUILD)/%_gates.sp)
+
+# The power control stays on vddd through SLEEP, so its size is its leakage.
+khobridge_power_control_max_cells := 20
 
 seq_need = command -v $(1) >/dev/null 2>&1 || { echo "$@: $(1) not found ($(2))" >&2; exit 1; }
 seq_kit  = test -f $(SEQ_CELLS)/$(1) || { echo "$@: $(SEQ_CELLS)/$(1) missing; set PDK_ROOT to the kit's root" >&2; exit 1; }
@@ -18,7 +25,7 @@ seq-test: $(SEQ_BUILD)/khobridge_sequencer_tb.vvp
 	@$(call seq_need,python3,Python 3)
 	python3 tb/run_tests.py $< $(SEQ_TESTS)
 
-seq-gates: $(SEQ_BUILD)/khobridge_sequencer_gates.sp
+seq-gates: $(SEQ_GATES)
 
 seq-gatesim: $(SEQ_BUILD)/khobridge_sequencer_gatesim.vvp
 	@$(call seq_need,vvp,Icarus Verilog 13)
@@ -49,22 +56,24 @@ $(SEQ_BUILD)/khobridge_sequencer_tb.vvp: $(SEQ_TB) $(SEQ_RTL) $(SEQ_BUILD)/sg13g
 	@$(call seq_need,iverilog,Icarus Verilog 13)
 	iverilog -g2012 -Wall -s khobridge_sequencer_tb -o $@ $^
 
-# SYNTHESIS AND GATE NETLIST
-$(SEQ_BUILD)/khobridge_sequencer.json: $(SEQ_RTL) flow/synth.tcl
+# SYNTHESIS AND GATE NETLISTS
+# Each module is mapped on its own, because each becomes a macro on its own rail.
+$(SEQ_JSON): $(SEQ_BUILD)/%.json: rtl/%.sv flow/synth.tcl
 	@$(call seq_need,yosys,Yosys with read_slang)
 	@$(call seq_kit,lib/sg13g2_stdcell_typ_1p20V_25C.lib)
 	@mkdir -p $(@D)
-	PDK_ROOT=$(PDK_ROOT) yosys -q -l $(SEQ_BUILD)/synth.log -c flow/synth.tcl
+	PDK_ROOT=$(PDK_ROOT) SYNTH_TOP=$* $(if $($*_max_cells),SYNTH_MAX_CELLS=$($*_max_cells)) \
+	  yosys -q -l $(SEQ_BUILD)/$*_synth.log -c flow/synth.tcl
 
-$(SEQ_BUILD)/khobridge_sequencer_gates.v: $(SEQ_BUILD)/khobridge_sequencer.json
+$(SEQ_GATES_V): $(SEQ_BUILD)/%_gates.v: $(SEQ_BUILD)/%.json
 
-$(SEQ_BUILD)/khobridge_sequencer_gates.sp: $(SEQ_BUILD)/khobridge_sequencer.json flow/spice_netlist.py
+$(SEQ_GATES): $(SEQ_BUILD)/%_gates.sp: $(SEQ_BUILD)/%.json flow/spice_netlist.py
 	@$(call seq_need,python3,Python 3)
 	@$(call seq_kit,spice/sg13g2_stdcell.spice)
-	python3 flow/spice_netlist.py $< --kit-spice $(SEQ_CELLS)/spice/sg13g2_stdcell.spice -o $@
+	python3 flow/spice_netlist.py $< --top $* --kit-spice $(SEQ_CELLS)/spice/sg13g2_stdcell.spice -o $@
 
-# The mapped netlist runs the same scenarios on the kit's own cell models.
-$(SEQ_BUILD)/khobridge_sequencer_gatesim.vvp: $(SEQ_TB) $(SEQ_BUILD)/khobridge_sequencer_gates.v
+# The mapped netlists run the same scenarios on the kit's own cell models, joined by the RTL wrapper.
+$(SEQ_BUILD)/khobridge_sequencer_gatesim.vvp: $(SEQ_TB) rtl/khobridge_logic.sv $(SEQ_GATES_V)
 	@$(call seq_need,iverilog,Icarus Verilog 13)
 	@$(call seq_kit,verilog/sg13g2_stdcell.v)
 	iverilog -g2012 -s khobridge_sequencer_tb -o $@ $^ $(SEQ_CELLS)/verilog/sg13g2_udp.v \

@@ -1,10 +1,10 @@
-// Wake-up and test-mode sequencer of the khobridge bridge front end.
+// Wake-up and test-mode sequencer of the khobridge bridge front end, on the switched rail.
 `timescale 1ns / 1ps
 
 module khobridge_sequencer (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       en,
+    input  logic       clk,        // gated by the power control
+    input  logic       rst_n,      // held low while the rail is off
+    input  logic       en_sync,
     input  logic [1:0] tmode,
     input  logic       atb_sel,
     input  logic       bias_good,
@@ -41,35 +41,14 @@ module khobridge_sequencer (
   logic [4:0] count, count_next;
   logic [1:0] mode, mode_next;
   logic       select, select_next;
-  logic [1:0] en_meta;
   logic [1:0] bias_meta;
-  logic       en_sync, bias_sync;
-  logic       gate_enable, gclk;
+  logic       bias_sync;
   logic       awake_next;
-
-  // EN SYNCHRONISER
-
-  // The only flops on the free-running clock, so that en can wake the gate.
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) en_meta <= 2'b00;
-    else        en_meta <= {en_meta[0], en};
-
-  assign en_sync = en_meta[1];
-
-  // CLOCK GATE
-
-  assign gate_enable = (state != SLEEP) | en_sync;
-
-  sg13g2_lgcp_1 clock_gate (
-      .GCLK(gclk),
-      .CLK (clk),
-      .GATE(gate_enable)
-  );
 
   // BIAS_GOOD SYNCHRONISER
 
   // Cleared on the edge into SLEEP, so a fresh PRECHARGE always starts from 0.
-  always_ff @(posedge gclk or negedge rst_n)
+  always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)                   bias_meta <= 2'b00;
     else if (state_next == SLEEP) bias_meta <= 2'b00;
     else                          bias_meta <= {bias_meta[0], bias_good};
@@ -129,12 +108,12 @@ module khobridge_sequencer (
 
   // TEST MODE REGISTER
 
-  // Loaded only on the edge out of SLEEP, the one gated edge seen there.
+  // Loaded on every edge in SLEEP, so the value taken on the way out holds until SLEEP.
   assign mode_next   = (state == SLEEP) ? tmode : mode;
   assign select_next = (state == SLEEP) ? atb_sel : select;
   assign awake_next  = (state_next != SLEEP);
 
-  always_ff @(posedge gclk or negedge rst_n)
+  always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state  <= SLEEP;
       count  <= 5'd0;
@@ -150,7 +129,7 @@ module khobridge_sequencer (
   // OUTPUT REGISTERS
 
   // Every control leaves a flop, so the switches never see a decoding glitch.
-  always_ff @(posedge gclk or negedge rst_n)
+  always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       pwr      <= 1'b0;
       cf_vcm   <= 1'b0;

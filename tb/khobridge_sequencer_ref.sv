@@ -1,4 +1,4 @@
-// Cycle model of the khobridge sequencer on the free-running clock.
+// Cycle model of the khobridge power control and sequencer on the free-running clock.
 `timescale 1ns / 1ps
 
 module khobridge_sequencer_ref (
@@ -18,6 +18,8 @@ module khobridge_sequencer_ref (
     output logic       atb_held,
     output logic       sample,
     output logic       ready,
+    output logic       switch_on,
+    output logic       live,
     output int         phase
 );
 
@@ -31,67 +33,84 @@ module khobridge_sequencer_ref (
   logic       select_held;
   logic       ready_flag;
   logic       en_seen, bias_seen;
+  logic       was_live;
 
-  // The gated clock is not modelled: in SLEEP the flops it stops would only reload what they hold.
+  task automatic clear_sequencer();
+    phase        = P_SLEEP;
+    phase_cycles = 0;
+    good_cycles  = 0;
+    bias_stage   = 2'b00;
+    mode_held    = 2'b00;
+    select_held  = 1'b0;
+    ready_flag   = 1'b0;
+  endtask
+
+  // The sequencer steps only on edges after a cycle with live set, and is held in reset whenever
+  // live is clear.
   always @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      phase        = P_SLEEP;
-      phase_cycles = 0;
-      good_cycles  = 0;
-      en_stage     = 2'b00;
-      bias_stage   = 2'b00;
-      mode_held    = 2'b00;
-      select_held  = 1'b0;
-      ready_flag   = 1'b0;
+      clear_sequencer();
+      en_stage  = 2'b00;
+      switch_on = 1'b0;
+      live      = 1'b0;
     end else begin
-      en_seen   = en_stage[1];
-      bias_seen = bias_stage[1];
+      en_seen  = en_stage[1];
+      was_live = live;
 
-      // phase sequence
-      next_phase = phase;
-      case (phase)
-        P_SLEEP:     if (en_seen) next_phase = P_PRECHARGE;
-        P_PRECHARGE: if (bias_seen && good_cycles == 15) next_phase = P_GAP;
-        P_GAP:       next_phase = P_SETTLE;
-        P_SETTLE:    if (phase_cycles == 31) next_phase = (mode_held == 2'b10) ? P_STEP : P_HOLD;
-        P_STEP:      if (phase_cycles == 7) next_phase = P_HOLD;
-        default:     ;
-      endcase
-      if (phase >= P_GAP && !bias_seen) next_phase = P_SLEEP;
-      if (!en_seen) next_phase = P_SLEEP;
+      // power control
+      live      = en_seen && switch_on;
+      switch_on = en_seen || was_live;
+      en_stage  = {en_stage[0], en};
 
-      // counters
-      good_cycles  = (phase == P_PRECHARGE && bias_seen && next_phase == P_PRECHARGE) ? good_cycles + 1 : 0;
-      phase_cycles = (next_phase == phase) ? phase_cycles + 1 : 0;
-      ready_flag   = (phase == P_HOLD) && (next_phase == P_HOLD);
+      if (was_live) begin
+        bias_seen = bias_stage[1];
 
-      // pins taken on the way out of SLEEP
-      if (phase == P_SLEEP) begin
-        mode_held   = tmode;
-        select_held = atb_sel;
+        // phase sequence
+        next_phase = phase;
+        case (phase)
+          P_SLEEP:     if (en_seen) next_phase = P_PRECHARGE;
+          P_PRECHARGE: if (bias_seen && good_cycles == 15) next_phase = P_GAP;
+          P_GAP:       next_phase = P_SETTLE;
+          P_SETTLE:    if (phase_cycles == 31) next_phase = (mode_held == 2'b10) ? P_STEP : P_HOLD;
+          P_STEP:      if (phase_cycles == 7) next_phase = P_HOLD;
+          default:     ;
+        endcase
+        if (phase >= P_GAP && !bias_seen) next_phase = P_SLEEP;
+        if (!en_seen) next_phase = P_SLEEP;
+
+        // counters
+        good_cycles  = (phase == P_PRECHARGE && bias_seen && next_phase == P_PRECHARGE) ? good_cycles + 1 : 0;
+        phase_cycles = (next_phase == phase) ? phase_cycles + 1 : 0;
+        ready_flag   = (phase == P_HOLD) && (next_phase == P_HOLD);
+
+        // pins taken on the way out of SLEEP
+        if (phase == P_SLEEP) begin
+          mode_held   = tmode;
+          select_held = atb_sel;
+        end
+
+        // synchroniser
+        if (next_phase == P_SLEEP) bias_stage = 2'b00;
+        else                       bias_stage = {bias_stage[0], bias_good};
+
+        phase = next_phase;
       end
-
-      // synchronisers
-      en_stage = {en_stage[0], en};
-      if (next_phase == P_SLEEP) bias_stage = 2'b00;
-      else                       bias_stage = {bias_stage[0], bias_good};
-
-      phase = next_phase;
+      if (!live) clear_sequencer();
     end
   end
 
   // OUTPUTS
   always @* begin
-    pwr      = (phase != P_SLEEP);
-    cf_vcm   = (phase == P_PRECHARGE);
-    cf_sum   = (phase >= P_SETTLE);
-    track    = (phase >= P_PRECHARGE) && (phase <= P_STEP);
-    inj      = (phase == P_STEP) || (phase == P_HOLD && mode_held == 2'b10);
+    pwr      = live && (phase != P_SLEEP);
+    cf_vcm   = live && (phase == P_PRECHARGE);
+    cf_sum   = live && (phase >= P_SETTLE);
+    track    = live && (phase >= P_PRECHARGE) && (phase <= P_STEP);
+    inj      = live && ((phase == P_STEP) || (phase == P_HOLD && mode_held == 2'b10));
     in_short = pwr && (mode_held == 2'b01);
     atb_out  = pwr && (mode_held != 2'b00) && !select_held;
     atb_held = pwr && (mode_held != 2'b00) && select_held;
     sample   = track;
-    ready    = ready_flag;
+    ready    = live && ready_flag;
   end
 
 endmodule

@@ -1,14 +1,14 @@
-// Self-checking testbench of the khobridge sequencer, one scenario a run (+test=NAME).
+// Self-checking testbench of the khobridge power control and sequencer, one scenario a run (+test=NAME).
 `timescale 1ns / 1ps
 
 module khobridge_sequencer_tb;
 
   localparam int PERIOD_NS = 1000;
 
-  // Rising edges from en to ready with bias_good already high: 2 through the synchroniser, PRECHARGE
-  // (one cycle with the bias synchroniser still clear, then 16 counted), GAP, 32 of SETTLE, the first
-  // HOLD cycle, and the edge that sets ready.
-  localparam int READY_EDGE      = 2 + 1 + 16 + 1 + 32 + 1 + 1;
+  // Rising edges from en to ready with bias_good already high: 2 through the synchroniser, switch_on
+  // and live, PRECHARGE (one cycle with the bias synchroniser still clear, then 16 counted), GAP, 32 of
+  // SETTLE, the first HOLD cycle, and the edge that sets ready.
+  localparam int READY_EDGE      = 2 + 2 + 1 + 16 + 1 + 32 + 1 + 1;
   localparam int READY_EDGE_STEP = READY_EDGE + 8;
   localparam int BIAS_TO_GAP     = 2 + 16;  // edges from a bias_good rise in PRECHARGE to GAP
 
@@ -22,9 +22,11 @@ module khobridge_sequencer_tb;
   logic       bias_good;
 
   logic [9:0] dut_out, ref_out;
+  logic       switch_on_b, live;
+  logic       ref_switch_on, ref_live;
   int         ref_phase;
 
-  khobridge_sequencer dut (
+  khobridge_logic dut (
       .clk      (clk),
       .rst_n    (rst_n),
       .en       (en),
@@ -40,7 +42,9 @@ module khobridge_sequencer_tb;
       .atb_out  (dut_out[3]),
       .atb_held (dut_out[2]),
       .sample   (dut_out[1]),
-      .ready    (dut_out[0])
+      .ready    (dut_out[0]),
+      .switch_on_b(switch_on_b),
+      .live     (live)
   );
 
   khobridge_sequencer_ref model (
@@ -60,6 +64,8 @@ module khobridge_sequencer_tb;
       .atb_held (ref_out[2]),
       .sample   (ref_out[1]),
       .ready    (ref_out[0]),
+      .switch_on(ref_switch_on),
+      .live     (ref_live),
       .phase    (ref_phase)
   );
 
@@ -73,6 +79,7 @@ module khobridge_sequencer_tb;
   wire atb_held = dut_out[2];
   wire sample   = dut_out[1];
   wire ready    = dut_out[0];
+  wire en_sync  = dut.en_sync;
 
   function automatic string output_name(input int index);
     case (index)
@@ -85,7 +92,9 @@ module khobridge_sequencer_tb;
       6: return "atb_out";
       7: return "atb_held";
       8: return "sample";
-      default: return "ready";
+      9: return "ready";
+      10: return "switch_on_b";
+      default: return "live";
     endcase
   endfunction
 
@@ -127,7 +136,8 @@ module khobridge_sequencer_tb;
   int    unknown_outputs = 0;
   logic  checking = 1'b0;
   string test_name;
-  logic [9:0] unknown_seen = '0;
+  logic [11:0] unknown_seen = '0;
+  wire  [11:0] dut_pins = {dut_out, switch_on_b, live};
 
   task automatic fail(input string message);
     failures++;
@@ -144,16 +154,18 @@ module khobridge_sequencer_tb;
 
   always @(negedge clk) begin
     if (checking) begin
-      for (int i = 0; i < 10; i++) begin
-        if (!(dut_out[9-i] === 1'b0 || dut_out[9-i] === 1'b1) && !unknown_seen[i]) begin
+      for (int i = 0; i < 12; i++) begin
+        if (!(dut_pins[11-i] === 1'b0 || dut_pins[11-i] === 1'b1) && !unknown_seen[i]) begin
           unknown_seen[i] = 1'b1;
           unknown_outputs++;
-          fail($sformatf("%s is %b", output_name(i), dut_out[9-i]));
+          fail($sformatf("%s is %b", output_name(i), dut_pins[11-i]));
         end
       end
       if (dut_out !== ref_out)
         fail($sformatf("outputs %b, model %b (pwr cf_vcm cf_sum track inj in_short atb_out atb_held sample ready), model phase %0d",
                        dut_out, ref_out, ref_phase));
+      if ({~switch_on_b, live} !== {ref_switch_on, ref_live})
+        fail($sformatf("switch_on %b live %b, model %b %b", ~switch_on_b, live, ref_switch_on, ref_live));
       if (cf_vcm && cf_sum) fail("both plate switches closed");
       if (sample !== track) fail("sample differs from track");
       if (ready && track) fail("ready while tracking");
@@ -175,6 +187,68 @@ module khobridge_sequencer_tb;
     if (checking && ready && bias_low_edges > 3)
       fail($sformatf("ready still high %0d edges after bias_good fell", bias_low_edges));
   end
+
+  // The rail must be off two edges after en_sync falls, whatever state the sequencer is in.
+  int en_low_edges = 0;  // negative clock edges since en_sync was last seen high
+  int rail_checks = 0;
+  always @(negedge clk) begin
+    en_low_edges = (en_sync === 1'b0) ? en_low_edges + 1 : 0;
+    if (checking && en_low_edges >= 2 && live !== 1'b0)
+      fail($sformatf("live is %b one edge after en_sync fell", live));
+    if (checking && en_low_edges == 3) begin
+      rail_checks++;
+      if (live !== 1'b0 || switch_on_b !== 1'b1)
+        fail($sformatf("live %b, switch_on %b two edges after en_sync fell", live, ~switch_on_b));
+    end
+  end
+
+  // Checked at every change, not at edges, and read 1 ps late so that the zero-delay gates of the
+  // same time step have settled.
+  always @(dut_out or live or switch_on_b or dut.seq_rst_n) begin
+    #0.001;
+    if (checking) begin
+      if (live !== 1'b1 && dut_out !== 10'b0)
+        fail($sformatf("outputs %b while live is %b", dut_out, live));
+      if (live === 1'b1 && switch_on_b !== 1'b0) fail("live while the header is off");
+      if (dut.seq_rst_n !== 1'b0 && live !== 1'b1)
+        fail($sformatf("sequencer reset is %b while live is %b", dut.seq_rst_n, live));
+    end
+  end
+
+  // The gated clock may pulse only on edges that follow a low phase with live set.
+  logic live_when_low = 1'b0;
+  always @(negedge clk) live_when_low = live;
+  always @(posedge dut.seq_clk)
+    if (checking && live_when_low !== 1'b1) fail("sequencer clock edge while live was low");
+
+  // RAIL MODEL
+
+  // While live is low the sequencer's rail is off or still rising, so its outputs are taken as unknown
+  // and only the isolation keeps the pins at 0.
+  always @(live)
+    if (live !== 1'b1) begin
+      force dut.seq_pwr      = 1'bx;
+      force dut.seq_cf_vcm   = 1'bx;
+      force dut.seq_cf_sum   = 1'bx;
+      force dut.seq_track    = 1'bx;
+      force dut.seq_inj      = 1'bx;
+      force dut.seq_in_short = 1'bx;
+      force dut.seq_atb_out  = 1'bx;
+      force dut.seq_atb_held = 1'bx;
+      force dut.seq_sample   = 1'bx;
+      force dut.seq_ready    = 1'bx;
+    end else begin
+      release dut.seq_pwr;
+      release dut.seq_cf_vcm;
+      release dut.seq_cf_sum;
+      release dut.seq_track;
+      release dut.seq_inj;
+      release dut.seq_in_short;
+      release dut.seq_atb_out;
+      release dut.seq_atb_held;
+      release dut.seq_sample;
+      release dut.seq_ready;
+    end
 
   // HELPERS
 
@@ -220,6 +294,9 @@ module khobridge_sequencer_tb;
     en = 1'b0;
     edges(3);
     expect_true(dut_out === 10'b0, $sformatf("outputs %b three edges after en fell", dut_out));
+    edges(1);
+    expect_true(!live && switch_on_b, $sformatf("live %b, switch_on_b %b four edges after en fell", live,
+                                                switch_on_b));
   endtask
 
   // Counts cycles of each output pattern through one wake-up.
@@ -248,10 +325,10 @@ module khobridge_sequencer_tb;
     #1700;
     rst_n = 1'b0;
     #1;
-    for (int i = 0; i < 10; i++)
-      if (!(dut_out[9-i] === 1'b0 || dut_out[9-i] === 1'b1)) begin
+    for (int i = 0; i < 12; i++)
+      if (!(dut_pins[11-i] === 1'b0 || dut_pins[11-i] === 1'b1)) begin
         unknown_outputs++;
-        fail($sformatf("%s is %b during reset", output_name(i), dut_out[9-i]));
+        fail($sformatf("%s is %b during reset", output_name(i), dut_pins[11-i]));
         unknown_seen[i] = 1'b1;
       end
     en      = 1'b0;
@@ -275,6 +352,7 @@ module khobridge_sequencer_tb;
       rst_n    = 1'b0;
       #1;
       expect_true(dut_out === 10'b0, $sformatf("outputs %b 1 ns into reset", dut_out));
+      expect_true(!live && switch_on_b, "rail still on 1 ns into reset");
       en = 1'b0;
       to_phase(600);
       rst_n    = 1'b1;
@@ -360,7 +438,7 @@ module khobridge_sequencer_tb;
       expected[0] = (mode != 2'b00) && select;
       to_phase(450);
       en = 1'b1;
-      edges(3);  // through the synchroniser into PRECHARGE
+      edges(5);  // through the synchroniser and the rail switch into PRECHARGE
       for (int i = 0; i < 90; i++) begin
         #(137 + (i * 53) % 700);
         {tmode, atb_sel} = (code + 1 + i) % 8;
@@ -408,7 +486,7 @@ module khobridge_sequencer_tb;
     en = 1'b1;
     for (int i = 0; i < 300; i++) begin
       @(negedge clk);
-      if (i > 3) expect_true(pwr && cf_vcm && !ready, "left PRECHARGE without bias_good");
+      if (i > 5) expect_true(pwr && cf_vcm && !ready, "left PRECHARGE without bias_good");
     end
     sleep_and_check();
     supply_ok = 1'b1;
@@ -516,6 +594,200 @@ module khobridge_sequencer_tb;
         end
   endtask
 
+  // Counts cycles with switch_on, live and pwr high after an en pulse, until the rail is off again.
+  task automatic count_rail(output int switch_cycles, output int live_cycles, output int pwr_cycles);
+    switch_cycles = 0;
+    live_cycles = 0;
+    pwr_cycles = 0;
+    for (int i = 0; i < 12; i++) begin
+      @(negedge clk);
+      if (!switch_on_b) switch_cycles++;
+      if (live) live_cycles++;
+      if (pwr) pwr_cycles++;
+    end
+  endtask
+
+  task automatic test_pulse();
+    int offsets[3] = '{5, 500, 995};
+    start(2'b00, 1'b0);
+    bias_tied = 1'b1;
+    for (int width = 1; width <= 3; width++)
+      foreach (offsets[k]) begin
+        int n, switch_cycles, live_cycles, pwr_cycles;
+        int checks_before;
+        checks_before = rail_checks;
+        to_phase(offsets[k]);
+        fork
+          begin
+            en = 1'b1;
+            #(width * PERIOD_NS);
+            en = 1'b0;
+          end
+          count_rail(switch_cycles, live_cycles, pwr_cycles);
+        join
+        // en_sync stays high for exactly the pulse width
+        expect_true(switch_cycles == ((width == 1) ? 1 : width + 1),
+                    $sformatf("switch_on high %0d cycles for a %0d-cycle en", switch_cycles, width));
+        expect_true(live_cycles == width - 1,
+                    $sformatf("live high %0d cycles for a %0d-cycle en", live_cycles, width));
+        expect_true(pwr_cycles == ((width < 2) ? 0 : width - 2),
+                    $sformatf("pwr high %0d cycles for a %0d-cycle en", pwr_cycles, width));
+        expect_true(rail_checks == checks_before + 1, "the rail was not checked after en_sync fell");
+        expect_true(!live && switch_on_b && dut_out === 10'b0, "rail or outputs left on after a pulse");
+
+        // a whole wake-up afterwards
+        wake(offsets[k], 80, n);
+        expect_true(n == READY_EDGE, $sformatf("ready after %0d edges following a %0d-cycle pulse", n, width));
+        sleep_and_check();
+        edges(2);
+      end
+    bias_tied = 1'b0;
+  endtask
+
+  // en falls a few ns either side of the edges that set en_sync, switch_on and live.
+  task automatic test_switch_edge();
+    int edge_index[3] = '{2, 3, 4};   // rising edges after en: en_sync, switch_on, live
+    int skew_ns[4] = '{-5, -1, 1, 5};
+    start(2'b00, 1'b0);
+    bias_tied = 1'b1;
+    foreach (edge_index[e])
+      foreach (skew_ns[s]) begin
+        int n, switch_cycles, live_cycles, pwr_cycles;
+        to_phase(500);
+        en = 1'b1;
+        #(edge_index[e] * PERIOD_NS - 500 + skew_ns[s]);
+        en = 1'b0;
+        count_rail(switch_cycles, live_cycles, pwr_cycles);
+        expect_true(!live && switch_on_b && dut_out === 10'b0,
+                    $sformatf("rail or outputs left on, en fell %0d ns from edge %0d", skew_ns[s], edge_index[e]));
+        wake(300, 80, n);
+        expect_true(n == READY_EDGE, $sformatf("ready after %0d edges", n));
+        sleep_and_check();
+        edges(2);
+      end
+    bias_tied = 1'b0;
+  endtask
+
+  // The sequencer phase in the last cycle before live falls, as the model has it.
+  int phase_before_sleep = -1;
+  int phase_last = -1;
+  logic live_last = 1'b0;
+  always @(negedge clk) begin
+    if (live_last && !ref_live) phase_before_sleep = phase_last;
+    phase_last = ref_phase;
+    live_last  = ref_live;
+  end
+
+  localparam int ANY = -1;
+
+  // Drops en once the model shows the trigger: a phase with its cycle count (ANY for none), or the
+  // cycle with en_sync high and switch_on still low (phase ANY). The drop is seen two cycles later.
+  task automatic drop_in_phase(input int target, input int mode, input int trigger, input int count);
+    int n;
+    start(mode[1:0], 1'b0);
+    bias_tied = 1'b1;
+    to_phase(100);
+    en = 1'b1;
+    phase_before_sleep = -1;
+    forever begin
+      @(negedge clk);
+      if (trigger == ANY && model.en_stage[1] && !ref_switch_on) break;
+      if (trigger != ANY && ref_live && ref_phase == trigger &&
+          (count == ANY || (trigger == 1 ? model.good_cycles : model.phase_cycles) == count)) break;
+    end
+    #100;
+    en = 1'b0;
+    edges(4);
+    expect_true(phase_before_sleep == target,
+                $sformatf("live fell from phase %0d, %0d intended", phase_before_sleep, target));
+    expect_true(!live && switch_on_b && dut_out === 10'b0, $sformatf("rail or outputs on after a drop in phase %0d",
+                                                                     target));
+    edges(2);
+    wake(300, 90, n);
+    expect_true(n == ((mode == 2) ? READY_EDGE_STEP : READY_EDGE),
+                $sformatf("ready after %0d edges following a drop in phase %0d", n, target));
+    sleep_and_check();
+    bias_tied = 1'b0;
+  endtask
+
+  task automatic test_drop();
+    drop_in_phase(0, 0, ANY, ANY);    // SLEEP, after reset release
+    drop_in_phase(1, 0, 1, 0);        // PRECHARGE, early
+    drop_in_phase(1, 0, 1, 12);       // PRECHARGE, late
+    drop_in_phase(2, 0, 1, 14);       // GAP
+    drop_in_phase(3, 0, 3, 0);        // SETTLE
+    drop_in_phase(3, 0, 3, 28);       // SETTLE, late
+    drop_in_phase(4, 2, 4, 1);        // STEP
+    drop_in_phase(5, 0, 5, 0);        // HOLD, before ready
+    drop_in_phase(5, 0, 5, 30);       // HOLD, with ready
+    drop_in_phase(5, 2, 5, 30);       // HOLD in step mode
+  endtask
+
+  // Asserts rst_n now, checks everything off at once, and wakes again after the release.
+  task automatic reset_and_check(input int low_cycles, input logic en_after, input int ready_edge);
+    int n;
+    rst_n = 1'b0;
+    #1;
+    expect_true(dut_out === 10'b0 && !live && switch_on_b && !en_sync && dut.seq_rst_n === 1'b0,
+                $sformatf("outputs %b, live %b, switch_on_b %b 1 ns into reset", dut_out, live, switch_on_b));
+    en = en_after;
+    edges(low_cycles);
+    to_phase(200);
+    rst_n = 1'b1;
+    edges(3);
+    expect_true(dut_out === 10'b0 && !live, "awake three edges after reset");
+    if (en_after) begin
+      // released with en high: the whole timeline from the release
+      for (n = 3; n < 90 && !ready; n++) edges(1);
+      expect_true(n == ready_edge, $sformatf("ready %0d edges after the reset release, %0d expected", n, ready_edge));
+      sleep_and_check();
+    end else begin
+      edges(5);
+      expect_true(dut_out === 10'b0 && !live && switch_on_b, "rail on after reset without en");
+    end
+    edges(2);
+  endtask
+
+  task automatic test_reset_asleep();
+    int n;
+    start(2'b00, 1'b0);
+    bias_tied = 1'b1;
+    to_phase(250);
+    reset_and_check(2, 1'b0, 0);    // asleep, en low
+    to_phase(250);
+    reset_and_check(2, 1'b1, READY_EDGE);    // asleep, en rising during reset
+    to_phase(750);
+    reset_and_check(0, 1'b1, READY_EDGE);    // asleep, one short reset
+
+    // during the switch-on cycle, with the rail rising and live still low
+    to_phase(500);
+    en = 1'b1;
+    edges(2);
+    while (!(ref_switch_on && !ref_live)) @(negedge clk);
+    expect_true(!switch_on_b && !live, "not in the switch-on cycle");
+    reset_and_check(1, 1'b1, READY_EDGE);
+    bias_tied = 1'b0;
+  endtask
+
+  task automatic test_reset_awake();
+    int targets[5] = '{0, 1, 3, 4, 5};
+    foreach (targets[k]) begin
+      int n;
+      start((targets[k] == 4) ? 2'b10 : 2'b00, 1'b1);
+      bias_tied = 1'b1;
+      to_phase(100);
+      en = 1'b1;
+      while (!(ref_live && ref_phase == targets[k])) @(negedge clk);
+      if (targets[k] == 5) edges(10);
+      reset_and_check(3, 1'b1, (targets[k] == 4) ? READY_EDGE_STEP : READY_EDGE);
+      // and once more released with en low
+      wake(100, 90, n);
+      expect_true(ready, "no ready before the second reset");
+      reset_and_check(1, 1'b0, 0);
+      bias_tied = 1'b0;
+    end
+  endtask
+
   // RUN
 
   initial begin
@@ -527,8 +799,14 @@ module khobridge_sequencer_tb;
     else if (test_name == "bias_late") test_bias_late();
     else if (test_name == "bias_drop") test_bias_drop();
     else if (test_name == "rewake") test_rewake();
+    else if (test_name == "pulse") test_pulse();
+    else if (test_name == "switch_edge") test_switch_edge();
+    else if (test_name == "drop") test_drop();
+    else if (test_name == "reset_asleep") test_reset_asleep();
+    else if (test_name == "reset_awake") test_reset_awake();
     else fail("unknown test");
     checking = 1'b0;
+    if (rail_checks == 0) fail("en_sync never fell with the checks on");
     $display("test = %s", test_name);
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);

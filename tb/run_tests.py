@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Run each sequencer scenario from a compiled Icarus testbench and add up the failures."""
-
+import argparse
 import re
 import subprocess
 import sys
@@ -20,11 +19,13 @@ def run(vvp_file, test):
     return count, int(unknown.group(1)), output
 
 
-def main(argv):
-    if len(argv) < 3:
-        print("usage: run_tests.py TESTBENCH.vvp TEST...", file=sys.stderr)
-        return 2
-    vvp_file, tests = argv[1], argv[2:]
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description="Run each scenario of a compiled Icarus testbench (+test=NAME) and add up the failures.")
+    parser.add_argument("testbench", help="compiled testbench (.vvp)")
+    parser.add_argument("tests", nargs="+", help="scenario names")
+    args = parser.parse_args(argv)
+    vvp_file, tests = args.testbench, args.tests
     total_failures = 0
     total_unknown = 0
     for test in tests:
@@ -44,4 +45,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(main())

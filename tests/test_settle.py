@@ -157,3 +157,40 @@ def test_ready_missing_fails(tmp_path, capsys):
     path = write(tmp_path / "w.txt", time, [(en, sample, ready * 0, held, out)])
     assert run(path, "--vin-mv", "100") == 2
     assert "no rising edge" in capsys.readouterr().err
+
+
+def test_ready_margin_of_one_wake_up(tmp_path, capsys):
+    path = one(tmp_path, tau=5e-6, hold_after=50e-6)
+    assert run(path, "--vin-mv", "100", "--ready-margin") == 0
+    printed = capsys.readouterr().out
+    assert "held_gain" not in printed
+    margin = float(printed.split("ready_margin_us = ")[1].split()[0])
+    entry = 5e-6 * np.log(1.0 / 1.3e-3)
+    assert margin == pytest.approx((51e-6 - entry) * 1e6, abs=0.15)
+
+
+def test_ready_margin_is_negative_when_ready_comes_first(tmp_path):
+    time = np.arange(0, 200e-6, STEP)
+    en, sample, ready, held, out = wake(time, 10e-6, VCM - 1.0, 5e-6, 50e-6, ready_delay=0.2e-6)
+    kick = np.where(time > 60.4e-6, 3e-3 * np.exp(-(time - 60.4e-6) / 4e-6), 0)
+    path = write(tmp_path / "w.txt", time, [(en, sample, ready, held + kick, out)])
+    time_values, columns = settle.read_columns(path, settle.SIGNALS)
+    result = settle.wakeups(time_values, columns, 1e-3, 0.6)[0]
+    assert result.ready_margin < -3e-6
+
+
+@pytest.mark.parametrize("first, second", [(40e-6, 45e-6), (45e-6, 40e-6)])
+def test_ready_margin_is_the_least_of_two_in_either_order(tmp_path, capsys, first, second):
+    assert run(two(tmp_path, first, second), "--vin-mv", "100", "-100", "--ready-margin") == 0
+    printed = capsys.readouterr().out
+    margin = float(printed.split("ready_margin_us = ")[1].split()[0])
+    # the pedestal (+0.3 mV) moves the band towards the falling wake-up and away from the rising one
+    falling = first + 1e-6 - 5e-6 * np.log(1.0 / 1.3e-3)
+    rising = second + 1e-6 - 5e-6 * np.log(1.0 / 0.7e-3)
+    assert margin == pytest.approx(min(falling, rising) * 1e6, abs=0.15)
+    assert "held_gain" in printed
+
+
+def test_ready_margin_with_two_wake_ups_for_one_level_fails(tmp_path, capsys):
+    assert run(two(tmp_path, 40e-6, 45e-6), "--vin-mv", "100", "--ready-margin") == 2
+    assert "2 wake-ups found for one input level" in capsys.readouterr().err

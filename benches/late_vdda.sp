@@ -1,0 +1,54 @@
+khobridge wake-up with vdda arriving 40 us after en: ready must wait for a good sample
+.include $ROOT/cells/khobridge_filter.sp
+.include $ROOT/cells/khobridge.sp
+.include $ROOT/benches/khobridge_sequencer_cosim.inc
+
+* SUPPLIES: VDDD, RST_N AND EN FIRST, VDDA RAMPING FROM 50 US
+Vddd vddd 0 pwl(0 0 1u 0 2u {vddd})
+Vdda vdda 0 pwl(0 0 50u 0 60u {vdd})
+
+* COMMON MODE, BRIDGE AND TEST VOLTAGE, UP WITH VDDA
+Vcm vcm_source 0 pwl(0 0 50u 0 60u {vdd/2})
+Rcm vcm_source vcm 100
+Vbridge bridge 0 pwl(0 0 50u 0 60u {vdd/2+0.1})
+Rbridge bridge vin 1k
+Vtest vtest_source 0 pwl(0 0 50u 0 60u {vdd/2})
+Rtest vtest_source vtest 1k
+
+* CLOCK AND PINS FROM THE CHIP, 5 NS EDGES
+Vclk clk_source 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u)
+Rclk clk_source clk 1k
+Vrst rst_source 0 pwl(0 0 3u 0 3.005u {vddd})
+Rrst rst_source rst_n 1k
+Ven en_source 0 pwl(0 0 10u 0 10.005u {vddd} 230u {vddd} 230.005u 0)
+Ren en_source en 1k
+Rtmode0 tmode0 0 1k
+Rtmode1 tmode1 0 1k
+Ratb_sel atb_sel 0 1k
+
+* SEQUENCER AND KHOBRIDGE
+Xseq clk rst_n en tmode0 tmode1 atb_sel bias_good_l pwr_l cf_vcm_l cf_sum_l track_l inj_l in_short_l
++ atb_out_l atb_held_l sample ready vddd 0 khobridge_sequencer_cosim
+Xdut vdda vddd 0 vin vcm vtest held atb pwr_l cf_vcm_l cf_sum_l track_l inj_l in_short_l atb_out_l
++ atb_held_l bias_good_l khobridge
+
+* TEST BUS: 5 PF ON CHIP, PAD AND TESTER
+Xatb_bus atb 0 cap_cmim w=57.7u l=57.7u
+Catb_tester atb 0 22p
+
+* ADC: SAMPLING SWITCH ON SAMPLE, 1 PF RESET TO THE OPPOSITE FULL SCALE WHILE OPEN
+Sadc held adc sample 0 adc_switch
+Cadc adc 0 1p
+Sreset adc adc_reset 0 sample adc_reset_switch
+Vadc_reset adc_reset_source 0 pwl(0 0 50u 0 60u {vdd/2+1})
+Radc_reset adc_reset_source adc_reset 100
+.model adc_switch sw vt={vddd/2} vh=0.05 ron=200 roff=1e12
+.model adc_reset_switch sw vt={-vddd/2} vh=0.05 ron=200 roff=1e12
+
+.control
+set num_threads=1
+save v(en) v(sample) v(ready) v(held) v(xdut.out) v(xdut.bias_good)
+tran 20n 235u
+wrdata late_vdda.txt v(en) v(sample) v(ready) v(held) v(xdut.out)
+.endc
+.end

@@ -14,6 +14,16 @@ simulations in ngspice unless an entry says otherwise.
   "Noise and Its Analysis" with the kit's flicker constant (K about 2.4e-24 V2F) gives several times the
   30 uV allowed at the held output, and still 34.5 uV at L = 3 um. The pair now runs at gm/ID 18.5 with
   L = 2 um and W = 1560 um, and the NMOS load at L = 8 um.
+- **Pre-charge phase margin within 2 degrees of the bar at a crossing.** With 10 pF of Miller capacitance
+  the pre-charge loop kept 60.7 degrees at fast_hot but fell near 57 degrees at a skewed crossing
+  (slow NMOS, fast PMOS, 3.6 V, -40 C, low passives), before any extraction. Four 16.5 pF plates and a
+  1.9 kohm nulling resistor (rppd, l = 14 um) move the second pole out against the unity crossing. The
+  loop bench at the 27 corners of the crossings sweep now reads 69.1 degrees at worst with the op-amp and
+  passives extracted (doc/crossings.md).
+- **A loop case could print the previous case's margin.** A failed ngspice measure keeps the value of the
+  vector it would have written, so a case whose unity crossing was not found printed the margin of the
+  case before it. Each case now starts from a marker value and the run exits with an error if the
+  crossing is missing.
 - **Pre-charge phase margin set by the pair's capacitance.** The pair's input capacitance (about 7 pF) with
   Rf in parallel with Rin (about 37 kohm) puts a feedback pole near 0.5 MHz. At W = 1800 um the margin was
   62 degrees at slow_cold. W = 1560 um gives 64.3 degrees, at some cost in flicker.
@@ -49,6 +59,17 @@ simulations in ngspice unless an entry says otherwise.
 - **Operating point with floating nodes.** The pedestal bench's operating point failed at slow_cold because
   held and the ADC capacitor floated with track low at t = 0. The bench now starts in track.
 
+## Level shifters
+
+- **Outputs off their sleep state while the supplies come up.** Started from both supplies at 0 V (the
+  chain bench, vdda first), the true outputs of the up shifters rose to 0.09 to 0.30 V while vdda passed
+  0.8 V, and bias_good_l, the down shifter's output on vddd, rose to 0.35 V while vddd passed 0.4 V,
+  because the hv PMOS of its first inverter is still off there while the kit inverter behind it already
+  conducts. A 20 fF cap_cmim from vddd to bias_good_b lifts that node with vddd, and bias_good_l now stays
+  under 71 mV (scratch deck of the shifters alone at tt, slow_cold and fast_hot, both supply orders).
+  The true outputs still reach 0.2 V at slow_cold near vdda = 0.7 V, where no switch can conduct; rows
+  shifter_high (at most 400 mV) and shifter_low (at most 50 mV) bound both in the chain, test_modes and power benches.
+
 ## Whole circuit
 
 - **No operating point for the whole circuit.** gmin and source stepping failed, and the transient
@@ -62,23 +83,37 @@ simulations in ngspice unless an entry says otherwise.
   moved from 100 ohm to 1 kohm, which is closer to a small clock buffer and removed one of the failures.
 - **Timestep too small in the long power run.** With the gate netlist awake, the power run over 76 us
   stopped with timestep too small 1 to 2 ns into a clock edge in SETTLE (57.5 us at tt after 13 minutes,
-  22.5 us at fast_hot), where only the counter switches. In scratch runs at tt, cshunt = 1e-15, trap,
-  reltol = 1e-3, abstol = 1e-13, itl4 = 100 and a kit clock buffer in front of clk each failed at another
-  edge; a 2 ns step limit with trtol = 1 ran through 35 us but took 21 minutes. The cause was not found.
-  The power bench now ends at 17 us, after five awake cycles in PRECHARGE, and runs through at tt and
-  fast_hot in 5 to 7 minutes (`signoff sim` of the power bench, schematic). A bench that meets this
-  again gets no figure and fails, as a time-out or a stopped run does.
+  22.5 us at fast_hot), where only the counter switches. The power bench was cut to 17 us for a time.
+- **Timestep too small at the kit's flops.** With the power control on vddd and the sequencer behind the
+  header, the power run stopped at every corner, 1 to 2 ns into one clock edge or another, or during the
+  rail's rise after switch_on, always naming a node that was not the cause. A scratch deck of four
+  sg13g2_dfrbpq_1 and a sg13g2_lgcp_1 alone, clocked at 1 MHz with 5 ns edges, stopped the same way
+  within 2 to 15 us at slow_cold and tt, and one toggling flop at 77.5 us. In those decks and in the
+  power deck, cshunt of 1 and 10 fF, trtol up to 1000, chgtol up to 1e-11, gmin 1e-10, reltol 1e-3, KLU,
+  trap, backward Euler, a clock source of 1 ohm or 10 kohm and a kit buffer in front of clk each moved
+  the stop to another edge; a floating input of an isolation gate brought it earlier. A step limit of
+  0.2 ns let the small decks run 200 us, but would make the power run take hours. The power bench now
+  writes its clock out every 0.2 ns through each edge and 0.4 ns past it, which bounds the step there
+  only, and a pulse source that drives only its resistor bounds it for the 300 ns of the rail's rise.
+  The four-flop deck so clocked ran 200 us at slow_cold and at tt.
+- **Timestep too small while the sequencer's rail came up.** With the clock so written, the power run
+  still stopped at tt and slow_cold while vddd_seq passed about 0.4 V and 0.55 V after switch_on, even
+  with 0.05 ns steps there and with en held off the sequencer. A small deck of the header, the power
+  control and the sequencer showed the cause: it stopped the same way with the decoupling as cap_cmim
+  (whose model puts 55 mohm in series with the plate), and ran with no decoupling or with thick-oxide
+  NMOS capacitors. The decoupling is now ten hv NMOS capacitors, which also take a third of the area.
+- **Decoupling too small at fast_hot.** The first header cell had one 10 pF cap_cmim on vddd_seq. The
+  power bench at fast_hot read 0.953 of vddd at the worst awake clock edge, against the 0.95 bar, because
+  an edge of the kit's cells at 1.32 V took 0.56 pC, about twice the estimate from the Liberty file. The
+  rail now has 16.7 pF at slow_cold and 18 pF at fast_hot.
 
 ## Sleep current
 
-- **Standard-cell leakage alone exceeds the sleep bar at fast_hot.** The plan gave the clock-gated
+- **Standard-cell leakage alone exceeded the sleep bar at fast_hot.** The plan gave the clock-gated
   sequencer 0.3 uA. The power bench at fast_hot (ff, 3.6 V, 1.32 V, 125 C; `signoff sim` of the power
   bench, schematic) read 3.22 uA in all, of which 3.18 uA from vddd and 0.047 uA from vdda. The gate
   netlist alone in sleep (a scratch deck at fast_hot, schematic) drew 3.12 uA with the clock running and
-  2.68 uA with it stopped, so leakage of the 91 kit cells is most of it; the Liberty file's leakage at
-  slow, 1.08 V and 125 C puts 62 % of it in the 24 flops. The clock gate works. Scaling these figures
-  (not simulated), a sequencer cut to the 15 flops that hold state, count and synchronisers would still
-  draw about 2 uA. Not fixed yet: the fix is to cut the
-  supply of the awake logic in SLEEP (a header switch with isolated outputs, keeping only the en
-  synchroniser and the clock gate on vddd), an architecture change that gets its own review. The row
-  sleep stays in signoff/pending with its figure.
+  2.68 uA with it stopped, so leakage of the 91 kit cells was most of it; the Liberty file's leakage at
+  slow, 1.08 V and 125 C puts 62 % of it in the 24 flops. The sequencer now sits on vddd_seq behind a
+  thick-oxide PMOS header (khobridge_logic_switch), which a 19-cell power control on vddd opens only
+  while en is high, with the sequencer's outputs isolated by AND gates on vddd.
