@@ -100,8 +100,9 @@ that covers it.
        vddd_seq at an awake clock edge, the rail's rise time and en to pwr at the level shifter's
        output.
      - power bench, rows rail_min (at least 0.95 of vddd), rail_up (at most 1 us) and pwr_delay at
-       every corner, beside sleep and active; planted fault logic_switch_no_decap (decoupling left
-       out) must fail rail_min.
+       every corner, beside sleep and active. The planted fault logic_switch_no_decap (decoupling
+       left out) drops rail_min to 0.72 to 0.78, but its power run stops at slow_cold, so it stands
+       as a listed miss in signoff/pending.
    * - 13
      - The sleep estimate left out the running clock (0.16 to 0.25 uA of crowbar current with 5 ns
        edges) and the decap cells that a stock flow puts into free sites (about 0.3 uA at fast_hot).
