@@ -37,43 +37,42 @@ gate with live. A wake-up therefore takes two cycles more than the sequencer alo
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone with an empty HOME on 2026-12-25,
-called run S2 here, on the sources committed with this table (the README and the planted circuit fault
-aside). The op-amp and the filter's passives are simulated from their extracted layouts (Magic,
+called run S3 here, on the sources committed with this table (this README aside). The op-amp and the filter's passives are simulated from their extracted layouts (Magic,
 capacitance only) in every bench, and every other block from its schematic, so a figure from the whole
 circuit is marked "extracted core". The limits are the specification's. Worst is over the corners tt,
 slow_cold and fast_hot unless the row names one corner.
 
 | Row | Limit | tt | Worst (corner) | Source | Status |
 |---|---|---|---|---|---|
-| Wake-up, en to held within 1 mV, 100 mV input | at most 100 us | 56.50 us | 56.50 us (slow_cold) | extracted core, S2 | met |
-| Held gain, two wake-ups at +100 and -100 mV | -10.1 to -9.9 | -9.992 | -9.969 (fast_hot) | extracted core, S2 | met |
-| Held output noise, .noise 1 Hz to 1 MHz plus kT/C of the hold capacitor (estimate) | at most 150 uV | 59.3 uV | 71.0 uV (fast_hot) | extracted core, S2 | met |
-| Phase margin, worst of four loop cases | at least 55 deg | 73.7 deg | 72.1 deg (fast_hot) | extracted core, S2 | met |
-| Offset at the bridge input, mean +-3 sigma, 30 samples | within 6 mV | -0.53 to 0.79 mV | tt only | extracted core, S2 | met |
-| Gain at 1 kHz, mean +-3 sigma of 20 samples | -10.1 to -9.9 | -10.006 to -9.964 | -10.020 to -9.947 (over corners) | extracted core, S2 | met |
-| Active current, all supplies | at most 1000 uA | 313.7 uA | tt only | extracted core, S2 | met |
-| Sleep current, all supplies, clock running, before a wake-up and after one | at most 2 uA | 0.170 uA | 1.410 uA (fast_hot) | extracted core, S2 | met |
-| Bias start-up to 95 % | at most 10 us | 0.142 us | 0.183 us (slow_cold) | schematic, S2 | met |
+| Wake-up, en to held within 1 mV, 100 mV input | at most 100 us | 56.50 us | 56.50 us (slow_cold) | extracted core, S3 | met |
+| Held gain, two wake-ups at +100 and -100 mV | -10.1 to -9.9 | -9.992 | -9.969 (fast_hot) | extracted core, S3 | met |
+| Held output noise, .noise 1 Hz to 1 MHz plus kT/C of the hold capacitor (estimate) | at most 150 uV | 59.3 uV | 71.0 uV (fast_hot) | extracted core, S3 | met |
+| Phase margin, worst of four loop cases | at least 55 deg | 73.7 deg | 72.1 deg (fast_hot) | extracted core, S3 | met |
+| Offset at the bridge input, mean +-3 sigma, 30 samples | within 6 mV | -0.53 to 0.79 mV | tt only | extracted core, S3 | met |
+| Gain at 1 kHz, mean +-3 sigma of 20 samples | -10.1 to -9.9 | -10.006 to -9.964 | -10.020 to -9.947 (over corners) | extracted core, S3 | met |
+| Active current, all supplies | at most 1000 uA | 313.7 uA | tt only | extracted core, S3 | met |
+| Sleep current, all supplies, clock running, before a wake-up and after one | at most 2 uA | 0.170 uA | 1.410 uA (fast_hot) | extracted core, S3 | met |
+| Bias start-up to 95 % | at most 10 us | 0.142 us | 0.183 us (slow_cold) | schematic, S3 | met |
 | Model against transistors, noise | within 1.5 dB | | | model not built | in signoff/pending |
 | Sequencer bench and flow | | | | not built as signoff benches | in signoff/pending |
 
-Phase margin at tt in each loop case (S2): tracking with the test bus off 128.4 deg, tracking with
+Phase margin at tt in each loop case (S3): tracking with the test bus off 128.4 deg, tracking with
 the bus on 118.1 deg, pre-charge with the bus off 74.6 deg, pre-charge with the bus on 73.7 deg. Sleep
 current reads the same before the first wake-up and after one (1.409 and 1.410 uA at fast_hot), because
 the sequencer's rail is off in both; the always-on power control and its running clock are most of it.
 
-The project's own rows (S2):
+The project's own rows (S3):
 
 | Row | Limit | Worst (corner) | Source |
 |---|---|---|---|
-| rail_min, lowest vddd_seq at an awake clock edge over vddd | at least 0.95 | 0.973 (fast_hot) | power bench, S2 |
-| rail_up, vddd_seq from switch_on to 0.95 of vddd | at most 1 us | 0.20 us (slow_cold) | power bench, S2 |
-| pwr_delay, en to pwr at the level shifter's output | at most 5 us | 4.21 us (slow_cold) | power bench, S2 |
-| late_vdda_ready, ready after held is within 1 mV, vdda 40 us late | at least 0 us | 0.999 us (slow_cold) | late_vdda bench, S2 |
-| shifter_high, true shifter outputs and bias_good_l before en, from 0 V | at most 400 mV | 388 mV (slow_cold, vdda first) | chain, test_modes and power benches, S2 |
-| shifter_low, complement outputs below vdda before en | at most 50 mV | 0.15 mV | as above, S2 |
-| tm_step, step mode | -25 to -12 mV | -22.1 mV (slow_cold) | test_modes bench, S2 |
-| tm_short_rejection, short mode | at most -40 dB | -51.1 dB (slow_cold) | test_modes bench, S2 |
+| rail_min, lowest vddd_seq at an awake clock edge over vddd | at least 0.95 | 0.973 (fast_hot) | power bench, S3 |
+| rail_up, vddd_seq from switch_on to 0.95 of vddd | at most 1 us | 0.20 us (slow_cold) | power bench, S3 |
+| pwr_delay, en to pwr at the level shifter's output | at most 5 us | 4.21 us (slow_cold) | power bench, S3 |
+| late_vdda_ready, ready after held is within 1 mV, vdda 40 us late | at least 0 us | 0.999 us (slow_cold) | late_vdda bench, S3 |
+| shifter_high, true shifter outputs and bias_good_l before en, from 0 V | at most 400 mV | 388 mV (slow_cold, vdda first) | chain, test_modes and power benches, S3 |
+| shifter_low, complement outputs below vdda before en | at most 50 mV | 0.15 mV | as above, S3 |
+| tm_step, step mode | -25 to -12 mV | -22.1 mV (slow_cold) | test_modes bench, S3 |
+| tm_short_rejection, short mode | at most -40 dB | -51.1 dB (slow_cold) | test_modes bench, S3 |
 
 The glitch behind shifter_high comes while vdda passes about 0.7 V, where no switch of the chain
 conducts, and the 400 mV bar is where an hv NMOS still passes under 0.1 uA a um at ff and 125 C. The
@@ -91,7 +90,7 @@ drawn core, from `make layout-plot`.
 Three planted faults, each a patch in tests/faults/ that signoff applies to a copy, check that the
 checks bite. opamp_ties_dropped draws the op-amp's NMOS rows without their substrate ties and must fail
 the kit's DRC (LU.b) in signoff/khobridge_opamp.toml. opamp_miller_quarter draws the Miller plates at
-half their side and must fail pm (29.5 deg at fast_hot in a scratch run of the loop bench).
+half their side and is caught by pm (29.5 deg at fast_hot in the faulted copy of run S3).
 logic_switch_no_decap leaves the decoupling off vddd_seq. rail_min then reads 0.72 to 0.78, but the
 faulted power run stops at slow_cold with a timestep too small, so signoff counts no catch, and the
 fault stands as a listed miss in `signoff/pending`.
@@ -118,8 +117,8 @@ signoff sim signoff/khobridge.toml chain --corner tt
 `make test` is what CI runs before `signoff run` on each configuration in signoff/ (khobridge.toml, the
 whole circuit, and khobridge_opamp.toml and khobridge_passives.toml, the drawn cells on their own).
 `.ci/run` does both and prints `signoff/pending`. On this machine's 8 cores, `.ci/run` on a clean clone
-with an empty HOME took 22 minutes 10 seconds in run S2 (1330 s), of which the whole-circuit
-configuration took 13.5 minutes for its benches and 8 minutes for its planted fault. `make layout`
+with an empty HOME took 20 minutes 44 seconds in run S3 (1244 s, exit status 0), of which the
+whole-circuit configuration took 13.5 minutes for its benches and 8 minutes for its planted faults. `make layout`
 writes the GDS under build/layout, `make layout-plot` redraws doc/layout.png from it, and `make tables`
 writes the gm/ID and driver delay tables that the sizes cite.
 
