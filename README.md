@@ -118,7 +118,7 @@ signoff sim signoff/khobridge.toml chain --corner tt
 whole circuit, and khobridge_opamp.toml and khobridge_passives.toml, the drawn cells on their own).
 `.ci/run` does both and prints `signoff/pending`. On this machine's 8 cores, `.ci/run` on a clean clone
 with an empty HOME took 20 minutes 44 seconds in run S3 (1244 s, exit status 0), of which the
-whole-circuit configuration took 13.5 minutes for its benches and 8 minutes for its planted faults. `make layout`
+whole-circuit configuration took 12.4 minutes for its benches and 7.8 minutes for its planted faults. `make layout`
 writes the GDS under build/layout, `make layout-plot` redraws doc/layout.png from it, and `make tables`
 writes the gm/ID and driver delay tables that the sizes cite.
 
