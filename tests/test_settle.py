@@ -71,14 +71,18 @@ def test_late_ready_sets_the_wakeup(tmp_path):
     assert result.wakeup == pytest.approx(90e-6, abs=2 * STEP)
 
 
-def test_band_entry_after_the_hold_edge_sets_the_wakeup(tmp_path):
+def kicked_after_ready(tmp_path):
     time = np.arange(0, 200e-6, STEP)
     en, sample, ready, held, out = wake(time, 10e-6, VCM - 1.0, 5e-6, 50e-6, ready_delay=0.2e-6)
     # held recovers slowly from a 3 mV kick that starts just after ready
     kick = np.where(time > 60.4e-6, 3e-3 * np.exp(-(time - 60.4e-6) / 4e-6), 0)
     path = write(tmp_path / "w.txt", time, [(en, sample, ready, held + kick, out)])
     time_values, columns = settle.read_columns(path, settle.SIGNALS)
-    result = settle.wakeups(time_values, columns, 1e-3, 0.6)[0]
+    return settle.wakeups(time_values, columns, 1e-3, 0.6)[0]
+
+
+def test_band_entry_after_the_hold_edge_sets_the_wakeup(tmp_path):
+    result = kicked_after_ready(tmp_path)
     residual = np.exp(-50e-6 / 5e-6)  # the output's own error at the hold edge, 45 uV
     assert result.wakeup == pytest.approx(50.4e-6 + 4e-6 * np.log(3e-3 / (1e-3 - residual)), abs=2 * STEP)
 
@@ -170,12 +174,7 @@ def test_ready_margin_of_one_wake_up(tmp_path, capsys):
 
 
 def test_ready_margin_is_negative_when_ready_comes_first(tmp_path):
-    time = np.arange(0, 200e-6, STEP)
-    en, sample, ready, held, out = wake(time, 10e-6, VCM - 1.0, 5e-6, 50e-6, ready_delay=0.2e-6)
-    kick = np.where(time > 60.4e-6, 3e-3 * np.exp(-(time - 60.4e-6) / 4e-6), 0)
-    path = write(tmp_path / "w.txt", time, [(en, sample, ready, held + kick, out)])
-    time_values, columns = settle.read_columns(path, settle.SIGNALS)
-    result = settle.wakeups(time_values, columns, 1e-3, 0.6)[0]
+    result = kicked_after_ready(tmp_path)
     assert result.ready_margin < -3e-6
 
 
