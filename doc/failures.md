@@ -103,7 +103,7 @@ simulations in ngspice unless an entry says otherwise.
   (whose model puts 55 mohm in series with the plate), and ran with no decoupling or with thick-oxide
   NMOS capacitors. The decoupling is now ten hv NMOS capacitors, which also take a third of the area.
 - **Decoupling too small at fast_hot.** The first header cell had one 10 pF cap_cmim on vddd_seq. The
-  power bench at fast_hot read 0.953 of vddd at the worst awake clock edge, against the 0.95 bar, because
+  power bench at fast_hot (`signoff sim` of the power bench, extracted core) read 0.953 of vddd at the worst awake clock edge, against the 0.95 bar, because
   an edge of the kit's cells at 1.32 V took 0.56 pC, about twice the estimate from the Liberty file. The
   rail now has 16.7 pF at slow_cold and 18 pF at fast_hot.
 
@@ -116,4 +116,5 @@ simulations in ngspice unless an entry says otherwise.
   2.68 uA with it stopped, so leakage of the 91 kit cells was most of it; the Liberty file's leakage at
   slow, 1.08 V and 125 C puts 62 % of it in the 24 flops. The sequencer now sits on vddd_seq behind a
   thick-oxide PMOS header (khobridge_logic_switch), which a 19-cell power control on vddd opens only
-  while en is high, with the sequencer's outputs isolated by AND gates on vddd.
+  while en is high, with the sequencer's outputs isolated by AND gates on vddd. Sleep current now
+  reads 1.41 uA at fast_hot, before a wake-up and after one (run S3 of the README, extracted core).
