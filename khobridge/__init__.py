@@ -1,1 +1,0 @@
-"""khobridge design scripts: tables, noise integration, settling extraction and the chain model."""

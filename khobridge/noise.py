@@ -1,10 +1,3 @@
-"""Integrate an output noise density from ngspice's .noise and add the hold capacitor's kT/C.
-
-python3 -m khobridge.noise SPECTRUM --from 1 --to 1e6 [--ktc-pf 10 | --ktc-pf-file FILE] [--temp 27]
-SPECTRUM is what `wrdata FILE onoise_spectrum` writes (frequency, density in V/rtHz). FILE holds the hold
-capacitance in pF as one number, as the noise bench writes it from the kit's model at the corner.
-"""
-
 import argparse
 import math
 import sys
@@ -92,7 +85,9 @@ def read_capacitance_pf(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(
+        description="Integrate an output noise density from ngspice's .noise and add the hold capacitor's kT/C.",
+        epilog="SPECTRUM is what `wrdata FILE onoise_spectrum` writes (frequency, density in V/rtHz). FILE holds the hold capacitance in pF as one number, as the noise bench writes it from the kit's model at the corner.")
     parser.add_argument("spectrum")
     parser.add_argument("--from", dest="f_low", type=float, required=True)
     parser.add_argument("--to", dest="f_high", type=float, required=True)

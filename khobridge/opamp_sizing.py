@@ -1,8 +1,3 @@
-"""Op-amp sizing from the gm/ID tables: input stage by equation 4.36, second stage and compensation.
-
-python3 -m khobridge.opamp_sizing --corner tt --check slow_cold fast_hot
-"""
-
 import argparse
 import csv
 import math
@@ -317,7 +312,8 @@ def report(corner, devices, temperature, compensation=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(
+        description='Op-amp sizing from the gm/ID tables: input stage by equation 4.36, second stage and compensation.')
     parser.add_argument("--corner", default="tt", help="corner whose tables size the devices")
     parser.add_argument("--check", nargs="*", default=[], help="corners at which to evaluate the same geometry")
     parser.add_argument("--tables", default=None, help="folder holding CORNER/*.csv (default build/tables)")

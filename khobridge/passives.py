@@ -1,8 +1,3 @@
-"""Type out cells/khobridge_passives.sp from unit counts, with the rppd unit length solved in ngspice.
-
-python3 -m khobridge.passives [--check]
-"""
-
 import argparse
 import math
 import sys
@@ -70,20 +65,20 @@ def netlist(length):
         "* rppd units of 10 kohm (w 2u, l solved at tt), cap_cmim units of 25.4u x 25.4u (0.97 pF).",
         ".subckt khobridge_passives vin mid sum fb cfa cinj vss",
         "",
-        "* INPUT RESISTOR, 2 + 2 UNITS",
+        f"* INPUT RESISTOR, {UNITS['ra']} + {UNITS['rb']} UNITS",
         *series("ra", UNITS["ra"], "vin", "mid", length),
         *series("rb", UNITS["rb"], "mid", "sum", length),
         "",
-        "* FEEDBACK RESISTOR, 41 UNITS",
+        f"* FEEDBACK RESISTOR, {UNITS['rf']} UNITS",
         *series("rf", UNITS["rf"], "sum", "fb", length),
         "",
         "* RESISTOR DUMMIES",
         *[f"Xrdummy{index} vss vss vss rppd w={RPPD_W_UM:g}u l={length:.3f}u" for index in range(RPPD_DUMMIES)],
         "",
-        "* FEEDBACK CAPACITOR, 20 UNITS",
+        f"* FEEDBACK CAPACITOR, {CF_UNITS} UNITS",
         *[f"Xcf{index} cfa fb cap_cmim {side}" for index in range(CF_UNITS)],
         "",
-        "* INJECTION CAPACITOR, 2 UNITS",
+        f"* INJECTION CAPACITOR, {CINJ_UNITS} UNITS",
         *[f"Xcinj{index} sum cinj cap_cmim {side}" for index in range(CINJ_UNITS)],
         "",
         "* CAPACITOR DUMMIES",
@@ -95,7 +90,8 @@ def netlist(length):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(
+        description="Type out cells/khobridge_passives.sp from unit counts, with the rppd unit length solved in ngspice.")
     parser.add_argument("--check", action="store_true", help="fail if the committed netlist is out of date")
     arguments = parser.parse_args(argv)
     text = netlist(unit_length_um())

@@ -1,13 +1,3 @@
-"""Wake-up time and held gain from the chain bench's transient.
-
-python3 -m khobridge.settle WAVEFORM --band-mv 1 --vin-mv 100 -100 [--threshold V] [--ready-margin]
-WAVEFORM is what `wrdata FILE v(en) v(sample) v(ready) v(held) v(out)` writes. It holds one wake-up for each
-input level, in order. For each, the final value is the filter output at the end of that wake-up shifted
-by the pedestal that the hold edge produced, and the wake-up time is the later of the held node's last
-entry into the band and the rising edge of ready, both from the rising edge of en. With --ready-margin it also
-prints the least time from band entry to ready (negative where ready came first), and one level is enough.
-"""
-
 import argparse
 import os
 import sys
@@ -121,7 +111,9 @@ def held_gain(results, vin):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(
+        description="Wake-up time and held gain from the chain bench's transient.",
+        epilog="WAVEFORM is what `wrdata FILE v(en) v(sample) v(ready) v(held) v(out)` writes. It holds one wake-up for each input level, in order. For each, the final value is the filter output at the end of that wake-up shifted by the pedestal that the hold edge produced, and the wake-up time is the later of the held node's last entry into the band and the rising edge of ready, both from the rising edge of en. With --ready-margin it also prints the least time from band entry to ready (negative where ready came first), and one level is enough.")
     parser.add_argument("waveform")
     parser.add_argument("--band-mv", type=float, default=1.0)
     parser.add_argument("--vin-mv", type=float, nargs="+", required=True, help="input level of each wake-up")

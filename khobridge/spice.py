@@ -1,5 +1,3 @@
-"""Run ngspice decks at a corner of the locked limits and read `name = value` lines."""
-
 import os
 import re
 import subprocess

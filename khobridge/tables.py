@@ -1,8 +1,3 @@
-"""gm/ID and driver delay tables for the sg13_hv devices, simulated in ngspice at one corner.
-
-python3 -m khobridge.tables --corner tt        writes build/tables/tt/*.csv
-"""
-
 import argparse
 import csv
 import math
@@ -147,7 +142,8 @@ def nearest(rows, gm_id):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(
+        description='gm/ID and driver delay tables for the sg13_hv devices, simulated in ngspice at one corner.')
     parser.add_argument("--corner", required=True)
     parser.add_argument("--out", default=None, help="default build/tables/CORNER")
     arguments = parser.parse_args(argv)

@@ -1,5 +1,3 @@
-"""Read the columns that ngspice's wrdata writes."""
-
 import math
 from pathlib import Path
 
