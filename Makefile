@@ -7,9 +7,11 @@ LAYOUT_CELLS := khobridge_opamp khobridge_passives
 LAYOUT_GDS   := $(LAYOUT_CELLS:%=build/layout/%.gds)
 CROSSING_BENCHES := bias_start opamp_ol loop sh_pedestal switches_ron mux_ron level_shift
 
-all: seq-gates seq-cosim layout
+all: seq-gates seq-cosim flow flow-netlists layout
 
 include mk/seq.mk
+include mk/flow.mk
+include mk/doc.mk
 
 test: all pytest passives-check seq-test layout-rules
 

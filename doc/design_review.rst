@@ -36,13 +36,14 @@ that covers it.
        which would put the model 1.3 to 1.5 dB low.
      - serious
      - The model squares the noise gain.
-     - not built yet (the model and its unit test are open in signoff/pending).
+     - tests/test_model.py (a plain inverting RC with a known source at the non-inverting input
+       needs the squared noise gain); model bench, row model_agreement at tt.
    * - 4
      - vdda arrives after vddd with en high, and ready rises over a dead sample.
      - serious
      - bias_good from the bias generator, shifted down and synchronised. PRECHARGE ends only after its
        count and bias_good. A low bias_good returns to SLEEP from every later state.
-     - sequencer directed tests (make seq-test); late_vdda bench (vddd, rst_n and en up, vdda ramping
+     - seq bench (row seq_bench, scenarios bias_late and bias_drop); late_vdda bench (vddd, rst_n and en up, vdda ramping
        40 us after en), row late_vdda_ready at every corner.
    * - 5
      - Flops clocked in SLEEP draw about 40 % of the sleep bar, and a d_cosim sequencer draws nothing.
@@ -55,26 +56,26 @@ that covers it.
      - In step mode inj and track fall together, and the plate's return moves the held step by half.
      - minor
      - inj stays 1 through HOLD and returns to vcm only in SLEEP.
-     - sequencer directed tests (step); test_modes bench, row tm_step.
+     - seq bench (row seq_bench, scenario step); test_modes bench, row tm_step.
    * - 7
      - tmode and atb_sel moved while ready is high dump the idle test bus onto held.
      - minor
      - tmode and atb_sel are registered on leaving SLEEP and held until SLEEP.
-     - sequencer directed tests.
+     - seq bench (row seq_bench, scenario pins).
    * - 8
      - vdda arrives 40 us after en, the 16 PRECHARGE cycles have already run out, and PRECHARGE ends
        2 to 3 us after bias_good rises, leaving up to 38 mV on Cf.
      - serious
      - The PRECHARGE count restarts in every cycle in which the synchronised bias_good is low, so the
        op-amp always gets 16 cycles after the bias is up.
-     - sequencer directed test of a late bias_good.
+     - seq bench (row seq_bench, scenario bias_late).
    * - 9
      - The bias_good synchroniser is frozen at 1 by the clock gate in SLEEP, so the next wake-up aborts
        and can loop when the bias starts within 2 us.
      - serious
      - The synchroniser is cleared on the way into SLEEP, and a low bias_good aborts only the states
        after PRECHARGE.
-     - sequencer directed test of repeated wake-ups.
+     - seq bench (row seq_bench, scenario rewake).
    * - 10
      - The held node follows the filter while tracking, so the band-entry time can pass although ready
        comes after 100 us.
@@ -115,7 +116,7 @@ that covers it.
        switch_on, then live after en_sync has fallen, and the rail stays on (3.2 uA) until the next en.
      - minor
      - Both flops follow levels: switch_on takes en_sync or live, and live takes en_sync and switch_on.
-     - power-control directed tests in make seq-test (pulse, switch_edge, drop, reset_asleep,
-       reset_awake): en pulses of one, two and three cycles, en dropping on the switch-on edge and in
+     - seq bench on the RTL and the gate netlists (row seq_bench, scenarios pulse, switch_edge, drop,
+       reset_asleep and reset_awake): en pulses of one, two and three cycles, en dropping on the switch-on edge and in
        every state, with live and switch_on both low two edges after en_sync falls and no isolated
        output at 1 while live is 0.

@@ -18,7 +18,7 @@ khobridge_power_control_max_cells := 20
 seq_need = command -v $(1) >/dev/null 2>&1 || { echo "$@: $(1) not found ($(2))" >&2; exit 1; }
 seq_kit  = test -f $(SEQ_CELLS)/$(1) || { echo "$@: $(SEQ_CELLS)/$(1) missing; set PDK_ROOT to the kit's root" >&2; exit 1; }
 
-.PHONY: seq-test seq-gates seq-gatesim seq-cosim seq-clean
+.PHONY: seq-test seq-gates seq-gatesim seq-bench seq-cosim seq-clean
 
 seq-test: $(SEQ_BUILD)/khobridge_sequencer_tb.vvp
 	@$(call seq_need,vvp,Icarus Verilog 13)
@@ -30,6 +30,18 @@ seq-gates: $(SEQ_GATES)
 seq-gatesim: $(SEQ_BUILD)/khobridge_sequencer_gatesim.vvp
 	@$(call seq_need,vvp,Icarus Verilog 13)
 	python3 tb/run_tests.py $< $(SEQ_TESTS)
+
+# SIGNOFF BENCH
+# The same scenarios on the RTL and on the gate netlists. Failures are printed as figures with exit 0,
+# and only a failed build or a scenario that prints no count gives an error.
+seq-bench:
+	@$(call seq_need,vvp,Icarus Verilog 13)
+	@$(call seq_need,python3,Python 3)
+	@mkdir -p $(SEQ_BUILD)
+	@$(MAKE) --no-print-directory $(SEQ_BUILD)/khobridge_sequencer_tb.vvp $(SEQ_BUILD)/khobridge_sequencer_gatesim.vvp \
+	  > $(SEQ_BUILD)/bench_build.log 2>&1 || { cat $(SEQ_BUILD)/bench_build.log >&2; exit 1; }
+	@python3 tb/run_tests.py --counts-only --label rtl $(SEQ_BUILD)/khobridge_sequencer_tb.vvp $(SEQ_TESTS)
+	@python3 tb/run_tests.py --counts-only --label gates $(SEQ_BUILD)/khobridge_sequencer_gatesim.vvp $(SEQ_TESTS)
 
 seq-cosim: $(SEQ_BUILD)/khobridge_sequencer_cosim.vvp
 

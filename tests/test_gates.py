@@ -19,6 +19,8 @@ KIT = """\
 .ends
 .subckt sg13g2_inv_1 Y A VDD VSS
 .ends
+.subckt sg13g2_fill_2 VDD VSS
+.ends
 """
 
 CONTROLS = ["pwr", "cf_vcm", "cf_sum", "track", "inj", "in_short", "atb_out", "atb_held", "sample", "ready"]
@@ -219,3 +221,90 @@ def test_missing_pin(tmp_path, capsys):
     status, _ = convert(tmp_path, design)
     assert status == 1
     assert "pins differ from the kit" in capsys.readouterr().err
+
+
+# ROUTED NETLISTS
+
+def routed_design():
+    """small_design as the flow writes it: ports in alphabetical order and a name on every net."""
+    design = small_design()
+    module = design["modules"]["khobridge_sequencer"]
+    module["ports"] = dict(sorted(module["ports"].items()))
+    for name, cell in module["cells"].items():
+        if cell["type"] == "sg13g2_inv_1":
+            module["netnames"][f"_{name[4:]}_"] = {"hide_name": 0, "bits": cell["connections"]["Y"]}
+    design["modules"]["sg13g2_inv_1"] = {"ports": {"A": {"direction": "input"}, "Y": {"direction": "output"}}}
+    return design
+
+
+def flow_files(tmp_path, design, skip_net=None, unit="1 PF"):
+    """The DEF's components with two fill cells, and a SPEF of 2 fF on every net but skip_net."""
+    module = design["modules"]["khobridge_sequencer"]
+    components = [(name, cell["type"]) for name, cell in module["cells"].items()]
+    components += [("FILLER_0_0", "sg13g2_fill_2"), ("FILLER_0_1", "sg13g2_fill_2")]
+    def_file = tmp_path / "6_final.def"
+    def_file.write_text(f"DESIGN khobridge_sequencer ;\nCOMPONENTS {len(components)} ;\n"
+                        + "".join(f"    - {name} {master} + PLACED ( 0 0 ) N ;\n" for name, master in components)
+                        + "END COMPONENTS\n")
+    nets = []
+    for name, net in module["netnames"].items():
+        bits = net["bits"]
+        nets += [name] if len(bits) == 1 else [f"{name}\\[{index}\\]" for index in range(len(bits))]
+    nets = [net for net in nets if net != skip_net]
+    spef = tmp_path / "6_final.spef"
+    spef.write_text(f"*SPEF \"ieee 1481-1999\"\n*C_UNIT {unit}\n\n*NAME_MAP\n"
+                    + "".join(f"*{index} {net}\n" for index, net in enumerate(nets, start=1)) + "\n"
+                    + "".join(f"*D_NET *{index} 0.002\n*END\n\n" for index in range(1, len(nets) + 1)))
+    return ["--routed", "--def", str(def_file), "--spef", str(spef)]
+
+
+def test_routed_netlist(tmp_path):
+    design = routed_design()
+    status, output = convert(tmp_path, design, extra=flow_files(tmp_path, design))
+    assert status == 0
+    text = output.read_text()
+    header = subckt_line(output)
+    assert header[1] == "khobridge_sequencer_routed"
+    assert header[2:9] == ["clk", "rst_n", "en_sync", "tmode0", "tmode1", "atb_sel", "bias_good"]
+    assert len([line for line in text.splitlines() if line.endswith("vddd_seq vss sg13g2_fill_2")]) == 2
+    loads = [line.split() for line in text.splitlines() if line.startswith("xcw")]
+    assert loads and all(load[-1] == "c=2f" for load in loads)
+    assert "clk" in {load[1] for load in loads}
+    assert "lumped capacitance of each net from" in text
+
+
+def test_routed_net_without_parasitics(tmp_path, capsys):
+    design = routed_design()
+    status, output = convert(tmp_path, design, extra=flow_files(tmp_path, design, skip_net="_3_"))
+    assert status == 1
+    assert "has no *D_NET" in capsys.readouterr().err
+    assert not output.exists()
+
+
+def test_routed_spef_without_unit(tmp_path, capsys):
+    design = routed_design()
+    status, _ = convert(tmp_path, design, extra=flow_files(tmp_path, design, unit="1 KF"))
+    assert status == 1
+    assert "no *C_UNIT" in capsys.readouterr().err
+
+
+def test_routed_def_missing_a_cell(tmp_path, capsys):
+    design = routed_design()
+    extra = flow_files(tmp_path, design)
+    design["modules"]["khobridge_sequencer"]["cells"]["$extra"] = {
+        "type": "sg13g2_inv_1", "port_directions": {"A": "input"},
+        "connections": {"A": design["modules"]["khobridge_sequencer"]["ports"]["clk"]["bits"]}}
+    status, _ = convert(tmp_path, design, extra=extra)
+    assert status == 1
+    assert "the DEF places 20 logic cells and the netlist has 21" in capsys.readouterr().err
+
+
+def test_dummy_load_output_left_open(tmp_path):
+    design = routed_design()
+    module = design["modules"]["khobridge_sequencer"]
+    module["cells"]["clkload0"] = {"type": "sg13g2_inv_1", "port_directions": {"A": "input"},
+                                   "connections": {"A": module["ports"]["clk"]["bits"]}}
+    status, output = convert(tmp_path, design, extra=flow_files(tmp_path, design))
+    assert status == 0
+    loads = [line.split() for line in output.read_text().splitlines() if "sg13g2_inv_1" in line]
+    assert sum(line[1].startswith("n_open_") for line in loads) == 1

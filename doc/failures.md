@@ -94,7 +94,8 @@ simulations in ngspice unless an entry says otherwise.
   the stop to another edge; a floating input of an isolation gate brought it earlier. A step limit of
   0.2 ns let the small decks run 200 us, but would make the power run take hours. The power bench now
   writes its clock out every 0.2 ns through each edge and 0.4 ns past it, which bounds the step there
-  only, and a pulse source that drives only its resistor bounds it for the 300 ns of the rail's rise.
+  only, and a pulse source that drives only its resistor was meant to bound it for the 300 ns of the
+  rail's rise (but see "No step bound at switch-on" below).
   The four-flop deck so clocked ran 200 us at slow_cold and at tt.
 - **Timestep too small while the sequencer's rail came up.** With the clock so written, the power run
   still stopped at tt and slow_cold while vddd_seq passed about 0.4 V and 0.55 V after switch_on, even
@@ -102,6 +103,13 @@ simulations in ngspice unless an entry says otherwise.
   control and the sequencer showed the cause: it stopped the same way with the decoupling as cap_cmim
   (whose model puts 55 mohm in series with the plate), and ran with no decoupling or with thick-oxide
   NMOS capacitors. The decoupling is now ten hv NMOS capacitors, which also take a third of the area.
+- **No step bound at switch-on.** The pulse source meant to bound the step during the rail's rise had
+  edges that filled its period (0.2 ns rise and fall, no width, 0.4 ns period), and ngspice set no
+  breakpoints for it after its first edge, so the run took 10 ns steps there. It passed with the
+  synthesised netlists, but with the routed ones it stopped at slow_cold 48 ns after switch_on, with
+  vddd_seq at 0.46 V (a scratch deck of the header, both routed macros and the clock, slow_cold). The
+  pulses now have a 0.2 ns width in a 0.8 ns period, which bounds the step to 0.2 ns, and the same
+  scratch deck then ran through.
 - **Decoupling too small at fast_hot.** The first header cell had one 10 pF cap_cmim on vddd_seq. The
   power bench at fast_hot (`signoff sim` of the power bench, extracted core) read 0.953 of vddd at the worst awake clock edge, against the 0.95 bar, because
   an edge of the kit's cells at 1.32 V took 0.56 pC, about twice the estimate from the Liberty file. The
@@ -118,3 +126,17 @@ simulations in ngspice unless an entry says otherwise.
   thick-oxide PMOS header (khobridge_logic_switch), which a 19-cell power control on vddd opens only
   while en is high, with the sequencer's outputs isolated by AND gates on vddd. Sleep current now
   reads 1.41 uA at fast_hot, before a wake-up and after one (run S3 of the README, extracted core).
+
+## Logic flow
+
+- **Two clock trees in the power control.** The tree builder took the clock gate for a macro sink and
+  split clk in two, each part with its own tree, which put six clock buffers on five sinks of an
+  always-on macro. The power control's flow now skips clk in the tree builder (`set_cts_config
+  -skip_nets`), and its slew and fanout still pass after routing.
+- **Fill cells missing from the routed Verilog.** 6_final.v leaves out fill cells, so the routed SPICE
+  netlist takes them from 6_final.def, and the writer stops if the two disagree on the logic cells.
+- **An open output in the sequencer's tree.** The tree builder adds a dummy load inverter whose output
+  is not connected. The netlist writer gives such an output a node of its own, but only for a pin that the
+  cell's Liberty view declares an output, and still stops on a missing input.
+- **Too many fill instances.** With fill_1 and fill_2 alone the sequencer had 818 fill instances. fill_4
+  and fill_8 as well (still no decap) brought it to 283.
