@@ -71,6 +71,7 @@ foreach case 1 2 3 4
   let t = ({$first}.tv*ti - 1)/({$first}.tv + ti + 2)
   let t_db = db(t)
   let t_deg = 180/pi*cph(t)
+  wrdata loop_$names[$case].txt t_db t_deg
   let crossing = -1
   let phase = 1e9
   meas ac crossing when t_db=0 fall=1

@@ -1,0 +1,2 @@
+.subckt demo_bias ibias vdda vss
+.ends demo_bias

@@ -1,0 +1,245 @@
+# khobridge datasheet
+
+khobridge is a duty-cycled front end for resistive bridge sensors in IHP SG13G2. It sleeps until the chip
+asks for a sample. On en it powers a beta-multiplier bias and a Miller two-stage op-amp, lets an inverting
+active-RC low-pass (gain -10, pole 20 kHz) settle on the bridge voltage, and holds the result on a
+transmission-gate sample-and-hold for the chip's ADC. The analog blocks, the test mux and the level
+shifters are sg13_hv MOS on vdda. The logic is SystemVerilog on the kit's 1.2 V standard cells: a power
+control that is always on, and a sequencer on a switched rail behind a PMOS header, so that the sequencer
+draws nothing in SLEEP.
+
+We pre-charge the feedback capacitor during the wake-up. With the summing-node plate of Cf parked on vcm,
+the loop closes through Rf alone at a noise gain of 11, and the op-amp charges Cf and Chold to the final
+output in about 1 us. After a gap of one cycle, Cf is switched onto the summing node and only millivolts
+are left to settle with the 8 us filter time constant. The sample is held 32 cycles later.
+
+## Block diagram
+
+```
+ bridge: vcm + vin behind 1 kohm
+   |
+  vin --Ra 20k--+--Rb 20k--+-- sum --(-)                        track
+                |          |    |     op-amp -- out --+--[TG]--+-- held --> ADC (switch on sample)
+     short: to vcm   Cinj 2 pF  |  vcm (+)     |      |        Chold 10 pF
+                plate: vcm/vtest|              |      +--[test mux]-- atb <-- held
+                                +-- Cf 19.4 pF (plate cfa: vcm or sum) --+-- fb (joined to out)
+                                +-- Rf 410k ----------------------------+
+  [bias: beta multiplier, start-up] --> op-amp tail and second stage; bias_good -->+
+  [level shifters: 8 up, 1 down] <--> power control on vddd (clk, en, tmode, atb_sel, ready, sample)
+                                        |  header, isolation, gated clock
+                                   sequencer on vddd_seq (off in SLEEP)
+```
+
+## Pins
+
+| Pin | Direction | Domain | Description |
+|---|---|---|---|
+| vdda | supply | vdda | analog blocks, test mux and level-shifter outputs |
+| vddd | supply | vddd | power control, level-shifter inputs, and the sequencer through the header |
+| vss | supply | both | ground |
+| vin | input | vdda | bridge output, vcm plus or minus 100 mV full scale, 1 kohm source |
+| vcm | input | vdda | common mode from the chip, vdda/2 |
+| vtest | input | vdda | tester voltage for the step injection, vcm plus or minus 1 V |
+| held | output | vdda | held sample, vcm minus 10 times the bridge voltage |
+| atb | inout | vdda | analog test bus, 0 to vdda, off in normal mode |
+| clk | input | vddd | free-running 1 MHz clock |
+| rst_n | input | vddd | asynchronous reset, active low |
+| en | input | vddd | sample request, high to wake up, low to return to SLEEP |
+| tmode[1:0] | input | vddd | test mode, registered on leaving SLEEP |
+| atb_sel | input | vddd | test bus source (0 filter output, 1 held output), registered with tmode |
+| sample | output | vddd | equals track, so the ADC's sampling switch follows it and opens on the hold edge |
+| ready | output | vddd | the held sample is valid, until en falls |
+
+The analog top cell khobridge carries the vdda-side pins above and the logic's side of the level shifters:
+the inputs pwr_l, cf_vcm_l, cf_sum_l, track_l, inj_l, in_short_l, atb_out_l and atb_held_l from the power
+control's isolation gates, and the output bias_good_l to the sequencer, all at vddd levels.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| vdda | 3.0 | 3.3 | 3.6 | V |
+| vddd | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -40 | 27 | 125 | C |
+| vcm | | vdda/2 | | V |
+| vin - vcm | -100 | | 100 | mV |
+| Bridge source resistance | | 1 | | kohm |
+| clk frequency | | 1 | | MHz |
+| ADC sampling capacitance on held | | | 2 | pF |
+
+The test bus is modelled as 5 pF on chip plus the pad and a 20 pF tester. Every result below is taken at
+three corners: tt (3.3 V, 27 C, vddd 1.2 V), slow_cold (ss, 3.0 V, -40 C, passives wcs, vddd 1.08 V) and
+fast_hot (ff, 3.6 V, 125 C, passives bcs, vddd 1.32 V).
+
+## Operation
+
+In normal mode (tmode = 00) a rising en wakes the IP, and ready marks the held sample. The power control
+synchronises en, switches the sequencer's rail on, and one cycle later releases the sequencer's reset,
+opens its clock gate and lifts the isolation on its outputs. The sequencer then steps through the states
+below. Every control leaves a flop, and the power control ANDs each with live.
+
+| Step | Block | Cycles at 1 MHz | High at its end |
+|---|---|---|---|
+| en synchroniser | power control | 2 | en_sync |
+| switch on | power control | 1 | switch_on (header conducts, sequencer held in reset) |
+| live | power control | 1 | live (reset released, clock gate open, isolation off) |
+| SLEEP | sequencer | 1, to the first gated edge | none |
+| PRECHARGE | sequencer | 16 counted after a 2-flop synchroniser on bias_good, so 18 with the bias up in time | pwr, cf_vcm, track |
+| GAP | sequencer | 1 | pwr, track |
+| SETTLE | sequencer | 32 | pwr, cf_sum, track |
+| STEP (step mode only) | sequencer | 8 | pwr, cf_sum, track, inj |
+| HOLD | sequencer | until en falls | pwr, cf_sum (and inj in step mode), ready from the second cycle |
+
+The sequencer enters PRECHARGE on the fifth clock edge after en, holds the sample on the 56th and raises
+ready on the 57th, so with en half a cycle before an edge the sample is ready 56.5 us after en. The
+PRECHARGE count restarts in every cycle in which the synchronised bias_good is low, so a late vdda always
+leaves the op-amp 16 cycles with its bias up. A low en, or a low bias_good after PRECHARGE, returns the
+sequencer to SLEEP at once. Two edges after en_sync falls, live and switch_on are both low and the rail is
+off.
+
+### Test modes
+
+| tmode | Mode | Action |
+|---|---|---|
+| 00 | normal | the bridge is sampled, atb is off |
+| 01 | input short | the mid tap of the input resistor is held at vcm while awake, so the output shows offset and noise at a noise gain of 21.5 |
+| 10 | step injection | after SETTLE the Cinj plate moves from vcm to vtest for 8 cycles, so held steps by -(vtest - vcm) Cinj/Cf and decays with the filter time constant |
+| 11 | observe | normal chain, with the test bus on |
+
+In every mode but normal, atb_sel routes the test bus to the filter output (0) or to the held output (1).
+tmode and atb_sel are registered on leaving SLEEP and held until SLEEP, so a test pin that moves while awake
+cannot disturb the held sample.
+
+## Results
+
+The tables are written from one signoff run by khobridge/datasheet.py, and the Results section of the
+README carries the same tables. The whole circuit runs with the sequencer in Icarus (d_cosim) in the chain, test-mode and late-vdda
+benches, and on the kit's standard cells in the power bench. The op-amp and the filter's passives are
+simulated from their extracted layouts (Magic, capacitance only), and every other block from its schematic.
+Worst is over tt, slow_cold and fast_hot unless the row names fewer corners, and the tt column shows a range
+where the bench prints several values at tt (the four loop cases of pm, or mean plus and minus three sigma).
+
+The held output noise is an estimate. The circuit is clocked and ngspice's devices are silent in a
+transient, so the figure is the .noise density at the held node while tracking, integrated from 1 Hz to
+1 MHz, plus kT/C of the hold capacitor at the corner's temperature.
+
+<!-- results begin: written by khobridge/datasheet.py, do not edit -->
+Run S3 of 2026-12-25. Verdicts: khobridge OPEN, khobridge_opamp PASS, khobridge_passives PASS. In the whole circuit, "extracted core" means khobridge_opamp and khobridge_passives from their extracted layouts and every other block from its schematic; signoff labels such figures as schematic.
+
+Whole circuit (khobridge, run S3):
+
+| Row | Description | Limit | tt | Worst | Where | Source | Status |
+|---|---|---|---|---|---|---|---|
+| wakeup | Wake-up, enable to held output within 1 mV of final, 100 mV input | at most 100 us | 56.5 | 56.5 us | slow_cold | extracted core, S3 | met |
+| wakeup_stretch | Wake-up, stretch goal | at most 80 us, stretch | 56.5 | 56.5 us | slow_cold | extracted core, S3 | met (stretch) |
+| noise | Held output noise, .noise 1 Hz to 1 MHz plus kT/C (estimate), bridge included | at most 150 uV | 59.33 | 70.98 uV | fast_hot | extracted core, S3 | met |
+| noise_stretch | Held output noise, stretch goal | at most 90 uV, stretch | 59.33 | 70.98 uV | fast_hot | extracted core, S3 | met (stretch) |
+| pm | Phase margin of the filter loop, sample-and-hold and test mux as load | at least 55 deg | 73.72 to 128.4 | 72.07 deg | fast_hot | extracted core, S3 | met |
+| offset | Offset referred to the bridge input, mean plus and minus three sigma, before trim | -6 to 6 mV | -0.529 to 0.7936 | 0.7936 mV | tt, 3sigma of 30 samples | extracted core, S3 | met |
+| gain | Gain at 1 kHz from the bridge open-circuit voltage, over corners and mismatch | -10.1 to -9.9 V/V | -10.01 to -9.964 | -9.947 V/V | fast_hot, 3sigma of 20 samples | extracted core, S3 | met |
+| active | Active current, all supplies, sequencer included on transistors | at most 1000 uA | 313.7 | 313.7 uA | tt | extracted core, S3 | met |
+| sleep | Sleep current, all supplies, sequencer included on transistors with the clock running | at most 2 uA |  | 1.41 uA | fast_hot | extracted core, S3 | met |
+| function_tt | Whole circuit with sequencer, held-sample gain from two wake-ups at +100 and -100 mV | -10.1 to -9.9 V/V | -9.992 | -9.992 V/V | tt | extracted core, S3 | met |
+| function | Whole circuit with sequencer, held-sample gain at every corner | -10.1 to -9.9 V/V | -9.992 | -9.969 V/V | fast_hot | extracted core, S3 | met |
+| bias_start | Beta-multiplier start-up, enable to 95 percent of final current | at most 10 us | 0.1417 | 0.1833 us | slow_cold | schematic, S3 | met |
+| model_agreement | Model output noise against the transistor chain | -1.5 to 1.5 dB |  |  |  |  | not measured |
+| seq_bench | Sequencer self-checking bench against its reference model, failures | at most 0 |  |  |  |  | not measured |
+| seq_reset | Sequencer outputs unknown after reset | at most 0 |  |  |  |  | not measured |
+| flow_setup | Sequencer setup slack after routing, slow and fast | at least 0 ns |  |  |  |  | not measured |
+| flow_hold | Sequencer hold slack after routing, slow and fast | at least 0 ns |  |  |  |  | not measured |
+| flow_violations | Sequencer routing and DRC violations | at most 0 |  |  |  |  | not measured |
+| tm_step | Step mode, held step from a +0.5 V vtest | -25 to -12 mV | -19.28 | -22.12 mV | slow_cold | extracted core, S3 | met |
+| tm_short_rejection | Short mode, held change for a 200 mV bridge change against the normal gain of 10: the short keeps the bridge below 1 percent of its normal effect | at most -40 dB | -52.18 | -51.09 dB | slow_cold | extracted core, S3 | met |
+| tm_vtest_coupling | Normal mode, held change when vtest moves by 1 V during SETTLE: the injection plate stays on vcm | -0.1 to 0.1 mV | 0 | 0 mV | tt | extracted core, S3 | met |
+| tm_step_atb | Step mode with atb_sel high, the test bus against the held node | -0.1 to 0.1 mV | 0 | 0 mV | tt | extracted core, S3 | met |
+| tm_short_atb | Short mode with atb_sel low, the test bus against the filter output | -0.1 to 0.1 mV | 0 | 0.001 mV | fast_hot | extracted core, S3 | met |
+| late_vdda_ready | vddd, rst_n and en up, vdda ramping 40 us after en: ready rises only once held is within 1 mV of its final value | at least 0 us | 0.9999 | 0.9989 us | slow_cold | extracted core, S3 | met |
+| shifter_high_vdda_first | Supplies from 0 V, vdda first: highest true level-shifter output or bias_good_l before en | at most 400 mV | 298.7 | 388.1 mV | slow_cold | extracted core, S3 | met |
+| shifter_low_vdda_first | Supplies from 0 V, vdda first: largest shortfall of a complement output from vdda between power-up and en | at most 50 mV | 5.466e-06 | 3.673e-04 mV | fast_hot | extracted core, S3 | met |
+| shifter_high_vddd_first | As shifter_high_vdda_first, with vddd first | at most 400 mV | 242 | 305.5 mV | slow_cold | extracted core, S3 | met |
+| shifter_low_vddd_first | As shifter_low_vdda_first, with vddd first | at most 50 mV | 0.1389 | 0.1467 mV | fast_hot | extracted core, S3 | met |
+| shifter_high_power | As shifter_high_vdda_first, with vddd first and the logic on the kit's cells | at most 400 mV | 236.4 | 296.8 mV | slow_cold | extracted core, S3 | met |
+| shifter_low_power | As shifter_low_vdda_first, with vddd first and the logic on the kit's cells | at most 50 mV | 0.1389 | 0.1467 mV | fast_hot | extracted core, S3 | met |
+| rail_min | Lowest vddd_seq over the awake clock edges, as a fraction of vddd | at least 0.95 V/V | 0.9832 | 0.9734 V/V | fast_hot | extracted core, S3 | met |
+| rail_up | vddd_seq from switch_on to 0.95 of vddd | at most 1 us | 0.1169 | 0.2015 us | slow_cold | extracted core, S3 | met |
+| pwr_delay | en to pwr at the level shifter's output: two synchroniser edges, switch_on, live and the first gated edge (4.2 us at a 1 MHz clock) | at most 5 us | 4.206 | 4.207 us | slow_cold | extracted core, S3 | met |
+
+Op-amp alone, drawn (khobridge_opamp, run S3):
+
+| Row | Description | Limit | tt | Worst | Where | Source | Status |
+|---|---|---|---|---|---|---|---|
+| opamp_unity_pm | Phase margin of the op-amp alone in unity gain into 40 pF, from the plan's budget for the block | at least 45 deg | 111.3 | 100.3 deg | fast_hot | extracted layout, S3 | met |
+| area | Area of the drawn cell's bounding box, printed for the datasheet | at most 100000 um2, stretch |  | 87650 um2 | the bounding box of khobridge_opamp | drawn layout, S3 | met (stretch) |
+
+Filter passives alone, drawn (khobridge_passives, run S3):
+
+| Row | Description | Limit | tt | Worst | Where | Source | Status |
+|---|---|---|---|---|---|---|---|
+| ratio | Rf/(Ra+Rb+1k) with the bridge's 1 kohm, which does not track rppd over corners (within 0.3 percent of 10.00) | 9.97 to 10.03 | 10 | 9.978 | fast_hot | extracted layout, S3 | met |
+| area | Area of the drawn cell's bounding box, printed for the datasheet | at most 60000 um2, stretch |  | 49810 um2 | the bounding box of khobridge_passives | drawn layout, S3 | met (stretch) |
+
+Not measured in run S3:
+
+- model_agreement: the Python model of the chain is not built yet
+- seq_bench: the directed Icarus tests of the power control and the sequencer against a reference model run in make test, but the self-checking bench is not yet a signoff bench
+- seq_reset: the reset test runs in make test, but not yet as a signoff bench
+- flow_setup: the OpenROAD flow of the power control and the sequencer is not built yet
+- flow_hold: the OpenROAD flow of the power control and the sequencer is not built yet
+- flow_violations: the OpenROAD flow of the power control and the sequencer is not built yet
+
+Planted faults in run S3:
+
+| Configuration | Fault | Result |
+|---|---|---|
+| khobridge | opamp_miller_quarter | caught by spec:pm: 29.5331 deg (at least 55) at fast_hot |
+| khobridge | logic_switch_no_decap | not caught, listed miss |
+| khobridge_opamp | opamp_ties_dropped | caught by drc:khobridge_opamp/LU.b |
+<!-- results end -->
+
+## Plots
+
+<!-- plots begin: written by khobridge/plots.py, do not edit -->
+![Wake-up](wakeup.png)
+
+Two wake-ups at +100 and -100 mV from the chain bench at tt, run signoff sim at tt of 2026-12-25 (schematic with extracted khobridge_opamp and khobridge_passives).
+
+![Held noise](noise.png)
+
+Held output noise density and its running integral from the noise bench at tt, run signoff sim at tt of 2026-12-25 (schematic with extracted khobridge_opamp and khobridge_passives), with the kT/C of the hold capacitor. The total is an estimate from .noise plus kT/C.
+
+![Loop gain](loop.png)
+
+Loop gain and phase in each loop case from the loop bench at tt, run signoff sim at tt of 2026-12-25 (schematic with extracted khobridge_opamp and khobridge_passives).
+<!-- plots end -->
+
+## Area
+
+The drawn cells are measured by signoff as the bounding box of their GDS. For the cells that are still
+schematics we estimate the area from the devices in the netlist. Each MOS finger counts its gate and 0.9 um
+of source or drain strip beside it, resistors and capacitors count W times L, and the kit's standard
+cells count their Liberty area. The sum is doubled for wells, ties, spacing and wiring, which the drawn
+cells bear out (their ratio is given under the table). The logic macros take the die area of the OpenROAD
+flow once it has run.
+
+<!-- area begin: written by khobridge/datasheet.py, do not edit -->
+| Cell | Area (um2) | Figure |
+|---|---|---|
+| khobridge_opamp | 87650 | drawn, bounding box from signoff, run S3 |
+| khobridge_passives | 49810 | drawn, bounding box from signoff, run S3 |
+| khobridge_switches | 1000 | estimate, 2 times the device area of the schematic (524 um2) |
+| khobridge_bias | 1000 | estimate, 2 times the device area of the schematic (515 um2) |
+| khobridge_sample_hold | 14000 | estimate, 2 times the device area of the schematic (6760 um2) |
+| khobridge_test_mux | 260 | estimate, 2 times the device area of the schematic (132 um2) |
+| khobridge_level_shifters | 1700 | estimate, 2 times the device area of the schematic (849 um2) |
+| khobridge_logic_switch | 12000 | estimate, 2 times the device area of the schematic (6000 um2) |
+| khobridge_power_control | | logic macro, not built by the OpenROAD flow in run S3 |
+| khobridge_sequencer | | logic macro, not built by the OpenROAD flow in run S3 |
+
+The drawn cells measure khobridge_opamp 1.55 and khobridge_passives 2.07 times their own device area, counted in the same way.
+<!-- area end -->
+
+## Layout
+
+![Drawn core](layout.png)
+
+The drawn op-amp and filter passives, plotted from the GDS that the layout scripts write (`make layout-plot`).
