@@ -1,8 +1,8 @@
-khobridge supply current asleep, awake and asleep again, with the logic on the kit's cells behind the header
+khobridge supply current asleep, awake and asleep again, with the routed logic on the kit's cells behind the header
 .include $ROOT/cells/khobridge_filter.sp
 .include $ROOT/cells/khobridge.sp
-.include $ROOT/build/seq/khobridge_power_control_gates.sp
-.include $ROOT/build/seq/khobridge_sequencer_gates.sp
+.include $ROOT/build/seq/khobridge_power_control_routed.sp
+.include $ROOT/build/seq/khobridge_sequencer_routed.sp
 
 * SUPPLIES FROM 0 V, VDDD FIRST
 Vdda vdda 0 pwl(0 0 3u 0 5u {vdd})
@@ -17,25 +17,8 @@ Vtest vtest_source 0 pwl(0 0 3u 0 5u {vdd/2})
 Rtest vtest_source vtest 1k
 
 * CLOCK AND PINS FROM THE CHIP, 5 NS EDGES
-* The clock starts once vddd is up and comes through 1 kohm. It is written out every 0.2 ns through each
-* edge and 0.4 ns past it, one period repeated, because ngspice stopped with a timestep too small at
-* one edge or another of the kit's flops when it could step over an edge (see the design failure
-* notes). The points only bound the step there; the waveform is the 5 ns trapezoid. en is written out
-* in the same way.
-Vclk clk_source 0 pwl(
-+ 0.0000u 0 2.4995u 0 2.4997u 0 2.4999u 0 2.5001u {0.02*vddd} 2.5003u {0.06*vddd}
-+ 2.5005u {0.1*vddd} 2.5007u {0.14*vddd} 2.5009u {0.18*vddd} 2.5011u {0.22*vddd} 2.5013u {0.26*vddd} 2.5015u {0.3*vddd}
-+ 2.5017u {0.34*vddd} 2.5019u {0.38*vddd} 2.5021u {0.42*vddd} 2.5023u {0.46*vddd} 2.5025u {0.5*vddd} 2.5027u {0.54*vddd}
-+ 2.5029u {0.58*vddd} 2.5031u {0.62*vddd} 2.5033u {0.66*vddd} 2.5035u {0.7*vddd} 2.5037u {0.74*vddd} 2.5039u {0.78*vddd}
-+ 2.5041u {0.82*vddd} 2.5043u {0.86*vddd} 2.5045u {0.9*vddd} 2.5047u {0.94*vddd} 2.5049u {0.98*vddd} 2.5051u {vddd}
-+ 2.5053u {vddd} 2.5055u {vddd} 2.9995u {vddd} 2.9997u {vddd} 2.9999u {vddd} 3.0001u {0.98*vddd}
-+ 3.0003u {0.94*vddd} 3.0005u {0.9*vddd} 3.0007u {0.86*vddd} 3.0009u {0.82*vddd} 3.0011u {0.78*vddd} 3.0013u {0.74*vddd}
-+ 3.0015u {0.7*vddd} 3.0017u {0.66*vddd} 3.0019u {0.62*vddd} 3.0021u {0.58*vddd} 3.0023u {0.54*vddd} 3.0025u {0.5*vddd}
-+ 3.0027u {0.46*vddd} 3.0029u {0.42*vddd} 3.0031u {0.38*vddd} 3.0033u {0.34*vddd} 3.0035u {0.3*vddd} 3.0037u {0.26*vddd}
-+ 3.0039u {0.22*vddd} 3.0041u {0.18*vddd} 3.0043u {0.14*vddd} 3.0045u {0.1*vddd} 3.0047u {0.06*vddd} 3.0049u {0.02*vddd}
-+ 3.0051u 0 3.0053u 0 3.0055u 0 3.4995u 0)
-+ r=2.4995u
-Rclk clk_source clk 1k
+* en is written out every 0.2 ns through its edges, as the clock is.
+.include $ROOT/benches/clock.inc
 Vrst rst_source 0 pwl(0 0 3u 0 3.005u {vddd})
 Rrst rst_source rst_n 1k
 Ven en_source 0 pwl(
@@ -56,19 +39,28 @@ Rtmode0 tmode0 0 1k
 
 * STEP CONTROL AT SWITCH-ON
 * The same failure met the sequencer's rail coming up after switch_on rises at 12.5 us. This source
-* drives only its resistor, and its points bound the step to 0.2 ns for the 300 ns of the rail's rise.
-Vstep step 0 pulse(0 1m 12.5u 0.2n 0.2n 0 0.4n 750)
+* drives only its resistor, and its corners bound the step to 0.2 ns for the 300 ns of the rail's rise.
+* Each pulse needs a nonzero width, because ngspice sets no breakpoints for a pulse whose edges fill
+* its period.
+Vstep step 0 pulse(0 1m 12.5u 0.2n 0.2n 0.2n 0.8n 375)
+Vstep2 step2 0 pulse(0 1m 14.5u 0.2n 0.2n 0.2n 0.8n 375)
+Rstep2 step2 0 1k
 Rstep step 0 1k
+
+* With the routed netlists the run stopped at fast_hot on the edge at 14.5 us, where three level shifters
+* and the bias generator switch at once, with the step bounded to 0.2 or 0.1 ns by the second source
+* above. A tenth of the default charge tolerance carried every corner through it.
+.option chgtol=1e-15
 Rtmode1 tmode1 0 1k
 Ratb_sel atb_sel 0 1k
 
 * POWER CONTROL ON VDDD, SEQUENCER ON VDDD_SEQ
 Xcontrol clk rst_n en seq_pwr seq_cf_vcm seq_cf_sum seq_track seq_inj seq_in_short seq_atb_out seq_atb_held
 + seq_sample seq_ready en_sync seq_clk seq_rst_n switch_on_b live pwr_l cf_vcm_l cf_sum_l track_l inj_l
-+ in_short_l atb_out_l atb_held_l sample ready vddd 0 khobridge_power_control_gates
++ in_short_l atb_out_l atb_held_l sample ready vddd 0 khobridge_power_control_routed
 Xswitch vddd vddd_seq switch_on_b 0 khobridge_logic_switch
 Xseq seq_clk seq_rst_n en_sync tmode0 tmode1 atb_sel bias_good_l seq_pwr seq_cf_vcm seq_cf_sum seq_track
-+ seq_inj seq_in_short seq_atb_out seq_atb_held seq_sample seq_ready vddd_seq 0 khobridge_sequencer_gates
++ seq_inj seq_in_short seq_atb_out seq_atb_held seq_sample seq_ready vddd_seq 0 khobridge_sequencer_routed
 
 * KHOBRIDGE
 Xdut vdda vddd 0 vin vcm vtest held atb pwr_l cf_vcm_l cf_sum_l track_l inj_l in_short_l atb_out_l
@@ -108,8 +100,8 @@ let sleep_ua = sleep_after*1e6
 echo "sleep_ua = $&sleep_ua"
 
 * SWITCHED RAIL
-* Rise from switch_on_b falling through half of vddd to vddd_seq at 0.95 of vddd, and the lowest
-* vddd_seq from live rising to live falling, which takes in every awake clock edge.
+* The rail's rise and droop are the rail bench's figures. Here the run only has to show that switch_on,
+* the rail and live came up after en.
 let vddd_final = v(vddd)[length(v(vddd))-1]
 let half_vddd = vddd_final/2
 let rail_good = 0.95*vddd_final
@@ -123,11 +115,6 @@ if (switch_at lt 12u) | (rail_at lt switch_at) | (live_at lt switch_at)
   echo "power: switch_on, the rail or live did not rise after en"
   quit 1
 end
-let rail_up_us = (rail_at - switch_at)*1e6
-echo "rail_up_us = $&rail_up_us"
-let awake = (time ge live_at) * (time le 25.4u)
-let rail_min_ratio = vecmin(v(vddd_seq)/vddd_final*awake + 10*(1 - awake))
-echo "rail_min_ratio = $&rail_min_ratio"
 
 * WAKE-UP TO PWR
 let half = v(vdda)[length(v(vdda))-1]/2

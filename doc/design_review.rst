@@ -97,13 +97,13 @@ that covers it.
        row still passes.
      - serious
      - 16.7 pF of thick-oxide NMOS capacitors on vddd_seq in khobridge_logic_switch (a first 10 pF
-       left 0.953 of vddd at fast_hot). The power bench runs at every corner and prints the lowest
-       vddd_seq at an awake clock edge, the rail's rise time and en to pwr at the level shifter's
+       left 0.953 of vddd at fast_hot). The rail bench (the routed logic and the header) and the power
+       bench (the whole circuit) run at every corner. The rail bench prints the lowest vddd_seq at an
+       awake clock edge and the rail's rise time, and the power bench en to pwr at the level shifter's
        output.
-     - power bench, rows rail_min (at least 0.95 of vddd), rail_up (at most 1 us) and pwr_delay at
-       every corner, beside sleep and active. The planted fault logic_switch_no_decap (decoupling
-       left out) drops rail_min to 0.72 to 0.78, but its power run stops at slow_cold, so it stands
-       as a listed miss in signoff/pending.
+     - rail bench, rows rail_min (at least 0.95 of vddd) and rail_up (at most 1 us), and power bench,
+       row pwr_delay, at every corner, beside sleep and active. The planted fault
+       logic_switch_no_decap (decoupling left out) must fail rail_min.
    * - 13
      - The sleep estimate left out the running clock (0.16 to 0.25 uA of crowbar current with 5 ns
        edges) and the decap cells that a stock flow puts into free sites (about 0.3 uA at fast_hot).

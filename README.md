@@ -156,7 +156,7 @@ Planted faults, each a patch in tests/faults/ that signoff applies to a copy, ch
 | passives_rf_short | Rf typed as 39 rppd units instead of 41 | ratio (passives bench), khobridge_passives.toml |
 | opamp_ties_dropped | the op-amp's NMOS rows drawn without substrate ties | the kit's DRC (LU.b), khobridge_opamp.toml |
 | logic_switch_on_held | the power control's switch_on holds itself instead of following en_sync or live | seq_bench (seq bench), khobridge.toml |
-| logic_switch_no_decap | the decoupling left off vddd_seq | rail_min (power bench), khobridge.toml |
+| logic_switch_no_decap | the decoupling left off vddd_seq | rail_min (rail bench), khobridge.toml |
 
 passives_rf_short also moves the model's figures. The model bench on a copy with the fault (`signoff
 sim` of the model bench at tt, 2026-12-25, extracted core) read model_gain_1k = -9.498 against -9.984
@@ -166,18 +166,19 @@ What is not met or not built yet is listed, with its reason, in `signoff/pending
 
 ## Running it
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Yosys, KLayout's Python module (for the
-kit's PCells, found through `$PYTHON_EXE`), Python 3 with NumPy, pytest and gdstk, the IHP SG13G2 kit
-under `$PDK_ROOT`, and `signoff`, the sign-off command installed on this machine. Only a run whose last
+The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Yosys, OpenROAD with the stock
+OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), KLayout and its Python module (for the
+kit's PCells, found through `$PYTHON_EXE`), Python 3 with NumPy, pytest, gdstk and Matplotlib, the IHP
+SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on this machine. Only a run whose last
 line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`.
 
 On a fresh machine, the first command installs the Python packages, builds the logic's Icarus and
-gate-level views and the drawn core, and runs the tests; the second runs the main job, the whole chain at
+gate-level views, runs the OpenROAD flow on both logic macros, draws the core, and runs the tests; the second runs the main job, the whole chain at
 the typical corner:
 
 ```
-python3 -m pip install pytest numpy gdstk && make test
+python3 -m pip install pytest numpy gdstk matplotlib && make test
 signoff sim signoff/khobridge.toml chain --corner tt
 ```
 
@@ -187,7 +188,9 @@ whole circuit, and khobridge_opamp.toml and khobridge_passives.toml, the drawn c
 with an empty HOME took 20 minutes 44 seconds in run S3 (1244 s, exit status 0), of which the
 whole-circuit configuration took 12.4 minutes for its benches and 7.8 minutes for its planted faults. `make layout`
 writes the GDS under build/layout, `make layout-plot` redraws doc/layout.png from it, and `make tables`
-writes the gm/ID and driver delay tables that the sizes cite.
+writes the gm/ID and driver delay tables that the sizes cite. `make datasheet RUN=build/signoff
+RUN_NAME=NAME` rewrites the results tables here and in the datasheet, and the datasheet's plots, from the
+signoff folders of one run.
 
 ## Repository
 
@@ -196,10 +199,10 @@ writes the gm/ID and driver delay tables that the sizes cite.
 | cells/ | one subcircuit a file, hand-written except khobridge_passives.sp, which khobridge/passives.py types out |
 | benches/ | ngspice decks |
 | rtl/, tb/ | the power control, the sequencer and their Icarus testbenches |
-| flow/ | the Yosys script and the writer of the logic's transistor netlists |
+| flow/ | the Yosys script, the OpenROAD flow script and settings of both logic macros, and the writer of the logic's transistor netlists |
 | layout/ | gdstk scripts of the drawn core, the LU.b and wide-line spacing check, the layout picture |
-| khobridge/ | Python: tables, op-amp sizing, passives, noise integrator, settling extractor, crossings |
+| khobridge/ | Python: tables, op-amp sizing, passives, noise integrator, settling extractor, chain model, crossings, datasheet tables and plots |
 | signoff/ | the configurations, the locked limits and the pending list |
 | sweeps/ | the crossings configuration that khobridge/crossings.py writes, and the block benches' rows |
 | tests/ | pytest, the rule cases and the planted faults |
-| doc/ | design review, failure notes, crossings, layout picture |
+| doc/ | datasheet and its plots, design review, failure notes, crossings, layout picture |

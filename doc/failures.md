@@ -110,6 +110,18 @@ simulations in ngspice unless an entry says otherwise.
   vddd_seq at 0.46 V (a scratch deck of the header, both routed macros and the clock, slow_cold). The
   pulses now have a 0.2 ns width in a 0.8 ns period, which bounds the step to 0.2 ns, and the same
   scratch deck then ran through.
+- **Timestep too small at the pwr edge with the routed netlists.** With both macros routed, the power
+  run at fast_hot stopped at 14.504 us, 4 ns into the clock edge on which the sequencer enters
+  PRECHARGE and the pwr, cf_vcm and track level shifters and the bias generator switch together. It
+  stopped at the same instant with the step bounded to 0.2 and to 0.1 ns there, with gmin 1e-11, with
+  itl4 = 100 and with abstol 1e-13, and ran through with chgtol at 1e-15 or 3e-15 or trtol at 5
+  (`signoff sim` of the power bench at fast_hot, runs of 16 us, extracted core). The bench now sets
+  chgtol = 1e-15 and bounds the step for 300 ns at that edge as well, and ran at all three corners so.
+  The run takes about twice as long as before.
+- **Rail figures moved to a short bench.** The planted decoupling fault reruns its row at every corner,
+  and the power run with the routed netlists takes 15 to 20 minutes, so the rail's rise and droop are
+  now measured by a rail bench of the routed logic and the header alone (about 4 minutes), which sees
+  the same vddd_seq because nothing analog loads it.
 - **Decoupling too small at fast_hot.** The first header cell had one 10 pF cap_cmim on vddd_seq. The
   power bench at fast_hot (`signoff sim` of the power bench, extracted core) read 0.953 of vddd at the worst awake clock edge, against the 0.95 bar, because
   an edge of the kit's cells at 1.32 V took 0.56 pC, about twice the estimate from the Liberty file. The
