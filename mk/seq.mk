@@ -77,7 +77,10 @@ $(SEQ_JSON): $(SEQ_BUILD)/%.json: rtl/%.sv flow/synth.tcl
 	PDK_ROOT=$(PDK_ROOT) SYNTH_TOP=$* $(if $($*_max_cells),SYNTH_MAX_CELLS=$($*_max_cells)) \
 	  yosys -q -l $(SEQ_BUILD)/$*_synth.log -c flow/synth.tcl
 
+# Yosys writes the Verilog beside the JSON. The recipe makes make look at its time again, so that the
+# gate-level testbench is rebuilt after a new synthesis.
 $(SEQ_GATES_V): $(SEQ_BUILD)/%_gates.v: $(SEQ_BUILD)/%.json
+	@test -f $@ || { echo "$@: not written by the synthesis of $*" >&2; exit 1; }
 
 $(SEQ_GATES): $(SEQ_BUILD)/%_gates.sp: $(SEQ_BUILD)/%.json flow/spice_netlist.py
 	@$(call seq_need,python3,Python 3)

@@ -53,8 +53,10 @@ def main(argv=None):
         total_unknown += unknown
         if failures or unknown:
             print(f"{prefix}{test}: FAIL ({failures} failures, {unknown} unknown outputs)")
+            # The testbench ends a failing scenario with $fatal, whose line repeats the count. It is left
+            # out, because signoff takes a FATAL line from a command for a run that could not finish.
             notes = [line for line in output.splitlines()
-                     if line.startswith(("FAIL", "ERROR", "VVP", "FATAL")) or "error" in line.lower()]
+                     if line.startswith(("FAIL", "ERROR", "VVP")) or "error" in line.lower()]
             for line in notes[:MAX_NOTES]:
                 print(f"  {line}")
             if len(notes) > MAX_NOTES:
