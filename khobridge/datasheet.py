@@ -469,6 +469,64 @@ def area_markdown(run_name, runs, cells_dir=ROOT / "cells", flow_dir=ROOT / "bui
     return "\n".join(lines)
 
 
+# CHAIN MODEL
+
+MODEL_CORNERS = ["tt", "slow_cold", "fast_hot"]
+MODEL_FIGURES = [
+    ("model_band_uv", "Held noise, 1 Hz to 1 MHz, model", "uV"),
+    ("chain_band_uv", "Held noise, 1 Hz to 1 MHz, .noise of the whole chain", "uV"),
+    ("noise_agree_db", "Model against .noise", "dB"),
+    ("ktc_uv", "kT/C of the hold capacitor", "uV"),
+    ("model_noise_uv", "Held noise with kT/C, model", "uV"),
+    ("model_gain_1k", "Gain at 1 kHz, model", "V/V"),
+    ("bridge_term_pct", "Gain error, bridge term", "%"),
+    ("droop_pct", "Gain error, pole droop at 1 kHz", "%"),
+    ("loop_gain_pct", "Gain error, finite loop gain", "%"),
+    ("settle_residual_uv", "Settling residual at the hold edge", "uV"),
+    ("frozen_start_uv", "Pre-charge noise frozen on Cf", "uV"),
+    ("frozen_noise_uv", "The same, decayed over SETTLE", "uV"),
+    ("tau_us", "Filter time constant Rf Cf", "us"),
+    ("rf_kohm", "Rf, extracted", "kohm"),
+    ("cf_pf", "Cf, extracted", "pF"),
+    ("ron_kohm", "Hold switch on-resistance", "kohm"),
+    ("chold_pf", "Hold capacitance", "pF"),
+    ("ibias_ua", "Bias current", "uA"),
+    ("opamp_dc_gain_db", "Op-amp DC gain", "dB"),
+    ("opamp_gbw_mhz", "Op-amp unity-gain frequency", "MHz"),
+]
+FIGURE_LINE = re.compile(r"^([a-z0-9_]+) = (\S+)$", re.M)
+
+
+def read_model_log(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror}") from None
+    figures = {}
+    for name, value in FIGURE_LINE.findall(text):
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise DatasheetError(f"{path}: {name} = {value!r} is not a number") from None
+    missing = [name for name, _, _ in MODEL_FIGURES if name not in figures]
+    if missing:
+        raise DatasheetError(f"{path}: no {', '.join(missing)}")
+    return figures
+
+
+def model_markdown(run_name, signoff_dir):
+    """The model bench's own figures at each corner, from its command logs in the run."""
+    folder = Path(signoff_dir) / "khobridge" / "spec" / "model"
+    columns = {corner: read_model_log(folder / corner / "command.log") for corner in MODEL_CORNERS}
+    lines = [f"Model bench, run {run_name} (extracted op-amp and passives, other blocks schematic):", "",
+             "| Figure | " + " | ".join(MODEL_CORNERS) + " | Unit |",
+             "|---|" + "---|" * len(MODEL_CORNERS) + "---|"]
+    for name, label, unit in MODEL_FIGURES:
+        values = " | ".join(number(columns[corner][name]) for corner in MODEL_CORNERS)
+        lines.append(f"| {label} | {values} | {unit} |")
+    return "\n".join(lines)
+
+
 # MARKERS
 
 def replace_block(text, tag, body, path, script="datasheet"):
@@ -517,7 +575,8 @@ def main(argv=None):
         flow_dir = Path(arguments.flow_dir or Path(arguments.signoff_dir).resolve().parent / "flow")
         area = area_markdown(arguments.run, runs, flow_dir=flow_dir)
         # Both files are filled before either is written, so they never disagree.
-        datasheet = fill_blocks(arguments.datasheet, {"results": results, "area": area})
+        model = model_markdown(arguments.run, arguments.signoff_dir)
+        datasheet = fill_blocks(arguments.datasheet, {"results": results, "area": area, "model": model})
         readme = fill_blocks(arguments.readme, {"results": results})
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)

@@ -90,3 +90,24 @@ def test_device_area():
     circuits = datasheet.read_subcircuits(CASES / "demo_cell.sp")
     # per unit: 5 um fingers over 2 x 1 um of gate and 3 x 0.9 um of diffusion, and 100 um2 of cap_cmim
     assert datasheet.device_area_um2("demo_cell", circuits) == pytest.approx(2 * (5 * 4.7 + 100) + 40)
+
+
+def test_model_table_takes_each_corner(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(CASES / "model_run", folder)
+    text = datasheet.model_markdown("T1", folder)
+    assert "Model bench, run T1" in text
+    assert "| Model against .noise | 3 | 6 | 9 | dB |" in text
+    assert "| Op-amp unity-gain frequency | 20 | 40 | 60 | MHz |" in text
+
+
+def test_model_table_fails_on_a_missing_or_garbled_log(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(CASES / "model_run", folder)
+    log = folder / "khobridge" / "spec" / "model" / "fast_hot" / "command.log"
+    log.write_text(log.read_text().replace("ktc_uv = 12", "ktc_uv = twelve"))
+    with pytest.raises(datasheet.DatasheetError, match="is not a number"):
+        datasheet.model_markdown("T1", folder)
+    log.unlink()
+    with pytest.raises(datasheet.DatasheetError, match="command.log"):
+        datasheet.model_markdown("T1", folder)

@@ -113,11 +113,12 @@ cannot disturb the held sample.
 ## Results
 
 The tables are written from one signoff run by khobridge/datasheet.py, and the Results section of the
-README carries the same tables. The whole circuit runs with the sequencer in Icarus (d_cosim) in the chain, test-mode and late-vdda
-benches, and on the kit's standard cells in the power bench. The op-amp and the filter's passives are
-simulated from their extracted layouts (Magic, capacitance only), and every other block from its schematic.
-Worst is over tt, slow_cold and fast_hot unless the row names fewer corners, and the tt column shows a range
-where the bench prints several values at tt (the four loop cases of pm, or mean plus and minus three sigma).
+README carries the same tables. The whole circuit runs with the sequencer in Icarus (d_cosim) in the
+chain, test-mode and late-vdda benches, and as the routed netlists of the OpenROAD flow on the kit's
+standard cells in the power and rail benches. The op-amp and the filter's passives are simulated from
+their extracted layouts (Magic, capacitance only), and every other block from its schematic. Worst is
+over tt, slow_cold and fast_hot unless the row names fewer corners, and the tt column shows a range where
+the bench prints several values at tt (the four loop cases of pm, or mean plus and minus three sigma).
 
 The held output noise is an estimate. The circuit is clocked and ngspice's devices are silent in a
 transient, so the figure is the .noise density at the held node while tracking, integrated from 1 Hz to
@@ -195,6 +196,20 @@ Planted faults in run S3:
 | khobridge | logic_switch_no_decap | not caught, listed miss |
 | khobridge_opamp | opamp_ties_dropped | caught by drc:khobridge_opamp/LU.b |
 <!-- results end -->
+
+## Chain model
+
+The model (khobridge/model.py) simulates the op-amp, the passives, the sample-and-hold and the bias
+generator each on its own at the corner, and combines them by the noise equations of "Noise and Its
+Analysis", with the op-amp's noise weighted by the squared noise gain. The same command runs .noise on the
+whole chain, and the row model_agreement compares the two without kT/C. The gain error at 1 kHz is split
+into the bridge term (the bridge's 1 kohm does not track rppd), the droop of the 20 kHz pole and the finite
+loop gain. The model also gives two figures that no .noise run shows: the residual of the pre-charge
+hand-over at the hold edge, and the wideband noise frozen on Cf when its plate leaves vcm, decayed over
+the 32 cycles of SETTLE.
+
+<!-- model begin: written by khobridge/datasheet.py, do not edit -->
+<!-- model end -->
 
 ## Plots
 
