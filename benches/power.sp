@@ -27,13 +27,13 @@ Ven en_source 0 pwl(
 + 10.3017u {0.34*vddd} 10.3019u {0.38*vddd} 10.3021u {0.42*vddd} 10.3023u {0.46*vddd} 10.3025u {0.5*vddd} 10.3027u {0.54*vddd}
 + 10.3029u {0.58*vddd} 10.3031u {0.62*vddd} 10.3033u {0.66*vddd} 10.3035u {0.7*vddd} 10.3037u {0.74*vddd} 10.3039u {0.78*vddd}
 + 10.3041u {0.82*vddd} 10.3043u {0.86*vddd} 10.3045u {0.9*vddd} 10.3047u {0.94*vddd} 10.3049u {0.98*vddd} 10.3051u {vddd}
-+ 10.3053u {vddd} 10.3055u {vddd} 10.3057u {vddd} 10.3059u {vddd} 23.2995u {vddd} 23.2997u {vddd}
-+ 23.2999u {vddd} 23.3001u {0.98*vddd} 23.3003u {0.94*vddd} 23.3005u {0.9*vddd} 23.3007u {0.86*vddd} 23.3009u {0.82*vddd}
-+ 23.3011u {0.78*vddd} 23.3013u {0.74*vddd} 23.3015u {0.7*vddd} 23.3017u {0.66*vddd} 23.3019u {0.62*vddd} 23.3021u {0.58*vddd}
-+ 23.3023u {0.54*vddd} 23.3025u {0.5*vddd} 23.3027u {0.46*vddd} 23.3029u {0.42*vddd} 23.3031u {0.38*vddd} 23.3033u {0.34*vddd}
-+ 23.3035u {0.3*vddd} 23.3037u {0.26*vddd} 23.3039u {0.22*vddd} 23.3041u {0.18*vddd} 23.3043u {0.14*vddd} 23.3045u {0.1*vddd}
-+ 23.3047u {0.06*vddd} 23.3049u {0.02*vddd} 23.3051u 0 23.3053u 0 23.3055u 0 23.3057u 0
-+ 23.3059u 0)
++ 10.3053u {vddd} 10.3055u {vddd} 10.3057u {vddd} 10.3059u {vddd} 17.2995u {vddd} 17.2997u {vddd}
++ 17.2999u {vddd} 17.3001u {0.98*vddd} 17.3003u {0.94*vddd} 17.3005u {0.9*vddd} 17.3007u {0.86*vddd} 17.3009u {0.82*vddd}
++ 17.3011u {0.78*vddd} 17.3013u {0.74*vddd} 17.3015u {0.7*vddd} 17.3017u {0.66*vddd} 17.3019u {0.62*vddd} 17.3021u {0.58*vddd}
++ 17.3023u {0.54*vddd} 17.3025u {0.5*vddd} 17.3027u {0.46*vddd} 17.3029u {0.42*vddd} 17.3031u {0.38*vddd} 17.3033u {0.34*vddd}
++ 17.3035u {0.3*vddd} 17.3037u {0.26*vddd} 17.3039u {0.22*vddd} 17.3041u {0.18*vddd} 17.3043u {0.14*vddd} 17.3045u {0.1*vddd}
++ 17.3047u {0.06*vddd} 17.3049u {0.02*vddd} 17.3051u 0 17.3053u 0 17.3055u 0 17.3057u 0
++ 17.3059u 0)
 Ren en_source en 1k
 Rtmode0 tmode0 0 1k
 
@@ -82,18 +82,17 @@ save v(xdut.pwr) v(xdut.cf_vcm) v(xdut.cf_sum) v(xdut.track) v(xdut.inj) v(xdut.
 save v(xdut.atb_held) v(xdut.pwr_b) v(xdut.cf_vcm_b) v(xdut.cf_sum_b) v(xdut.track_b) v(xdut.inj_b)
 save v(xdut.in_short_b) v(xdut.atb_out_b) v(xdut.atb_held_b)
 
-* The gate netlist costs seconds of CPU at every awake clock edge, and a long awake run stopped with a
-* timestep too small (see the design failure notes), so the run holds en for 13 us only. en_sync rises
-* at 11.5 us, switch_on at 12.5 us and live at 13.5 us; en_sync falls at 24.5 us, live at 25.5 us and
-* switch_on at 26.5 us.
-tran 10n 33u
+* Every awake clock edge costs seconds of CPU with the analog blocks on, so the run holds en for 7 us
+* only. en_sync rises at 11.5 us, switch_on at 12.5 us, live at 13.5 us and pwr at 14.5 us; en_sync falls
+* at 18.5 us, live at 19.5 us and switch_on at 20.5 us.
+tran 10n 27u
 
 * SLEEP, BEFORE THE FIRST WAKE-UP AND AFTER ONE
 * Three whole clock cycles each, with the clock running and en low: supplies up at 5 us, and the rail
 * off for three cycles after switch_on falls.
 let supply = -i(vdda) - i(vddd)
 meas tran sleep_first avg supply from=6.5u to=9.5u
-meas tran sleep_after avg supply from=29.5u to=32.5u
+meas tran sleep_after avg supply from=23.5u to=26.5u
 let sleep_ua = sleep_first*1e6
 echo "sleep_ua = $&sleep_ua"
 let sleep_ua = sleep_after*1e6
@@ -128,10 +127,10 @@ let pwr_us = (pwr_at - 10.3u)*1e6
 echo "pwr_us = $&pwr_us"
 
 * ACTIVE
-* Four whole cycles in PRECHARGE, from about 4 us after pwr rises. No block changes its bias between
-* the awake states (the switches draw no static current), so PRECHARGE draws what SETTLE and HOLD draw,
-* apart from the clocked logic, which runs its counter in each of them.
-meas tran active_a avg supply from=18.75u to=22.75u
+* Two whole cycles in PRECHARGE, from about 2 us after pwr rises, once the pre-charge loop has settled.
+* No block changes its bias between the awake states (the switches draw no static current), so PRECHARGE
+* draws what SETTLE and HOLD draw, apart from the clocked logic, which runs its counter in each of them.
+meas tran active_a avg supply from=16.75u to=18.75u
 let active_ua = active_a*1e6
 echo "active_ua = $&active_ua"
 
