@@ -12,13 +12,13 @@ Vddd vddd 0 pwl(0 0 1u 0 2u {vddd})
 Vrst rst_source 0 pwl(0 0 3u 0 3.005u {vddd})
 Rrst rst_source rst_n 1k
 Ven en_source 0 pwl(
-+ 0 0 4.2995u 0 4.2997u 0 4.2999u 0 4.3001u {0.02*vddd} 4.3003u {0.06*vddd} 4.3005u {0.1*vddd}
-+ 4.3007u {0.14*vddd} 4.3009u {0.18*vddd} 4.3011u {0.22*vddd} 4.3013u {0.26*vddd} 4.3015u {0.3*vddd}
-+ 4.3017u {0.34*vddd} 4.3019u {0.38*vddd} 4.3021u {0.42*vddd} 4.3023u {0.46*vddd} 4.3025u {0.5*vddd}
-+ 4.3027u {0.54*vddd} 4.3029u {0.58*vddd} 4.3031u {0.62*vddd} 4.3033u {0.66*vddd} 4.3035u {0.7*vddd}
-+ 4.3037u {0.74*vddd} 4.3039u {0.78*vddd} 4.3041u {0.82*vddd} 4.3043u {0.86*vddd} 4.3045u {0.9*vddd}
-+ 4.3047u {0.94*vddd} 4.3049u {0.98*vddd} 4.3051u {vddd} 4.3053u {vddd} 4.3055u {vddd} 4.3057u {vddd}
-+ 4.3059u {vddd})
++ 0 0 3.2995u 0 3.2997u 0 3.2999u 0 3.3001u {0.02*vddd} 3.3003u {0.06*vddd} 3.3005u {0.1*vddd}
++ 3.3007u {0.14*vddd} 3.3009u {0.18*vddd} 3.3011u {0.22*vddd} 3.3013u {0.26*vddd} 3.3015u {0.3*vddd}
++ 3.3017u {0.34*vddd} 3.3019u {0.38*vddd} 3.3021u {0.42*vddd} 3.3023u {0.46*vddd} 3.3025u {0.5*vddd}
++ 3.3027u {0.54*vddd} 3.3029u {0.58*vddd} 3.3031u {0.62*vddd} 3.3033u {0.66*vddd} 3.3035u {0.7*vddd}
++ 3.3037u {0.74*vddd} 3.3039u {0.78*vddd} 3.3041u {0.82*vddd} 3.3043u {0.86*vddd} 3.3045u {0.9*vddd}
++ 3.3047u {0.94*vddd} 3.3049u {0.98*vddd} 3.3051u {vddd} 3.3053u {vddd} 3.3055u {vddd} 3.3057u {vddd}
++ 3.3059u {vddd})
 Ren en_source en 1k
 Rtmode0 tmode0 0 1k
 Rtmode1 tmode1 0 1k
@@ -31,7 +31,7 @@ Rbias_good bias_good_source bias_good_l 1k
 * STEP CONTROL AT SWITCH-ON
 * Drives only its resistor, and its corners bound the step to 0.2 ns for the 300 ns of the rail's rise
 * (see the power bench).
-Vstep step 0 pulse(0 1m 6.5u 0.2n 0.2n 0.2n 0.8n 375)
+Vstep step 0 pulse(0 1m 5.5u 0.2n 0.2n 0.2n 0.8n 375)
 Rstep step 0 1k
 
 * POWER CONTROL ON VDDD, SEQUENCER ON VDDD_SEQ
@@ -59,9 +59,9 @@ Cready ready 0 1p
 set num_threads=1
 save v(vddd) v(vddd_seq) v(switch_on_b) v(live) v(pwr_l)
 
-* en_sync rises at 5.5 us, switch_on at 6.5 us and live at 7.5 us, and the sequencer then runs
-* PRECHARGE for eight clock edges.
-tran 10n 16u
+* en_sync rises at 4.5 us, switch_on at 5.5 us and live at 6.5 us, and the sequencer then enters
+* PRECHARGE and counts for five clock edges.
+tran 10n 12u
 
 * RISE AND LOWEST RAIL
 * Rise from switch_on_b falling through half of vddd to vddd_seq at 0.95 of vddd, and the lowest
@@ -73,11 +73,11 @@ let switch_at = -1
 let rail_at = -1
 let live_at = -1
 let pwr_at = -1
-meas tran switch_at when v(switch_on_b)=$&half_vddd fall=1 from=4u
-meas tran rail_at when v(vddd_seq)=$&rail_good rise=1 from=4u
-meas tran live_at when v(live)=$&half_vddd rise=1 from=4u
-meas tran pwr_at when v(pwr_l)=$&half_vddd rise=1 from=4u
-if (switch_at lt 6u) | (rail_at lt switch_at) | (live_at lt switch_at) | (pwr_at lt live_at)
+meas tran switch_at when v(switch_on_b)=$&half_vddd fall=1 from=3u
+meas tran rail_at when v(vddd_seq)=$&rail_good rise=1 from=3u
+meas tran live_at when v(live)=$&half_vddd rise=1 from=3u
+meas tran pwr_at when v(pwr_l)=$&half_vddd rise=1 from=3u
+if (switch_at lt 5u) | (rail_at lt switch_at) | (live_at lt switch_at) | (pwr_at lt live_at)
   echo "rail: switch_on, the rail, live or pwr did not rise after en"
   quit 1
 end

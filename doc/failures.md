@@ -117,9 +117,12 @@ simulations in ngspice unless an entry says otherwise.
   itl4 = 100 and with abstol 1e-13, and ran through with chgtol at 1e-15 or 3e-15 or trtol at 5
   (`signoff sim` of the power bench at fast_hot, runs of 16 us, extracted core). The bench now sets
   chgtol = 1e-15 and bounds the step for 300 ns at that edge as well, and ran at all three corners so.
-  The run takes about twice as long as before.
+  In a whole signoff run the benches then took 21 minutes, set by the power bench at about 20 minutes
+  a corner, against 12 minutes before, most of it on the awake clock edges with the analog blocks on. en
+  is now held for 7 us in place of 13 us, which leaves six awake edges and 13.5 minutes a corner (three
+  corners at once, `signoff sim` of the power bench, extracted core).
 - **Rail figures moved to a short bench.** The planted decoupling fault reruns its row at every corner,
-  and the power run with the routed netlists takes 15 to 20 minutes, so the rail's rise and droop are
+  and the power run with the routed netlists takes 13 to 20 minutes, so the rail's rise and droop are
   now measured by a rail bench of the routed logic and the header alone (about 4 minutes), which sees
   the same vddd_seq because nothing analog loads it.
 - **Decoupling too small at fast_hot.** The first header cell had one 10 pF cap_cmim on vddd_seq. The
