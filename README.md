@@ -29,7 +29,7 @@ leaves only millivolts to settle with the 8 us filter time constant, and the sam
 later.
 
 In SLEEP the sequencer has no supply. A thick-oxide PMOS header (khobridge_logic_switch, with 16.7 pF of
-hv NMOS decoupling) connects vddd to its rail vddd_seq, and a 19-cell power control on vddd, which
+hv NMOS decoupling) connects vddd to its rail vddd_seq, and a power control of 20 kit cells on vddd, which
 keeps running from the free clock, synchronises en, opens the header one cycle before it releases the
 sequencer's reset and clock, and holds every output that leaves the switched rail at 0 through an AND
 gate with live. A wake-up therefore takes two cycles more than the sequencer alone.
@@ -59,76 +59,72 @@ over the corners tt, slow_cold and fast_hot unless the row names fewer, and the 
 where a bench prints several values at tt (the four loop cases, or mean plus and minus three sigma).
 
 <!-- results begin: written by khobridge/datasheet.py, do not edit -->
-Run S3 of 2026-12-25. Verdicts: khobridge OPEN, khobridge_opamp PASS, khobridge_passives PASS. In the whole circuit, "extracted core" means khobridge_opamp and khobridge_passives from their extracted layouts and every other block from its schematic; signoff labels such figures as schematic.
+Run S5 of 2026-12-25. Verdicts: khobridge PASS, khobridge_opamp PASS, khobridge_passives PASS. In the whole circuit, "extracted core" means khobridge_opamp and khobridge_passives from their extracted layouts and every other block from its schematic; signoff labels such figures as schematic.
 
-Whole circuit (khobridge, run S3):
-
-| Row | Description | Limit | tt | Worst | Where | Source | Status |
-|---|---|---|---|---|---|---|---|
-| wakeup | Wake-up, enable to held output within 1 mV of final, 100 mV input | at most 100 us | 56.5 | 56.5 us | slow_cold | extracted core, S3 | met |
-| wakeup_stretch | Wake-up, stretch goal | at most 80 us, stretch | 56.5 | 56.5 us | slow_cold | extracted core, S3 | met (stretch) |
-| noise | Held output noise, .noise 1 Hz to 1 MHz plus kT/C (estimate), bridge included | at most 150 uV | 59.33 | 70.98 uV | fast_hot | extracted core, S3 | met |
-| noise_stretch | Held output noise, stretch goal | at most 90 uV, stretch | 59.33 | 70.98 uV | fast_hot | extracted core, S3 | met (stretch) |
-| pm | Phase margin of the filter loop, sample-and-hold and test mux as load | at least 55 deg | 73.72 to 128.4 | 72.07 deg | fast_hot | extracted core, S3 | met |
-| offset | Offset referred to the bridge input, mean plus and minus three sigma, before trim | -6 to 6 mV | -0.529 to 0.7936 | 0.7936 mV | tt, 3sigma of 30 samples | extracted core, S3 | met |
-| gain | Gain at 1 kHz from the bridge open-circuit voltage, over corners and mismatch | -10.1 to -9.9 V/V | -10.01 to -9.964 | -9.947 V/V | fast_hot, 3sigma of 20 samples | extracted core, S3 | met |
-| active | Active current, all supplies, sequencer included on transistors | at most 1000 uA | 313.7 | 313.7 uA | tt | extracted core, S3 | met |
-| sleep | Sleep current, all supplies, sequencer included on transistors with the clock running | at most 2 uA |  | 1.41 uA | fast_hot | extracted core, S3 | met |
-| function_tt | Whole circuit with sequencer, held-sample gain from two wake-ups at +100 and -100 mV | -10.1 to -9.9 V/V | -9.992 | -9.992 V/V | tt | extracted core, S3 | met |
-| function | Whole circuit with sequencer, held-sample gain at every corner | -10.1 to -9.9 V/V | -9.992 | -9.969 V/V | fast_hot | extracted core, S3 | met |
-| bias_start | Beta-multiplier start-up, enable to 95 percent of final current | at most 10 us | 0.1417 | 0.1833 us | slow_cold | schematic, S3 | met |
-| model_agreement | Model output noise against the transistor chain | -1.5 to 1.5 dB |  |  |  |  | not measured |
-| seq_bench | Sequencer self-checking bench against its reference model, failures | at most 0 |  |  |  |  | not measured |
-| seq_reset | Sequencer outputs unknown after reset | at most 0 |  |  |  |  | not measured |
-| flow_setup | Sequencer setup slack after routing, slow and fast | at least 0 ns |  |  |  |  | not measured |
-| flow_hold | Sequencer hold slack after routing, slow and fast | at least 0 ns |  |  |  |  | not measured |
-| flow_violations | Sequencer routing and DRC violations | at most 0 |  |  |  |  | not measured |
-| tm_step | Step mode, held step from a +0.5 V vtest | -25 to -12 mV | -19.28 | -22.12 mV | slow_cold | extracted core, S3 | met |
-| tm_short_rejection | Short mode, held change for a 200 mV bridge change against the normal gain of 10: the short keeps the bridge below 1 percent of its normal effect | at most -40 dB | -52.18 | -51.09 dB | slow_cold | extracted core, S3 | met |
-| tm_vtest_coupling | Normal mode, held change when vtest moves by 1 V during SETTLE: the injection plate stays on vcm | -0.1 to 0.1 mV | 0 | 0 mV | tt | extracted core, S3 | met |
-| tm_step_atb | Step mode with atb_sel high, the test bus against the held node | -0.1 to 0.1 mV | 0 | 0 mV | tt | extracted core, S3 | met |
-| tm_short_atb | Short mode with atb_sel low, the test bus against the filter output | -0.1 to 0.1 mV | 0 | 0.001 mV | fast_hot | extracted core, S3 | met |
-| late_vdda_ready | vddd, rst_n and en up, vdda ramping 40 us after en: ready rises only once held is within 1 mV of its final value | at least 0 us | 0.9999 | 0.9989 us | slow_cold | extracted core, S3 | met |
-| shifter_high_vdda_first | Supplies from 0 V, vdda first: highest true level-shifter output or bias_good_l before en | at most 400 mV | 298.7 | 388.1 mV | slow_cold | extracted core, S3 | met |
-| shifter_low_vdda_first | Supplies from 0 V, vdda first: largest shortfall of a complement output from vdda between power-up and en | at most 50 mV | 5.466e-06 | 3.673e-04 mV | fast_hot | extracted core, S3 | met |
-| shifter_high_vddd_first | As shifter_high_vdda_first, with vddd first | at most 400 mV | 242 | 305.5 mV | slow_cold | extracted core, S3 | met |
-| shifter_low_vddd_first | As shifter_low_vdda_first, with vddd first | at most 50 mV | 0.1389 | 0.1467 mV | fast_hot | extracted core, S3 | met |
-| shifter_high_power | As shifter_high_vdda_first, with vddd first and the logic on the kit's cells | at most 400 mV | 236.4 | 296.8 mV | slow_cold | extracted core, S3 | met |
-| shifter_low_power | As shifter_low_vdda_first, with vddd first and the logic on the kit's cells | at most 50 mV | 0.1389 | 0.1467 mV | fast_hot | extracted core, S3 | met |
-| rail_min | Lowest vddd_seq over the awake clock edges, as a fraction of vddd | at least 0.95 V/V | 0.9832 | 0.9734 V/V | fast_hot | extracted core, S3 | met |
-| rail_up | vddd_seq from switch_on to 0.95 of vddd | at most 1 us | 0.1169 | 0.2015 us | slow_cold | extracted core, S3 | met |
-| pwr_delay | en to pwr at the level shifter's output: two synchroniser edges, switch_on, live and the first gated edge (4.2 us at a 1 MHz clock) | at most 5 us | 4.206 | 4.207 us | slow_cold | extracted core, S3 | met |
-
-Op-amp alone, drawn (khobridge_opamp, run S3):
+Whole circuit (khobridge, run S5):
 
 | Row | Description | Limit | tt | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|---|
-| opamp_unity_pm | Phase margin of the op-amp alone in unity gain into 40 pF, from the plan's budget for the block | at least 45 deg | 111.3 | 100.3 deg | fast_hot | extracted layout, S3 | met |
-| area | Area of the drawn cell's bounding box, printed for the datasheet | at most 100000 um2, stretch |  | 87650 um2 | the bounding box of khobridge_opamp | drawn layout, S3 | met (stretch) |
+| wakeup | Wake-up, enable to held output within 1 mV of final, 100 mV input | at most 100 us | 56.5 | 56.5 us | slow_cold | extracted core, S5 | met |
+| wakeup_stretch | Wake-up, stretch goal | at most 80 us, stretch | 56.5 | 56.5 us | slow_cold | extracted core, S5 | met (stretch) |
+| noise | Held output noise, .noise 1 Hz to 1 MHz plus kT/C (estimate), bridge included | at most 150 uV | 59.33 | 70.98 uV | fast_hot | extracted core, S5 | met |
+| noise_stretch | Held output noise, stretch goal | at most 90 uV, stretch | 59.33 | 70.98 uV | fast_hot | extracted core, S5 | met (stretch) |
+| pm | Phase margin of the filter loop, sample-and-hold and test mux as load | at least 55 deg | 73.72 to 128.4 | 72.07 deg | fast_hot | extracted core, S5 | met |
+| offset | Offset referred to the bridge input, mean plus and minus three sigma, before trim | -6 to 6 mV | -0.529 to 0.7936 | 0.7936 mV | tt, 3sigma of 30 samples | extracted core, S5 | met |
+| gain | Gain at 1 kHz from the bridge open-circuit voltage, over corners and mismatch | -10.1 to -9.9 V/V | -10.01 to -9.964 | -9.947 V/V | fast_hot, 3sigma of 20 samples | extracted core, S5 | met |
+| active | Active current, all supplies, sequencer included on transistors | at most 1000 uA | 313.9 | 313.9 uA | tt | extracted core, S5 | met |
+| sleep | Sleep current, all supplies, sequencer included on transistors with the clock running | at most 2 uA |  | 1.447 uA | fast_hot | extracted core, S5 | met |
+| function_tt | Whole circuit with sequencer, held-sample gain from two wake-ups at +100 and -100 mV | -10.1 to -9.9 V/V | -9.992 | -9.992 V/V | tt | extracted core, S5 | met |
+| function | Whole circuit with sequencer, held-sample gain at every corner | -10.1 to -9.9 V/V | -9.992 | -9.969 V/V | fast_hot | extracted core, S5 | met |
+| bias_start | Beta-multiplier start-up, enable to 95 percent of final current | at most 10 us | 0.1417 | 0.1833 us | slow_cold | schematic, S5 | met |
+| model_agreement | Model output noise against the transistor chain | -1.5 to 1.5 dB | -0.03646 | -0.03646 dB | tt | model, S5 | met |
+| seq_bench | Sequencer self-checking bench against its reference model, failures | at most 0 | 0 | 0 | tt | RTL simulation, S5 | met |
+| seq_reset | Sequencer outputs unknown after reset | at most 0 | 0 | 0 | tt | RTL simulation, S5 | met |
+| flow_setup | Sequencer setup slack after routing, slow and fast | at least 0 ns | 299.9 to 799.7 | 299.9 ns | tt | routed macros, S5 | met |
+| flow_hold | Sequencer hold slack after routing, slow and fast | at least 0 ns | 0.1216 to 0.3692 | 0.1216 ns | tt | routed macros, S5 | met |
+| flow_violations | Sequencer routing and DRC violations | at most 0 | 0 | 0 | tt | routed macros, S5 | met |
+| pwr_delay | en to pwr at the level shifter's output: two synchroniser edges, switch_on, live and the first gated edge (4.2 us at a 1 MHz clock) | at most 5 us | 4.206 | 4.207 us | slow_cold | extracted core, S5 | met |
+| rail_min | Lowest vddd_seq over the awake clock edges, as a fraction of vddd | at least 0.95 V/V | 0.9744 | 0.971 V/V | fast_hot | schematic, S5 | met |
+| rail_up | vddd_seq from switch_on to 0.95 of vddd | at most 1 us | 0.1183 | 0.2046 us | slow_cold | schematic, S5 | met |
+| model_gain | Gain at 1 kHz by the model, from its bridge, pole-droop and loop-gain terms | -10.1 to -9.9 V/V | -9.984 | -9.967 V/V | fast_hot | model, S5 | met |
+| model_settle_residual | Pre-charge hand-over residual left at the hold edge, decayed over SETTLE, by the model | at most 100 uV | 2.711 | 3.754 uV | slow_cold | model, S5 | met |
+| model_frozen_noise | Pre-charge noise frozen on Cf when its plate leaves vcm, decayed over SETTLE, by the model | at most 10 uV | 3.194 | 5.194 uV | slow_cold | model, S5 | met |
+| tm_step | Step mode, held step from a +0.5 V vtest | -25 to -12 mV | -19.28 | -22.12 mV | slow_cold | extracted core, S5 | met |
+| tm_short_rejection | Short mode, held change for a 200 mV bridge change against the normal gain of 10: the short keeps the bridge below 1 percent of its normal effect | at most -40 dB | -52.18 | -51.09 dB | slow_cold | extracted core, S5 | met |
+| tm_vtest_coupling | Normal mode, held change when vtest moves by 1 V during SETTLE: the injection plate stays on vcm | -0.1 to 0.1 mV | 0 | 0 mV | tt | extracted core, S5 | met |
+| tm_step_atb | Step mode with atb_sel high, the test bus against the held node | -0.1 to 0.1 mV | 0 | 0 mV | tt | extracted core, S5 | met |
+| tm_short_atb | Short mode with atb_sel low, the test bus against the filter output | -0.1 to 0.1 mV | 0 | 0.001 mV | fast_hot | extracted core, S5 | met |
+| late_vdda_ready | vddd, rst_n and en up, vdda ramping 40 us after en: ready rises only once held is within 1 mV of its final value | at least 0 us | 0.9999 | 0.9989 us | slow_cold | extracted core, S5 | met |
+| shifter_high_vdda_first | Supplies from 0 V, vdda first: highest true level-shifter output or bias_good_l before en | at most 400 mV | 298.7 | 388.1 mV | slow_cold | extracted core, S5 | met |
+| shifter_low_vdda_first | Supplies from 0 V, vdda first: largest shortfall of a complement output from vdda between power-up and en | at most 50 mV | 5.466e-06 | 3.673e-04 mV | fast_hot | extracted core, S5 | met |
+| shifter_high_vddd_first | As shifter_high_vdda_first, with vddd first | at most 400 mV | 242 | 305.5 mV | slow_cold | extracted core, S5 | met |
+| shifter_low_vddd_first | As shifter_low_vdda_first, with vddd first | at most 50 mV | 0.1389 | 0.1467 mV | fast_hot | extracted core, S5 | met |
+| shifter_high_power | As shifter_high_vdda_first, with vddd first and the logic on the kit's cells | at most 400 mV | 237.3 | 299.5 mV | slow_cold | extracted core, S5 | met |
+| shifter_low_power | As shifter_low_vdda_first, with vddd first and the logic on the kit's cells | at most 50 mV | 0.1389 | 0.1467 mV | fast_hot | extracted core, S5 | met |
 
-Filter passives alone, drawn (khobridge_passives, run S3):
+Op-amp alone, drawn (khobridge_opamp, run S5):
 
 | Row | Description | Limit | tt | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|---|
-| ratio | Rf/(Ra+Rb+1k) with the bridge's 1 kohm, which does not track rppd over corners (within 0.3 percent of 10.00) | 9.97 to 10.03 | 10 | 9.978 | fast_hot | extracted layout, S3 | met |
-| area | Area of the drawn cell's bounding box, printed for the datasheet | at most 60000 um2, stretch |  | 49810 um2 | the bounding box of khobridge_passives | drawn layout, S3 | met (stretch) |
+| opamp_unity_pm | Phase margin of the op-amp alone in unity gain into 40 pF, from the plan's budget for the block | at least 45 deg | 111.3 | 100.3 deg | fast_hot | extracted layout, S5 | met |
+| area | Area of the drawn cell's bounding box, printed for the datasheet | at most 100000 um2, stretch |  | 87650 um2 | the bounding box of khobridge_opamp | drawn layout, S5 | met (stretch) |
 
-Not measured in run S3:
+Filter passives alone, drawn (khobridge_passives, run S5):
 
-- model_agreement: the Python model of the chain is not built yet
-- seq_bench: the directed Icarus tests of the power control and the sequencer against a reference model run in make test, but the self-checking bench is not yet a signoff bench
-- seq_reset: the reset test runs in make test, but not yet as a signoff bench
-- flow_setup: the OpenROAD flow of the power control and the sequencer is not built yet
-- flow_hold: the OpenROAD flow of the power control and the sequencer is not built yet
-- flow_violations: the OpenROAD flow of the power control and the sequencer is not built yet
+| Row | Description | Limit | tt | Worst | Where | Source | Status |
+|---|---|---|---|---|---|---|---|
+| ratio | Rf/(Ra+Rb+1k) with the bridge's 1 kohm, which does not track rppd over corners (within 0.3 percent of 10.00) | 9.97 to 10.03 | 10 | 9.978 | fast_hot | extracted layout, S5 | met |
+| area | Area of the drawn cell's bounding box, printed for the datasheet | at most 60000 um2, stretch |  | 49810 um2 | the bounding box of khobridge_passives | drawn layout, S5 | met (stretch) |
 
-Planted faults in run S3:
+Planted faults in run S5:
 
 | Configuration | Fault | Result |
 |---|---|---|
+| khobridge | logic_switch_on_held | caught by spec:seq_bench: 253 (at most 0) at tt |
 | khobridge | opamp_miller_quarter | caught by spec:pm: 29.5331 deg (at least 55) at fast_hot |
-| khobridge | logic_switch_no_decap | not caught, listed miss |
+| khobridge | logic_switch_no_decap | caught by spec:rail_min: 0.716201 V/V (at least 0.95) at fast_hot |
 | khobridge_opamp | opamp_ties_dropped | caught by drc:khobridge_opamp/LU.b |
+| khobridge_passives | passives_rf_short | caught by spec:ratio: 9.49162 (at least 9.97, at most 10.03) at fast_hot |
 <!-- results end -->
 
 Sleep current reads nearly the same before the first wake-up and after one, because the sequencer's rail
@@ -185,8 +181,10 @@ signoff sim signoff/khobridge.toml chain --corner tt
 `make test` is what CI runs before `signoff run` on each configuration in signoff/ (khobridge.toml, the
 whole circuit, and khobridge_opamp.toml and khobridge_passives.toml, the drawn cells on their own).
 `.ci/run` does both and prints `signoff/pending`. On this machine's 8 cores, `.ci/run` on a clean clone
-with an empty HOME took 20 minutes 44 seconds in run S3 (1244 s, exit status 0), of which the
-whole-circuit configuration took 12.4 minutes for its benches and 7.8 minutes for its planted faults. `make layout`
+with an empty HOME took 25 minutes 13 seconds in run S5 (1513 s, exit status 0), of which the
+whole-circuit configuration took 16.1 minutes for its benches, set by the power bench, and 7.6 minutes
+for its planted faults. CI aims at 30 minutes, so a bench that lengthens it must be shortened or moved
+to a make target. `make layout`
 writes the GDS under build/layout, `make layout-plot` redraws doc/layout.png from it, and `make tables`
 writes the gm/ID and driver delay tables that the sizes cite. `make datasheet RUN=build/signoff
 RUN_NAME=NAME` rewrites the results tables here and in the datasheet, and the datasheet's plots, from the

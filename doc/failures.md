@@ -140,7 +140,8 @@ simulations in ngspice unless an entry says otherwise.
   slow, 1.08 V and 125 C puts 62 % of it in the 24 flops. The sequencer now sits on vddd_seq behind a
   thick-oxide PMOS header (khobridge_logic_switch), which a 19-cell power control on vddd opens only
   while en is high, with the sequencer's outputs isolated by AND gates on vddd. Sleep current now
-  reads 1.41 uA at fast_hot, before a wake-up and after one (run S3 of the README, extracted core).
+  reads 1.45 uA at fast_hot with the routed netlists, before a wake-up and after one (run S5 of the
+  README, extracted core).
 
 ## Logic flow
 
