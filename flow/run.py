@@ -9,6 +9,8 @@ import sys
 import time
 from pathlib import Path
 
+from spice_netlist import NetlistError, read_def_components
+
 ROOT = Path(__file__).resolve().parent.parent
 MODULES = ["khobridge_power_control", "khobridge_sequencer"]
 PLATFORM = "ihp-sg13g2"
@@ -144,17 +146,10 @@ def violations(module, work):
 
 def cell_counts(module, work):
     """Logic cells and the fill and decap cells placed in the rows, from the final DEF."""
-    path = results_dir(work, module) / "6_final.def"
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise FlowError(f"cannot read {path}: {error.strerror}")
-    section = re.search(r"^COMPONENTS (\d+) ;$(.*?)^END COMPONENTS", text, re.M | re.S)
-    if not section:
-        raise FlowError(f"{path} has no COMPONENTS section")
-    masters = re.findall(r"^\s*-\s+\S+\s+(\S+)", section.group(2), re.M)
-    if len(masters) != int(section.group(1)):
-        raise FlowError(f"{path} declares {section.group(1)} components and lists {len(masters)}")
+        masters = [master for _, master in read_def_components(results_dir(work, module) / "6_final.def")]
+    except NetlistError as error:
+        raise FlowError(str(error)) from None
     fill = sum(master.startswith(PHYSICAL_ONLY[0]) for master in masters)
     decap = sum(master.startswith(PHYSICAL_ONLY[1]) for master in masters)
     return len(masters) - fill - decap, fill, decap
