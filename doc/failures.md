@@ -156,3 +156,11 @@ simulations in ngspice unless an entry says otherwise.
   cell's Liberty view declares an output, and still stops on a missing input.
 - **Too many fill instances.** With fill_1 and fill_2 alone the sequencer had 818 fill instances. fill_4
   and fill_8 as well (still no decap) brought it to 283.
+- **The seq bench gave no value in a faulted copy.** The testbench ends a failing scenario with $fatal,
+  and signoff took the FATAL line in the bench's output for a run that could not finish, so the planted
+  logic fault counted as an error, not a catch (whole CI run of 2026-12-25 before run S5). tb/run_tests.py
+  now leaves that line out, since the failure count already carries it.
+- **A stale gate netlist in the seq bench.** Yosys writes the gate-level Verilog beside its JSON in one
+  recipe, and the Verilog's own rule had none, so make kept its old time and did not rebuild the
+  gate-level testbench after the RTL changed. The faulted copy then passed on the gate netlists. The
+  rule now has a recipe of its own.
