@@ -27,8 +27,8 @@ cells/khobridge_passives.sp: khobridge/passives.py
 # DRAWN CORE
 layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS) &: layout/core.py layout/kit.py layout/opamp.py layout/passives.py cells/khobridge_opamp.sp cells/khobridge_passives.sp
-	$(PYTHON) -m layout.core --out build/layout
+$(LAYOUT_GDS) &: $(wildcard layout/*.py) $(LAYOUT_CELLS:%=cells/%.sp)
+	$(PYTHON) -m layout.core --out build/layout $(LAYOUT_CELLS:%=--cell %)
 
 layout-rules: $(LAYOUT_GDS)
 	$(PYTHON) -m layout.rules $^

@@ -4,7 +4,16 @@ import sys
 
 from layout import kit
 
-CELLS = {"khobridge_opamp": "layout.opamp", "khobridge_passives": "layout.passives"}
+CELLS = {
+    "khobridge_opamp": "layout.opamp",
+    "khobridge_passives": "layout.passives",
+    "khobridge_bias": "layout.bias",
+    "khobridge_sample_hold": "layout.sample_hold",
+    "khobridge_switches": "layout.switches",
+    "khobridge_test_mux": "layout.test_mux",
+    "khobridge_level_shifters": "layout.level_shifters",
+    "khobridge_logic_switch": "layout.logic_switch",
+}
 
 
 def main():

@@ -1,0 +1,219 @@
+import gdstk
+
+from layout import kit
+
+# ROW GEOMETRY
+TRACK = 0.5            # Metal2 track height
+STRAP = (0.3, 0.7)     # gate strap from the active edge
+BLOCK_GAP = 1.5        # active to active inside a row
+TIE_GAP = 2.5          # tie strip to a row's active
+TIE_WIDTH = 1.0        # a narrower ntap1 draws nBuLay under 1 um (NBL.a)
+WELL_MARGIN = 1.5      # NWell beyond the actives it holds
+VIA_STEP = 5.0         # via spacing along a gate line
+
+
+class Layout:
+    def __init__(self, name):
+        self.top = gdstk.Cell(name)
+        self.tracks = []       # (net, y, x start) of Metal2 runs that end on a trunk
+        self.stacks = []       # (net, y, upper metal, height) of contacts from above onto a trunk
+
+    def place(self, cell, x, y, rotation=0):
+        self.top.add(gdstk.Reference(cell, (kit.snap(x), kit.snap(y)), rotation=rotation))
+
+    def rect(self, layer, x0, y0, x1, y1):
+        kit.rect(self.top, layer, x0, y0, x1, y1)
+
+
+# DEVICES
+def device(devices, name):
+    if name not in devices:
+        raise kit.LayoutError(f"the schematic has no instance {name}")
+    entry = devices[name]
+    params = entry["params"]
+    for key in ("w", "l"):
+        if key not in params:
+            raise kit.LayoutError(f"{name} has no {key}=")
+    return entry
+
+
+def mos_size(entry, name):
+    fingers = int(entry["params"].get("ng", "1"))
+    width = kit.um(entry["params"]["w"])
+    return width / fingers, kit.um(entry["params"]["l"]), fingers
+
+
+def mos_block(model, finger_width, length, columns, gates):
+    fingers = len(gates)
+    if len(columns) != fingers + 1:
+        raise kit.LayoutError(f"{fingers} fingers need {fingers + 1} column nets")
+    cell = kit.pcell(model, w=kit.pcell_value(finger_width * fingers), l=kit.pcell_value(length),
+                     ng=str(fingers))
+    metal = kit.shapes(cell, "Metal1")
+    poly = kit.shapes(cell, "GatPoly")
+    if len(metal) != fingers + 1 or len(poly) != fingers:
+        raise kit.LayoutError(f"{cell.name}: expected {fingers + 1} columns and {fingers} fingers, "
+                              f"found {len(metal)} and {len(poly)}")
+    active = kit.extent(cell, "Activ")
+    return {
+        "cell": cell,
+        "width": active[2] - active[0],
+        "height": active[3] - active[1],
+        "columns": [((box[0] + box[2]) / 2, net) for box, net in zip(metal, columns)],
+        "fingers": [(box[0], box[2], net, side) for box, (net, side) in zip(poly, gates)],
+    }
+
+
+def single(entry, model, gate_side):
+    drain, gate, source = entry["nets"][:3]
+    finger_width, length, fingers = mos_size(entry, "")
+    columns = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
+    return mos_block(model, finger_width, length, columns, [(gate, gate_side)] * fingers)
+
+
+def centroid_pattern(units, rows):
+    # ABBA repeated along a row, and the second row with A and B exchanged.
+    cycle = "ABBA"
+    per_row = 2 * units // rows
+    first = [cycle[index % 4] for index in range(per_row)]
+    pattern = [first] if rows == 1 else [first, ["B" if unit == "A" else "A" for unit in first]]
+    centres = {"A": [], "B": []}
+    for row, sequence in enumerate(pattern):
+        for index, unit in enumerate(sequence):
+            centres[unit].append((index, row))
+    for unit in "AB":
+        if len(centres[unit]) != units:
+            raise kit.LayoutError(f"{units} units a device do not split evenly over {rows} rows")
+    mean = {unit: tuple(sum(axis) / units for axis in zip(*centres[unit])) for unit in "AB"}
+    if mean["A"] != mean["B"]:
+        raise kit.LayoutError(f"{units} units a device over {rows} rows have no common centroid")
+    return pattern
+
+
+def matched_rows(entry_a, entry_b, model, rows, sides):
+    # Two-finger units share their source columns, and one dummy finger closes each end
+    # with gate, drain and source on the common source net.
+    width_a, length_a, fingers_a = mos_size(entry_a, "")
+    width_b, length_b, fingers_b = mos_size(entry_b, "")
+    if (width_a, length_a, fingers_a) != (width_b, length_b, fingers_b):
+        raise kit.LayoutError("a matched pair must have equal w, l and ng")
+    if fingers_a % 2:
+        raise kit.LayoutError(f"ng={fingers_a} is odd; the common-centroid units are two fingers")
+    source = entry_a["nets"][2]
+    if entry_b["nets"][2] != source:
+        raise kit.LayoutError("a matched pair must share its source")
+    drains = {"A": entry_a["nets"][0], "B": entry_b["nets"][0]}
+    gate_nets = {"A": entry_a["nets"][1], "B": entry_b["nets"][1]}
+    blocks = []
+    for sequence in centroid_pattern(fingers_a // 2, rows):
+        columns = [source, source]
+        gates = [("dummy", sides["dummy"])]
+        for unit in sequence:
+            columns += [drains[unit], source]
+            gates += [(gate_nets[unit], sides[unit])] * 2
+        columns.append(source)
+        gates.append(("dummy", sides["dummy"]))
+        blocks.append(mos_block(model, width_a, length_a, columns, gates))
+    return blocks
+
+
+# ROWS
+def via_positions(x0, x1):
+    if x1 - x0 < 0.5:
+        return [(x0 + x1) / 2]
+    steps = max(1, int((x1 - x0) / VIA_STEP))
+    return [x0 + (x1 - x0) * step / steps for step in range(steps + 1)]
+
+
+def draw_row(layout, y, blocks, tracks, x=0.0):
+    for block in blocks:
+        block["x"] = x
+        layout.place(block["cell"], x, y)
+        x += block["width"] + BLOCK_GAP
+    right = x - BLOCK_GAP
+
+    # S/D tracks and their vias
+    starts = {}
+    for block in blocks:
+        for centre, net in block["columns"]:
+            if net not in tracks:
+                raise kit.LayoutError(f"row at y={y}: no track for net {net}")
+            offset = tracks[net]
+            if not 0.45 <= offset <= block["height"] - 0.45:
+                raise kit.LayoutError(f"row at y={y}: track {net} misses a {block['height']} um device")
+            column_x = block["x"] + centre
+            layout.rect("Metal1", column_x - 0.105, y + offset - 0.145, column_x + 0.105, y + offset + 0.145)
+            layout.rect("Via1", column_x - 0.095, y + offset - 0.095, column_x + 0.095, y + offset + 0.095)
+            starts[net] = min(starts.get(net, column_x), column_x)
+    for net, start in starts.items():
+        layout.tracks.append((net, y + tracks[net], start - 0.3))
+
+    # Gate straps, one gate net a side
+    lines = {}
+    for block in blocks:
+        fingers = block["fingers"]
+        groups = []
+        for index, (_, _, net, side) in enumerate(fingers):
+            if groups and fingers[groups[-1][-1]][2:] == (net, side) and net != "dummy":
+                groups[-1].append(index)
+            else:
+                groups.append([index])
+        for group in groups:
+            net, side = fingers[group[0]][2:]
+            top = side == "top"
+            edge = block["height"] if top else 0.0
+            level = edge + STRAP[0] if top else -STRAP[1]
+            strap_top = level + STRAP[1] - STRAP[0]
+            left = block["x"] + fingers[group[0]][0]
+            right_edge = block["x"] + fingers[group[-1]][1]
+            for index in group:
+                low, high = (edge, strap_top) if top else (level, edge)
+                layout.rect("GatPoly", block["x"] + fingers[index][0], y + low,
+                            block["x"] + fingers[index][1], y + high)
+            layout.rect("GatPoly", left, y + level, right_edge, y + strap_top)
+            kit.cut_array(layout.top, "Cont", left + 0.07, y + level + 0.07, right_edge - 0.07,
+                          y + strap_top - 0.07)
+            if net == "dummy":
+                # the dummy's gate goes to its outer column, which carries the source net
+                column = 0 if group[0] == 0 else len(fingers)
+                column_x = block["x"] + block["columns"][column][0]
+                layout.rect("Metal1", min(column_x - 0.08, left), y + level,
+                            max(column_x + 0.08, right_edge), y + strap_top)
+                low, high = (edge, level + 0.01) if top else (strap_top - 0.01, edge)
+                layout.rect("Metal1", column_x - 0.08, y + low, column_x + 0.08, y + high)
+                continue
+            key = (side, round(level, 3))
+            if key in lines and lines[key][2] != net:
+                raise kit.LayoutError(f"row at y={y}: gates {lines[key][2]} and {net} on one side")
+            old = lines.get(key, (left, right_edge, net))
+            lines[key] = (min(old[0], left), max(old[1], right_edge), net)
+    for (side, level), (x0, x1, net) in lines.items():
+        y0, y1 = y + level, y + level + STRAP[1] - STRAP[0]
+        layout.rect("Metal1", x0, y0, x1, y1)
+        centre = (y0 + y1) / 2
+        layout.rect("Metal2", x0, centre - TRACK / 2, x1, centre + TRACK / 2)
+        for via_x in via_positions(x0 + 0.2, x1 - 0.2):
+            layout.rect("Via1", via_x - 0.095, centre - 0.095, via_x + 0.095, centre + 0.095)
+        layout.tracks.append((net, centre, x0))
+    return right
+
+
+def tie_strip(layout, kind, net, x0, x1, y):
+    cell = kit.pcell(kind, w=kit.pcell_value(x1 - x0), l=kit.pcell_value(TIE_WIDTH))
+    layout.place(cell, x0, y)
+    centre = y + TIE_WIDTH / 2
+    layout.rect("Metal2", x0 + 0.2, centre - TRACK / 2, x1, centre + TRACK / 2)
+    for via_x in via_positions(x0 + 0.5, x1 - 0.5):
+        layout.rect("Via1", via_x - 0.095, centre - 0.095, via_x + 0.095, centre + 0.095)
+    layout.tracks.append((net, centre, x0 + 0.2))
+
+
+def thick_oxide(layout, blocks, y, pmos):
+    x0 = min(block["x"] for block in blocks)
+    x1 = max(block["x"] + block["width"] for block in blocks)
+    height = max(block["height"] for block in blocks)
+    margin = 0.62 if pmos else 0.27
+    layout.rect("ThickGateOx", x0 - margin, y - STRAP[1] - 0.5, x1 + margin, y + height + STRAP[1] + 0.5)
+    if pmos:
+        layout.rect("pSD", x0 - 0.18, y - 0.4, x1 + 0.18, y + height + 0.4)
+    return height
