@@ -1,6 +1,7 @@
 from layout import kit
 from layout.rows import (BLOCK_GAP, TIE_GAP, TIE_WIDTH, TRACK, WELL_MARGIN, Layout, device,
-                         draw_row, matched_rows, single, thick_oxide, tie_strip)
+                         draw_row, draw_trunks, matched_rows, single, thick_oxide, tie_strip,
+                         trunk_positions)
 
 NAME = "khobridge_opamp"
 SCHEMATIC = kit.ROOT / "cells" / f"{NAME}.sp"
@@ -118,10 +119,7 @@ def draw():
 
     # CHANNEL
     right = max(width + 1.0, pair_width, bias_width) + WELL_MARGIN + 3.0
-    trunks = {}
-    for net, trunk_width in TRUNKS:
-        trunks[net] = (right, right + trunk_width)
-        right += trunk_width + TRUNK_GAP
+    trunks, right = trunk_positions(right, TRUNKS, TRUNK_GAP)
 
     # MILLER PLATES
     plates = sorted(name for name in devices if devices[name]["model"] == "cap_cmim")
@@ -178,24 +176,5 @@ def draw():
     layout.stacks.append((top_net, strap_y, 3.2))
 
     # TRUNKS
-    reach = {}
-    for net, track_y, _ in layout.tracks:
-        reach.setdefault(net, []).append(track_y)
-    for net, stack_y, _ in layout.stacks:
-        reach.setdefault(net, []).append(stack_y)
-    for net in ports:
-        if net not in reach:
-            raise kit.LayoutError(f"port {net} reaches no device")
-    for net, track_y, start in layout.tracks:
-        x0, x1 = trunks[net]
-        layout.rect("Metal2", start, track_y - TRACK / 2, x1, track_y + TRACK / 2)
-        kit.via(layout.top, "Metal2", "Metal3", x0, track_y - TRACK / 2, x1, track_y + TRACK / 2)
-    for net, (x0, x1) in trunks.items():
-        if net not in reach:
-            raise kit.LayoutError(f"net {net} has a trunk but nothing on it")
-        low, high = min(reach[net]) - 1.6, max(reach[net]) + 1.6
-        if net in ports:
-            high = max(high, top_y)
-            kit.label(layout.top, "Metal3", net, (x0 + x1) / 2, high - 0.5)
-        layout.rect("Metal3", x0, low, x1, high)
+    draw_trunks(layout, trunks, ports, top_y)
     return layout.top

@@ -217,3 +217,39 @@ def thick_oxide(layout, blocks, y, pmos):
     if pmos:
         layout.rect("pSD", x0 - 0.18, y - 0.4, x1 + 0.18, y + height + 0.4)
     return height
+
+
+# TRUNKS
+def trunk_positions(x, widths, gap):
+    trunks = {}
+    for net, width in widths:
+        trunks[net] = (x, x + width)
+        x += width + gap
+    return trunks, x
+
+
+def draw_trunks(layout, trunks, ports, top_y):
+    # Every Metal2 track runs right to its net's Metal3 trunk, and each port is labelled at the top of
+    # its trunk.
+    reach = {}
+    for net, track_y, _ in layout.tracks:
+        reach.setdefault(net, []).append(track_y)
+    for net, stack_y, _ in layout.stacks:
+        reach.setdefault(net, []).append(stack_y)
+    for net in ports:
+        if net not in reach:
+            raise kit.LayoutError(f"port {net} reaches no device")
+    for net, track_y, start in layout.tracks:
+        if net not in trunks:
+            raise kit.LayoutError(f"net {net} has no trunk")
+        x0, x1 = trunks[net]
+        layout.rect("Metal2", start, track_y - TRACK / 2, x1, track_y + TRACK / 2)
+        kit.via(layout.top, "Metal2", "Metal3", x0, track_y - TRACK / 2, x1, track_y + TRACK / 2)
+    for net, (x0, x1) in trunks.items():
+        if net not in reach:
+            raise kit.LayoutError(f"net {net} has a trunk but nothing on it")
+        low, high = min(reach[net]) - 1.6, max(reach[net]) + 1.6
+        if net in ports:
+            high = max(high, top_y)
+            kit.label(layout.top, "Metal3", net, (x0 + x1) / 2, high - 0.5)
+        layout.rect("Metal3", x0, low, x1, high)
