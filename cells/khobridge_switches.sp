@@ -24,12 +24,4 @@ XNIV cinj inj_b vcm vss sg13_hv_nmos w=4u l=0.45u              ; at most 1.1 koh
 XPIV cinj inj vcm vdda sg13_hv_pmos w=10u l=0.4u
 XNIT cinj inj vtest vss sg13_hv_nmos w=4u l=0.45u
 XPIT cinj inj_b vtest vdda sg13_hv_pmos w=10u l=0.4u
-
-* WIRE LOADS
-XCW1 mid vss cparasitic c=10f
-XCW2 cfa vss cparasitic c=10f
-XCW3 sum vss cparasitic c=5f
-XCW4 cinj vss cparasitic c=5f
-XCW5 vcm vss cparasitic c=30f
-XCW6 vtest vss cparasitic c=10f
 .ends khobridge_switches

@@ -14,11 +14,4 @@ XNH2 middle atb_held atb vss sg13_hv_nmos w=6u l=0.45u
 XPH2 middle atb_held_b atb vdda sg13_hv_pmos w=15u l=0.4u
 XNT middle atb_held_b out vss sg13_hv_nmos w=1u l=0.45u       ; only carries junction leakage
 XPT middle atb_held out vdda sg13_hv_pmos w=2.5u l=0.4u
-
-* WIRE LOADS
-XCW1 out vss cparasitic c=10f
-XCW2 held vss cparasitic c=10f
-XCW3 atb vss cparasitic c=20f
-XCW4 middle vss cparasitic c=5f
-XCW5 middle vss cparasitic c=20f                              ; PMOS n-well to substrate
 .ends khobridge_test_mux

@@ -10,11 +10,16 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIGS = ["signoff/khobridge.toml", "signoff/khobridge_opamp.toml", "signoff/khobridge_passives.toml"]
 TITLES = {
     "khobridge": "Whole circuit",
     "khobridge_opamp": "Op-amp alone, drawn",
     "khobridge_passives": "Filter passives alone, drawn",
+    "khobridge_bias": "Bias generator alone, drawn",
+    "khobridge_sample_hold": "Sample-and-hold alone, drawn",
+    "khobridge_switches": "Filter switches alone, drawn",
+    "khobridge_test_mux": "Test mux alone, drawn",
+    "khobridge_level_shifters": "Level shifters alone, drawn",
+    "khobridge_logic_switch": "Logic supply header alone, drawn",
 }
 LOGIC_MACROS = ["khobridge_power_control", "khobridge_sequencer"]
 COMMAND_SOURCES = {"model": "model", "seq": "RTL simulation", "flow": "routed macros"}
@@ -174,7 +179,9 @@ def source_label(folder, benches, row, netlists):
         return "extracted layout"
     if netlists != {"schematic"}:
         raise DatasheetError(f"row {row.name}: unknown netlist {', '.join(sorted(netlists))} in values.csv")
-    extracted, _ = bench_cells(folder, bench)
+    extracted, schematic = bench_cells(folder, bench)
+    if extracted and not schematic:
+        return "extracted leaves"
     return "extracted core" if extracted else "schematic"
 
 
@@ -291,8 +298,13 @@ def results_markdown(run_name, runs, date=None):
     dated = f" of {date}" if date else ""
     lines = [f"Run {run_name}{dated}. Verdicts: "
              + ", ".join(f"{run.name} {run.verdict}" for run in runs) + "."]
-    core = sorted({cell for run in runs if run.name == "khobridge" for cell in run.extracted})
-    if core:
+    main = next((run for run in runs if run.name == "khobridge"), None)
+    core = sorted(main.extracted) if main else []
+    if core and set(core) >= set(main.cells):
+        lines[0] += (" In the whole circuit, \"extracted leaves\" means every leaf cell (" + ", ".join(core)
+                     + ") from its extracted layout, and the levels above them from their schematics with"
+                     " estimated wire loads between the leaves; signoff labels such figures as schematic.")
+    elif core:
         lines[0] += (" In the whole circuit, \"extracted core\" means "
                      + " and ".join(core) + " from their extracted layouts and every other block from its"
                      " schematic; signoff labels such figures as schematic.")
@@ -514,11 +526,14 @@ def read_model_log(path):
     return figures
 
 
-def model_markdown(run_name, signoff_dir):
+def model_markdown(run_name, signoff_dir, extracted=("khobridge_opamp", "khobridge_passives"), cells=()):
     """The model bench's own figures at each corner, from its command logs in the run."""
     folder = Path(signoff_dir) / "khobridge" / "spec" / "model"
     columns = {corner: read_model_log(folder / corner / "command.log") for corner in MODEL_CORNERS}
-    lines = [f"Model bench, run {run_name} (extracted op-amp and passives, other blocks schematic):", "",
+    schematic = sorted(set(cells) - set(extracted))
+    source = (", ".join(sorted(extracted)) + " extracted" + (", " + ", ".join(schematic) + " schematic"
+                                                             if schematic else ""))
+    lines = [f"Model bench, run {run_name} ({source}):", "",
              "| Figure | " + " | ".join(MODEL_CORNERS) + " | Unit |",
              "|---|" + "---|" * len(MODEL_CORNERS) + "---|"]
     for name, label, unit in MODEL_FIGURES:
@@ -549,6 +564,11 @@ def fill_blocks(path, blocks, script="datasheet"):
     return text
 
 
+def default_configs(folder=ROOT / "signoff"):
+    paths = sorted(path for path in Path(folder).glob("*.toml") if not path.name.endswith(".limits.toml"))
+    return sorted(paths, key=lambda path: path.stem != "khobridge")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Write the results of one signoff run into the datasheet and the README, between their "
@@ -558,7 +578,8 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="name of the run, printed with its figures")
     parser.add_argument("--date", default=None, help="date of the run, printed once above the tables")
     parser.add_argument("--config", action="append", default=None,
-                        help=f"configuration, repeated (default: {', '.join(CONFIGS)})")
+                        help="configuration, repeated (default: every configuration in signoff/, the whole "
+                             "circuit first)")
     parser.add_argument("--datasheet", default=str(ROOT / "doc" / "datasheet.md"))
     parser.add_argument("--readme", default=str(ROOT / "README.md"))
     parser.add_argument("--flow-dir", default=None,
@@ -568,14 +589,19 @@ def main(argv=None):
 
     if not arguments.run.strip():
         parser.error("--run must name the run")
-    configs = arguments.config or [str(ROOT / path) for path in CONFIGS]
+    configs = arguments.config or [str(path) for path in default_configs()]
+    if not configs:
+        parser.error(f"no configuration in {ROOT / 'signoff'}")
     try:
         runs = load_run(arguments.signoff_dir, configs)
         results = results_markdown(arguments.run, runs, arguments.date)
         flow_dir = Path(arguments.flow_dir or Path(arguments.signoff_dir).resolve().parent / "flow")
         area = area_markdown(arguments.run, runs, flow_dir=flow_dir)
         # Both files are filled before either is written, so they never disagree.
-        model = model_markdown(arguments.run, arguments.signoff_dir)
+        main_run = runs[0] if runs and runs[0].name == "khobridge" else None
+        if main_run is None:
+            raise DatasheetError("the whole circuit's configuration khobridge must come first")
+        model = model_markdown(arguments.run, arguments.signoff_dir, main_run.extracted, main_run.cells)
         datasheet = fill_blocks(arguments.datasheet, {"results": results, "area": area, "model": model})
         readme = fill_blocks(arguments.readme, {"results": results})
     except DatasheetError as error:

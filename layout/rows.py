@@ -139,9 +139,14 @@ def draw_row(layout, y, blocks, tracks, x=0.0):
             if net not in tracks:
                 raise kit.LayoutError(f"row at y={y}: no track for net {net}")
             offset = tracks[net]
-            if not 0.45 <= offset <= block["height"] - 0.45:
+            # A device too narrow for its tracks may reach one below its active, where a top-gated
+            # device has no strap.
+            below = offset <= -1.0 and all(finger[3] == "top" for finger in block["fingers"])
+            if not (0.45 <= offset <= block["height"] - 0.45 or below):
                 raise kit.LayoutError(f"row at y={y}: track {net} misses a {block['height']} um device")
             column_x = block["x"] + centre
+            if below:
+                layout.rect("Metal1", column_x - 0.08, y + offset, column_x + 0.08, y + 0.2)
             layout.rect("Metal1", column_x - 0.105, y + offset - 0.145, column_x + 0.105, y + offset + 0.145)
             layout.rect("Via1", column_x - 0.095, y + offset - 0.095, column_x + 0.095, y + offset + 0.095)
             starts[net] = min(starts.get(net, column_x), column_x)
@@ -253,3 +258,29 @@ def draw_trunks(layout, trunks, ports, top_y):
             high = max(high, top_y)
             kit.label(layout.top, "Metal3", net, (x0 + x1) / 2, high - 0.5)
         layout.rect("Metal3", x0, low, x1, high)
+
+
+# ROW STACKS
+def row_stack(layout, y, rows, pmos, tie_net, x0, x1):
+    # NMOS rows between substrate tie strips, or PMOS rows in one NWell between n-tie strips; returns
+    # the y above the stack.
+    well_y0 = y
+    if pmos:
+        y += WELL_MARGIN
+    tie = "ntap1" if pmos else "ptap1"
+    tie_strip(layout, tie, tie_net, x0, x1, y)
+    y += TIE_WIDTH + TIE_GAP
+    for blocks, tracks in rows:
+        draw_row(layout, y, blocks, tracks, x=x0 + 1.0)
+        y += thick_oxide(layout, blocks, y, pmos) + TIE_GAP
+        tie_strip(layout, tie, tie_net, x0, x1, y)
+        y += TIE_WIDTH + TIE_GAP
+    if pmos:
+        y += WELL_MARGIN - TIE_GAP
+        layout.rect("NWell", x0 - WELL_MARGIN, well_y0, x1 + WELL_MARGIN, y)
+        y += TIE_GAP
+    return y
+
+
+def row_width(blocks):
+    return sum(block["width"] for block in blocks) + BLOCK_GAP * (len(blocks) - 1)

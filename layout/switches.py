@@ -1,0 +1,55 @@
+from layout import kit
+from layout.rows import WELL_MARGIN, Layout, device, draw_trunks, row_stack, row_width, single, trunk_positions
+
+NAME = "khobridge_switches"
+SCHEMATIC = kit.ROOT / "cells" / f"{NAME}.sp"
+
+PORTS = ["mid", "cfa", "sum", "cinj", "vcm", "vtest", "in_short", "in_short_b", "cf_vcm", "cf_vcm_b",
+         "cf_sum", "cf_sum_b", "inj", "inj_b", "vdda", "vss"]
+DRAWN = {"XNSH", "XPSH", "XNCV", "XPCV", "XNCS", "XPCS", "XNIV", "XPIV", "XNIT", "XPIT"}
+TRUNK_GAP = 1.0
+
+
+def draw():
+    ports, devices = kit.read_subckt(SCHEMATIC, NAME)
+    if ports != PORTS:
+        raise kit.LayoutError(f"{NAME} ports {ports} are not {PORTS}")
+    if set(devices) != DRAWN:
+        raise kit.LayoutError(f"{SCHEMATIC.name} differs from the drawn set: {sorted(set(devices) ^ DRAWN)}")
+    for name, body in [("XPSH", "vcm"), ("XPCV", "vcm"), ("XPCS", "vcm"), ("XPIV", "vdda"), ("XPIT", "vdda")]:
+        if device(devices, name)["nets"][3] != body:
+            raise kit.LayoutError(f"{name} must sit in the {body} well")
+
+    def nmos(name, side):
+        return single(device(devices, name), "nmosHV", side)
+
+    def pmos(name, side):
+        return single(device(devices, name), "pmosHV", side)
+
+    # ROWS
+    # One gate net a side in each row. The short and Cf PMOS share a well on vcm, the injection
+    # selector's PMOS sit in their own well on vdda, because vtest swings a volt either side of vcm.
+    nmos_rows = [
+        ([nmos("XNSH", "top")], {"vcm": 1.0, "mid": 8.5}),
+        ([nmos("XNCV", "top"), nmos("XNCS", "bottom")], {"vcm": 1.0, "cfa": 5.0, "sum": 8.5}),
+        ([nmos("XNIV", "top"), nmos("XNIT", "bottom")], {"vcm": 0.6, "cinj": 2.0, "vtest": 3.4}),
+    ]
+    vcm_rows = [
+        ([pmos("XPSH", "top")], {"vcm": 1.0, "mid": 23.5}),
+        ([pmos("XPCV", "top"), pmos("XPCS", "bottom")], {"vcm": 1.0, "cfa": 12.5, "sum": 23.5}),
+    ]
+    vdda_rows = [
+        ([pmos("XPIV", "top"), pmos("XPIT", "bottom")], {"vcm": 1.0, "cinj": 5.0, "vtest": 8.5}),
+    ]
+    width = max(row_width(blocks) for blocks, _ in nmos_rows + vcm_rows + vdda_rows) + 2.0
+
+    layout = Layout(NAME)
+    y = row_stack(layout, 0.0, nmos_rows, False, "vss", 0.0, width)
+    y = row_stack(layout, y, vcm_rows, True, "vcm", 0.0, width)
+    y = row_stack(layout, y, vdda_rows, True, "vdda", 0.0, width)
+
+    # TRUNKS
+    widths = [(net, 1.5 if net in ("vdda", "vss", "vcm") else 1.0) for net in PORTS]
+    trunks, _ = trunk_positions(width + WELL_MARGIN + 3.0, widths, TRUNK_GAP)
+    draw_trunks(layout, trunks, ports, y)
+    return layout.top
