@@ -60,21 +60,44 @@ def write_png(path, image):
 
 
 # SCENE
+def shelves(sizes, limit, gap):
+    # Cells left to right, a new shelf whenever the next one would pass the limit.
+    rows, row, width = [], [], 0.0
+    for index, (cell_width, _) in enumerate(sizes):
+        if row and width + gap + cell_width > limit:
+            rows.append(row)
+            row, width = [], 0.0
+        width += (gap if row else 0.0) + cell_width
+        row.append(index)
+    return rows + [row]
+
+
 def scene(cells):
-    span = max(cell.bounding_box()[1][0] - cell.bounding_box()[0][0] for cell in cells)
+    boxes = [cell.bounding_box() for cell in cells]
+    drawn = [(right - left, upper - bottom) for (left, bottom), (right, upper) in boxes]
+    widest = max(width for width, _ in drawn)
+    span = max(widest, sum(width for width, _ in drawn) / 3)
     margin, text = 0.03 * span, 0.018 * span
+    captions = [f"{cell.name}  {width:.1f} x {height:.1f} um" for cell, (width, height) in zip(cells, drawn)]
+    caption_widths = [max(polygon.bounding_box()[1][0] for polygon in gdstk.text(caption, text, (0, 0)))
+                      for caption in captions]
+    sizes = [(max(width, caption), height) for (width, height), caption in zip(drawn, caption_widths)]
     layers = {name: [] for name, _ in SHOWN}
     ink = []
     top = 0.0
-    for cell in cells:
-        (left, bottom), (right, upper) = cell.bounding_box()
-        caption = f"{cell.name}  drawn layout  {right - left:.1f} x {upper - bottom:.1f} um"
-        ink += gdstk.text(caption, text, (margin, top - margin - text))
-        shift = (margin - left, top - 1.6 * margin - text - upper)
-        for name, _ in SHOWN:
-            for polygon in cell.get_polygons(layer=LAYERS[name], datatype=DRAWING):
-                layers[name].append(polygon.translate(*shift))
-        top -= 1.6 * margin + text + (upper - bottom)
+    for row in shelves(sizes, span, margin):
+        x = margin
+        height = max(sizes[index][1] for index in row)
+        for index in row:
+            cell = cells[index]
+            (left, bottom), (right, upper) = boxes[index]
+            ink += gdstk.text(captions[index], text, (x, top - margin - text))
+            shift = (x - left, top - 1.6 * margin - text - upper)
+            for name, _ in SHOWN:
+                for polygon in cell.get_polygons(layer=LAYERS[name], datatype=DRAWING):
+                    layers[name].append(polygon.translate(*shift))
+            x += sizes[index][0] + margin
+        top -= 1.6 * margin + text + height
 
     # legend
     x, row = margin, top - 0.8 * margin - text
@@ -109,8 +132,8 @@ def render(cells):
 def main():
     parser = argparse.ArgumentParser(
         prog="python3 -m layout.plot",
-        description="Draw GDS cells stacked, with their names and a layer legend, into a PNG "
-                    "about 1200 px wide.")
+        description="Draw GDS cells side by side on shelves, with their names and a layer legend, "
+                    "into a PNG about 1200 px wide.")
     parser.add_argument("gds", nargs="+", help="GDS files, each with one top cell")
     parser.add_argument("-o", "--out", default="doc/layout.png",
                         help="PNG file (default doc/layout.png)")
