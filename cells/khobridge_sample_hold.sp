@@ -28,12 +28,4 @@ XPDM held gate_n held out sg13_hv_pmos w=5.6u l=0.4u
 * HOLD CAPACITOR
 XCH held vss cap_cmim w=81.65u l=81.65u                       ; 10 pF at 1.5 fF/um2
 
-* WIRE LOADS
-XCW1 out vss cparasitic c=20f
-XCW2 out vss cparasitic c=15f                                 ; PMOS n-well to substrate
-XCW3 held vss cparasitic c=50f
-XCW4 gate_n vss cparasitic c=3f
-XCW5 gate_p vss cparasitic c=3f
-XCW6 phase vss cparasitic c=2f
-XCW7 phase_b vss cparasitic c=2f
 .ends khobridge_sample_hold

@@ -217,3 +217,164 @@ def thick_oxide(layout, blocks, y, pmos):
     if pmos:
         layout.rect("pSD", x0 - 0.18, y - 0.4, x1 + 0.18, y + height + 0.4)
     return height
+
+
+# CHANNEL ROWS
+# A device a few um wide has no room for tracks across its active, so its drains and sources drop on
+# Metal1 to a channel of Metal2 tracks under the row, and its gates rise to a channel over the row.
+CHANNEL_PITCH = 0.75   # Metal2 track to track
+RISER = 0.26           # Metal1 riser from a gate strap
+
+
+def channel_row(layout, y, blocks, below, above, local=(), x=0.0):
+    """below and above map each net to its track's offset under the actives' bottom edge (negative)
+    and over the tallest active's top edge; the Metal2 of a local net joins its pins in this row only,
+    every other track goes into layout.tracks for its trunk."""
+    height = max(block["height"] for block in blocks)
+    for block in blocks:
+        block["x"] = x
+        layout.place(block["cell"], x, y)
+        x += block["width"] + BLOCK_GAP
+    right = x - BLOCK_GAP
+    pins = {}
+
+    # drains and sources down to the lower channel
+    for block in blocks:
+        for centre, net in block["columns"]:
+            if net not in below:
+                raise kit.LayoutError(f"row at y={y}: no lower track for net {net}")
+            track_y = y + below[net]
+            if track_y > y - 0.4:
+                raise kit.LayoutError(f"row at y={y}: lower track {net} is not under the actives")
+            column_x = block["x"] + centre
+            layout.rect("Metal1", column_x - 0.08, track_y, column_x + 0.08, y + 0.2)
+            layout.rect("Metal1", column_x - 0.105, track_y - 0.145, column_x + 0.105, track_y + 0.145)
+            layout.rect("Via1", column_x - 0.095, track_y - 0.095, column_x + 0.095, track_y + 0.095)
+            pins.setdefault((net, track_y), []).append(column_x)
+
+    # gates up to the upper channel, one strap for each run of fingers on one net
+    for block in blocks:
+        fingers = block["fingers"]
+        groups = []
+        for index, (_, _, net, _) in enumerate(fingers):
+            if net == "dummy":
+                raise kit.LayoutError(f"row at y={y}: a channel row takes no dummy fingers")
+            if groups and fingers[groups[-1][-1]][2] == net:
+                groups[-1].append(index)
+            else:
+                groups.append([index])
+        for group in groups:
+            net = fingers[group[0]][2]
+            if net not in above:
+                raise kit.LayoutError(f"row at y={y}: no upper track for gate net {net}")
+            edge = y + block["height"]
+            level, strap_top = edge + STRAP[0], edge + STRAP[1]
+            left = block["x"] + fingers[group[0]][0]
+            right_edge = block["x"] + fingers[group[-1]][1]
+            for index in group:
+                layout.rect("GatPoly", block["x"] + fingers[index][0], edge,
+                            block["x"] + fingers[index][1], strap_top)
+            layout.rect("GatPoly", left, level, right_edge, strap_top)
+            kit.cut_array(layout.top, "Cont", left + 0.07, level + 0.07, right_edge - 0.07, strap_top - 0.07)
+            layout.rect("Metal1", left, level, right_edge, strap_top)
+            track_y = y + height + above[net]
+            if track_y < strap_top - 0.2:
+                raise kit.LayoutError(f"row at y={y}: upper track {net} is under a gate strap")
+            riser_x = (left + right_edge) / 2
+            layout.rect("Metal1", riser_x - RISER / 2, level, riser_x + RISER / 2, track_y + 0.145)
+            layout.rect("Via1", riser_x - 0.095, track_y - 0.095, riser_x + 0.095, track_y + 0.095)
+            pins.setdefault((net, track_y), []).append(riser_x)
+
+    for (net, track_y), xs in pins.items():
+        if net in local:
+            layout.rect("Metal2", min(xs) - 0.3, track_y - TRACK / 2, max(xs) + 0.3, track_y + TRACK / 2)
+        else:
+            layout.tracks.append((net, track_y, min(xs) - 0.3))
+    return right
+
+
+def draw_trunks(layout, x, order, ports, spare=(), top=None):
+    """Metal3 trunks side by side from x, one for each (net, width) in order, with every registered
+    track run out to its own trunk on Metal2; ports are labelled on their trunk's top end, and a spare
+    port, which the schematic leaves unconnected, gets a labelled stub of its own."""
+    trunks = {}
+    for net, width in order:
+        trunks[net] = (x, x + width)
+        x += width + 1.0
+    reach = {}
+    for net, track_y, _ in layout.tracks:
+        reach.setdefault(net, []).append(track_y)
+    for net, stack_y, height in layout.stacks:
+        reach.setdefault(net, []).extend([stack_y - height / 2, stack_y + height / 2])
+    for net in ports:
+        if net not in reach and net not in spare:
+            raise kit.LayoutError(f"port {net} reaches no device")
+    for net, track_y, start in layout.tracks:
+        if net not in trunks:
+            raise kit.LayoutError(f"net {net} has no trunk")
+        x0, x1 = trunks[net]
+        layout.rect("Metal2", start, track_y - TRACK / 2, x1, track_y + TRACK / 2)
+        kit.via(layout.top, "Metal2", "Metal3", x0, track_y - TRACK / 2, x1, track_y + TRACK / 2)
+    for net, (x0, x1) in trunks.items():
+        if net in spare:
+            high = top if top is not None else max(max(values) for values in reach.values())
+            low = high - 2.0
+        elif net not in reach:
+            raise kit.LayoutError(f"net {net} has a trunk but nothing on it")
+        else:
+            low, high = min(reach[net]) - 1.6, max(reach[net]) + 1.6
+        if net in ports:
+            if top is not None:
+                high = max(high, top)
+            kit.label(layout.top, "Metal3", net, (x0 + x1) / 2, high - 0.5)
+        layout.rect("Metal3", x0, low, x1, high)
+    return trunks
+
+
+def stacked_row(layout, tie_y, blocks, below, above, tie, net, x0, x1, pmos, local=()):
+    """One channel row over the tie strip at tie_y, closed by a new strip over it; returns the new
+    strip's y, so that the next row can stand on it."""
+    y = tie_y + TIE_WIDTH + max(TIE_GAP, -min(below.values()) + CHANNEL_PITCH)
+    channel_row(layout, y, blocks, below, above, local)
+    height = thick_oxide(layout, blocks, y, pmos)
+    top_y = y + height + max(TIE_GAP, max(above.values()) + CHANNEL_PITCH)
+    tie_strip(layout, tie, net, x0, x1, top_y)
+    return top_y
+
+
+def channel(nets, first=0.5):
+    """Track offsets at the channel pitch, in the order given; a negative first offset counts
+    downwards."""
+    step = CHANNEL_PITCH if first > 0 else -CHANNEL_PITCH
+    return {net: first + index * step for index, net in enumerate(nets)}
+
+
+# MIM TILES
+MIM_MAX_AREA = 5625.0  # largest MIM device, um2 (MIM.g)
+MIM_GAP = 3.0          # plate to plate
+
+
+def mim_pieces(width, length):
+    """Equal strips of a plate that the kit's largest MIM device (MIM.g) cannot hold; LVS compares
+    parallel plates by their total area."""
+    for pieces in range(1, 17):
+        piece = kit.snap(width / pieces)
+        if piece * length <= MIM_MAX_AREA and abs(piece * pieces - width) < 1e-6:
+            return pieces, piece
+    raise kit.LayoutError(f"cannot split a {width} x {length} um plate under MIM.g")
+
+
+def mim_row(layout, capacitor, count, x, y):
+    """count equal MIM cells side by side from (x, y), bottom plates joined on one Metal5 sheet and top
+    plates across every gap on TopMetal1; returns the plates' span."""
+    plate = kit.extent(capacitor, "MIM")
+    width, length = plate[2] - plate[0], plate[3] - plate[1]
+    pitch = width + MIM_GAP
+    for index in range(count):
+        layout.place(capacitor, x + index * pitch - plate[0], y - plate[1])
+    span = (x, y, x + count * pitch - MIM_GAP, y + length)
+    layout.rect("Metal5", span[0] - 0.6, span[1] - 0.6, span[2] + 0.6, span[3] + 0.6)
+    for index in range(1, count):
+        gap_x = x + index * pitch - MIM_GAP
+        layout.rect("TopMetal1", gap_x - 10.0, y + 0.4, gap_x + MIM_GAP + 10.0, y + length - 0.4)
+    return span
