@@ -3,7 +3,7 @@ export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all test pytest passives-check tables layout layout-rules layout-plot crossings clean
 
-LAYOUT_CELLS := khobridge_opamp khobridge_passives
+LAYOUT_CELLS := khobridge_opamp khobridge_passives khobridge_bias khobridge_sample_hold
 LAYOUT_GDS   := $(LAYOUT_CELLS:%=build/layout/%.gds)
 CROSSING_BENCHES := bias_start opamp_ol loop sh_pedestal switches_ron mux_ron level_shift
 

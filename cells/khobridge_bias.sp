@@ -45,19 +45,4 @@ XMSB nstart pwr ngate vss sg13_hv_nmos w=0.5u l=8u
 XMPOFF pgate pwr vdda vdda sg13_hv_pmos w=1u l=0.4u
 XMNOFF ngate pwr_b vss vss sg13_hv_nmos w=1u l=0.45u
 
-* WIRE LOADS
-* Keep the loads on the internal stack nodes. Without them ngspice stopped at the pwr edge with
-* timestep too small at slow_cold and fast_hot.
-XCW1 ngate vss cparasitic c=8f
-XCW2 pgate vss cparasitic c=8f
-XCW3 nsrc vss cparasitic c=4f
-XCW4 ncopy vss cparasitic c=2f
-XCW5 det vss cparasitic c=2f
-XCW6 detb vss cparasitic c=2f
-XCW7 nsink1 vss cparasitic c=1f
-XCW8 nsink2 vss cparasitic c=1f
-XCW9 nload vss cparasitic c=1f
-XCW10 nstart vss cparasitic c=1f
-XCW11 ibias vss cparasitic c=20f
-XCW12 bias_good vss cparasitic c=10f
 .ends khobridge_bias

@@ -1,3 +1,5 @@
+import math
+
 import gdstk
 
 from layout import kit
@@ -378,3 +380,16 @@ def mim_row(layout, capacitor, count, x, y):
         gap_x = x + index * pitch - MIM_GAP
         layout.rect("TopMetal1", gap_x - 10.0, y + 0.4, gap_x + MIM_GAP + 10.0, y + length - 0.4)
     return span
+
+
+def strip_end(x0, x1):
+    """The end at or just past x1 that puts every via of a tie strip from x0 on the grid."""
+    length = x1 - x0 - 1.0
+    for _ in range(8):
+        steps = max(1, int(length / VIA_STEP))
+        unit = kit.GRID * steps
+        fitted = math.ceil(length / unit - 1e-9) * unit
+        if max(1, int(fitted / VIA_STEP)) == steps:
+            return x0 + 1.0 + fitted
+        length = fitted
+    raise kit.LayoutError(f"no tie strip from {x0} to {x1} puts its vias on the grid")

@@ -1,6 +1,6 @@
 from layout import kit
 from layout.rows import (TIE_WIDTH, WELL_MARGIN, Layout, channel, device, mim_pieces, mim_row, single,
-                         stacked_row, tie_strip, draw_trunks)
+                         stacked_row, strip_end, tie_strip, draw_trunks)
 
 NAME = "khobridge_sample_hold"
 SCHEMATIC = kit.ROOT / "cells" / f"{NAME}.sp"
@@ -35,7 +35,7 @@ def draw():
 
     # NMOS: DRIVERS, SWITCH AND DUMMY
     nmos = row(DRIVERS_N + SWITCH_N, "nmosHV")
-    width = sum(block["width"] for block in nmos) + 1.5 * (len(nmos) - 1)
+    width = strip_end(-1.0, sum(block["width"] for block in nmos) + 1.5 * (len(nmos) - 1) + 1.0) - 1.0
     tie_strip(layout, "ptap1", "vss", -1.0, width + 1.0, 0.0)
     top = stacked_row(layout, 0.0, nmos,
                       channel(["vss", "phase_b", "phase", "gate_n", "gate_p", "out", "held"], -0.5),
@@ -45,7 +45,7 @@ def draw():
 
     # PMOS DRIVERS IN THE SUPPLY WELL
     drivers = row(DRIVERS_P, "pmosHV")
-    driver_width = sum(block["width"] for block in drivers) + 1.5 * (len(drivers) - 1)
+    driver_width = strip_end(0.0, sum(block["width"] for block in drivers) + 1.5 * (len(drivers) - 1))
     well_y = y
     y += WELL_MARGIN
     tie_strip(layout, "ntap1", "vdda", 0.0, driver_width, y)
@@ -58,7 +58,7 @@ def draw():
     # PMOS SWITCH AND DUMMY IN A WELL ON OUT
     # The well follows out, so the junctions on held carry no bias while holding.
     switch = row(SWITCH_P, "pmosHV")
-    switch_width = sum(block["width"] for block in switch) + 1.5 * (len(switch) - 1)
+    switch_width = strip_end(0.0, sum(block["width"] for block in switch) + 1.5 * (len(switch) - 1))
     well_body = devices["XPS"]["nets"][3]
     well_y = y
     y += WELL_MARGIN
