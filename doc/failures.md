@@ -42,7 +42,13 @@ simulations in ngspice unless an entry says otherwise.
 - **Start-up kick.** The start-up device at L = 2 um injected up to 40 uA while bias_good was low. It is now
   L = 8 um.
 - **Timestep too small.** ngspice stopped at the pwr edge on internal stack nodes with no capacitance.
-  Estimated wire loads on those nodes fixed it.
+  Estimated wire loads on those nodes fixed it. The drawn cell's extraction now gives the stack nodes
+  5.5 fF (nstart) to 45 fF (ncopy) in place of the estimates (`signoff extract` of the bias generator's
+  configuration), and the bias_start and chain benches ran through on it at tt and slow_cold.
+- **Tie-strip vias off the grid.** The first drawing failed V1.a at four Via1 cuts of the substrate tie
+  strips (0.195 um wide). A strip spreads its vias evenly over its length, and with a length that was no
+  multiple of the grid the cut edges snapped apart. Each tie strip of the drawn leaves now ends where its
+  vias fall on the grid.
 
 ## Switches, sample-and-hold and test mux
 
@@ -58,6 +64,11 @@ simulations in ngspice unless an entry says otherwise.
   T-switch whose middle node is tied to out while off (0.4 pA).
 - **Operating point with floating nodes.** The pedestal bench's operating point failed at slow_cold because
   held and the ADC capacitor floated with track low at t = 0. The bench now starts in track.
+- **The noise bench lost the hold capacitance.** The noise bench took Chold for kT/C from the model
+  instance of the hold capacitor, which the drawn cell splits into two plates under MIM.g with names that
+  the extraction renumbers, so the run stopped at that line. A spare sample-and-hold in hold now gives
+  the capacitance on held by an AC run, as the chain model does (10.12 pF at tt, `signoff sim` of the
+  noise bench, extracted core).
 
 ## Level shifters
 
