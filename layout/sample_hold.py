@@ -34,11 +34,13 @@ def draw():
         return [single(device(devices, name), model, "top") for name in names]
 
     # NMOS: DRIVERS, SWITCH AND DUMMY
+    # held's tracks lie beside vss or a free track only. Beside gate_p or out they coupled 4.5 and 15 fF
+    # into held, which moved the pedestal and would carry out's later moves onto the sample.
     nmos = row(DRIVERS_N + SWITCH_N, "nmosHV")
     width = strip_end(-1.0, sum(block["width"] for block in nmos) + 1.5 * (len(nmos) - 1) + 1.0) - 1.0
     tie_strip(layout, "ptap1", "vss", -1.0, width + 1.0, 0.0)
     top = stacked_row(layout, 0.0, nmos,
-                      channel(["vss", "phase_b", "phase", "gate_n", "gate_p", "out", "held"], -0.5),
+                      channel(["out", "phase_b", "phase", "gate_n", "gate_p", "vss", "held"], -0.5),
                       channel(["track", "phase_b", "phase", "gate_n", "gate_p"]),
                       "ptap1", "vss", -1.0, width + 1.0, False)
     y = top + TIE_WIDTH + WELL_GAP
@@ -63,7 +65,7 @@ def draw():
     well_y = y
     y += WELL_MARGIN
     tie_strip(layout, "ntap1", well_body, 0.0, switch_width, y)
-    y = stacked_row(layout, y, switch, channel(["out", "held"], -0.5), channel(["gate_p", "gate_n"]),
+    y = stacked_row(layout, y, switch, {"held": -0.5, "out": -2.0}, channel(["gate_p", "gate_n"]),
                     "ntap1", well_body, 0.0, switch_width, True)
     y += TIE_WIDTH + WELL_MARGIN
     layout.rect("NWell", -WELL_MARGIN, well_y, switch_width + WELL_MARGIN, y)

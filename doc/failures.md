@@ -64,6 +64,11 @@ simulations in ngspice unless an entry says otherwise.
   T-switch whose middle node is tied to out while off (0.4 pA).
 - **Operating point with floating nodes.** The pedestal bench's operating point failed at slow_cold because
   held and the ADC capacitor floated with track low at t = 0. The bench now starts in track.
+- **held coupled to out and gate_p in the drawn cell.** In the first drawing the held tracks lay beside
+  out and gate_p in the row channels, which gave 15 fF from held to out and 4.5 fF from held to gate_p
+  (`signoff extract` of the sample-and-hold's configuration). Held tracks now lie beside vss or a free
+  track only, which leaves 3.5 fF and 0.7 fF, and the pedestal at fast_hot fell from 0.653 to 0.606 mV
+  (`signoff run` of the same configuration, extracted layout).
 - **The noise bench lost the hold capacitance.** The noise bench took Chold for kT/C from the model
   instance of the hold capacitor, which the drawn cell splits into two plates under MIM.g with names that
   the extraction renumbers, so the run stopped at that line. A spare sample-and-hold in hold now gives
