@@ -17,7 +17,9 @@ XMn9 node_b node vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 XCup vdda node_b cap_cmim w=2.6u l=2.6u                          ; 10 fF, about half the node's own load
 
 * OUTPUT BUFFERS
-* Each output drives up to 1 pF of switch gates.
+* Each output drives up to 1 pF of switch gates. Near vdda = 0.7 V no device conducts and mid would float
+* low, opening XMp4 onto out; XCmid lifts mid with vdda so that XMp4 stays off.
+XCmid vdda mid cap_cmim w=5.2u l=5.2u                            ; 40 fF, twice the drivers' gates, 275 mV at slow_cold against 386 mV without
 XMn3 mid node vss vss sg13_hv_nmos w=1u l=0.45u ng=1             ; prestage at a quarter of the driver
 XMp3 mid node vdda vdda sg13_hv_pmos w=2.5u l=0.45u ng=1
 XMn4 out mid vss vss sg13_hv_nmos w=4u l=0.45u ng=2              ; drivers wn 4 at 1 pF, 1.2 ns at slow_cold
@@ -26,15 +28,6 @@ XMn5 mid_b node_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 XMp5 mid_b node_b vdda vdda sg13_hv_pmos w=2.5u l=0.45u ng=1
 XMn6 out_b mid_b vss vss sg13_hv_nmos w=4u l=0.45u ng=2
 XMp6 out_b mid_b vdda vdda sg13_hv_pmos w=10u l=0.45u ng=2
-
-* WIRING
-XCw1 in_b vss cparasitic c=2f
-XCw2 node vss cparasitic c=3f
-XCw3 node_b vss cparasitic c=3f
-XCw4 mid vss cparasitic c=2f
-XCw5 mid_b vss cparasitic c=2f
-XCw6 out vss cparasitic c=10f
-XCw7 out_b vss cparasitic c=10f
 .ends khobridge_level_shifter_up
 
 .subckt khobridge_level_shifters vddd vdda vss pwr_l cf_vcm_l cf_sum_l track_l inj_l in_short_l atb_out_l
@@ -58,6 +51,4 @@ XMn7 bias_good_b bias_good vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 XMp7 bias_good_b bias_good vddd vddd sg13_hv_pmos w=2u l=0.45u ng=1   ; pmos_l0.5 4.2 uA/um at 1.08 V, slow_cold
 Xinv_bias bias_good_l bias_good_b vddd vss sg13g2_inv_1
 XCdown vddd bias_good_b cap_cmim w=3.65u l=3.65u                ; 20 fF lifts bias_good_b with vddd while XMp7 is still below threshold
-XCw8 bias_good_b vss cparasitic c=2f
-XCw9 bias_good_l vss cparasitic c=5f
 .ends khobridge_level_shifters

@@ -20,8 +20,4 @@ XCD7 vss vddd_seq vss vss sg13_hv_nmos w=200u l=2u ng=10
 XCD8 vss vddd_seq vss vss sg13_hv_nmos w=200u l=2u ng=10
 XCD9 vss vddd_seq vss vss sg13_hv_nmos w=200u l=2u ng=10
 XCD10 vss vddd_seq vss vss sg13_hv_nmos w=200u l=2u ng=10
-
-* WIRE LOADS
-XCW1 vddd_seq vss cparasitic c=30f
-XCW2 switch_on_b vss cparasitic c=5f
 .ends khobridge_logic_switch

@@ -217,3 +217,104 @@ def thick_oxide(layout, blocks, y, pmos):
     if pmos:
         layout.rect("pSD", x0 - 0.18, y - 0.4, x1 + 0.18, y + height + 0.4)
     return height
+
+
+# TRUNKS
+def channel(nets, x, gap=1.0):
+    # Metal3 trunks side by side from x to the right; nets is a list of (net, width).
+    trunks = {}
+    for net, width in nets:
+        trunks[net] = (x, x + width)
+        x += width + gap
+    return trunks
+
+
+def draw_trunks(layout, trunks, ports, top_y=None):
+    # Every Metal2 track runs to its net's trunk and drops onto it, and each port is labelled on
+    # its trunk's top end.
+    reach = {}
+    for net, track_y, _ in layout.tracks:
+        reach.setdefault(net, []).append(track_y)
+    for net, stack_y, _ in layout.stacks:
+        reach.setdefault(net, []).append(stack_y)
+    for net in ports:
+        if net not in reach:
+            raise kit.LayoutError(f"port {net} reaches no device")
+    for net, track_y, start in layout.tracks:
+        if net not in trunks:
+            raise kit.LayoutError(f"net {net} has a track but no trunk")
+        x0, x1 = trunks[net]
+        layout.rect("Metal2", start, track_y - TRACK / 2, x1, track_y + TRACK / 2)
+        kit.via(layout.top, "Metal2", "Metal3", x0, track_y - TRACK / 2, x1, track_y + TRACK / 2)
+    for net, (x0, x1) in trunks.items():
+        if net not in reach:
+            raise kit.LayoutError(f"net {net} has a trunk but nothing on it")
+        low, high = min(reach[net]) - 1.6, max(reach[net]) + 1.6
+        if net in ports:
+            if top_y is not None:
+                high = max(high, top_y)
+            kit.label(layout.top, "Metal3", net, (x0 + x1) / 2, high - 0.5)
+        layout.rect("Metal3", x0, low, x1, high)
+
+
+# BANDED ROWS
+BAND_PITCH = 0.8       # Metal2 track pitch in a band, wide-metal space included
+
+
+def band(y, nets, step):
+    # Track centres for nets, the first one step from y and each next one further in step's direction.
+    return {net: y + step * (index + 1) for index, net in enumerate(nets)}
+
+
+def banded_row(layout, y, blocks, above, below, x=0.0):
+    # A row for devices too narrow to hold their own tracks: source and drain columns climb on Metal1
+    # to a band of Metal2 tracks above the row, and each device's gate strap drops to a band below.
+    for block in blocks:
+        if "x" not in block:
+            block["x"] = x
+            x += block["width"] + BLOCK_GAP
+        layout.place(block["cell"], block["x"], y)
+    above_starts, below_starts = {}, {}
+
+    # S/D columns up to their tracks
+    for block in blocks:
+        for centre, net in block["columns"]:
+            if net not in above:
+                raise kit.LayoutError(f"row at y={y}: no track above for net {net}")
+            track_y = above[net]
+            if track_y < y + block["height"] + 0.5:
+                raise kit.LayoutError(f"row at y={y}: track {net} is not above the devices")
+            column_x = block["x"] + centre
+            layout.rect("Metal1", column_x - 0.105, y + block["height"] - 0.2, column_x + 0.105, track_y + 0.145)
+            layout.rect("Via1", column_x - 0.095, track_y - 0.095, column_x + 0.095, track_y + 0.095)
+            above_starts[net] = min(above_starts.get(net, column_x), column_x)
+
+    # gate straps down to their tracks
+    for block in blocks:
+        fingers = block["fingers"]
+        nets = {net for _, _, net, _ in fingers}
+        if len(nets) != 1:
+            raise kit.LayoutError(f"row at y={y}: a banded device has one gate net, not {sorted(nets)}")
+        net = nets.pop()
+        if net not in below:
+            raise kit.LayoutError(f"row at y={y}: no track below for gate {net}")
+        track_y = below[net]
+        if track_y > y - STRAP[1] - 0.4:
+            raise kit.LayoutError(f"row at y={y}: track {net} is not below the gate straps")
+        left = block["x"] + fingers[0][0]
+        right = block["x"] + fingers[-1][1]
+        for finger in fingers:
+            layout.rect("GatPoly", block["x"] + finger[0], y - STRAP[0], block["x"] + finger[1], y)
+        layout.rect("GatPoly", left, y - STRAP[1], right, y - STRAP[0])
+        kit.cut_array(layout.top, "Cont", left + 0.07, y - STRAP[1] + 0.07, right - 0.07, y - STRAP[0] - 0.07)
+        layout.rect("Metal1", left, y - STRAP[1], right, y - STRAP[0])
+        centre = (left + right) / 2
+        layout.rect("Metal1", centre - 0.105, track_y - 0.145, centre + 0.105, y - STRAP[0])
+        layout.rect("Via1", centre - 0.095, track_y - 0.095, centre + 0.095, track_y + 0.095)
+        below_starts[net] = min(below_starts.get(net, centre), centre)
+
+    for net, start in above_starts.items():
+        layout.tracks.append((net, above[net], start - 0.15))
+    for net, start in below_starts.items():
+        layout.tracks.append((net, below[net], start - 0.15))
+    return x - BLOCK_GAP
