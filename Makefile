@@ -3,9 +3,9 @@ export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all test pytest passives-check tables layout layout-rules layout-plot crossings clean
 
-LAYOUT_CELLS := khobridge_opamp khobridge_passives
+LAYOUT_CELLS := khobridge_opamp khobridge_passives khobridge_level_shifters khobridge_logic_switch
 LAYOUT_GDS   := $(LAYOUT_CELLS:%=build/layout/%.gds)
-CROSSING_BENCHES := bias_start opamp_ol loop sh_pedestal switches_ron mux_ron level_shift
+CROSSING_BENCHES := bias_start opamp_ol loop sh_pedestal switches_ron mux_ron level_shift powerup
 
 all: seq-gates seq-cosim flow flow-netlists layout
 

@@ -17,9 +17,11 @@ XMn9 node_b node vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 XCup vdda node_b cap_cmim w=2.6u l=2.6u                          ; 10 fF, about half the node's own load
 
 * OUTPUT BUFFERS
-* Each output drives up to 1 pF of switch gates. Near vdda = 0.7 V no device conducts and mid would float
-* low, opening XMp4 onto out; XCmid lifts mid with vdda so that XMp4 stays off.
-XCmid vdda mid cap_cmim w=5.2u l=5.2u                            ; 40 fF, twice the drivers' gates, 275 mV at slow_cold against 386 mV without
+* Each output drives up to 1 pF of switch gates. Near vdda = 0.7 V no device conducts, out follows vdda
+* through its neighbours' gates and XMp4's drain well, and mid would float low and open XMp4 onto out.
+* XCmid lifts mid with vdda so that XMp4 stays off, and XCout holds out down against the coupling.
+XCmid vdda mid cap_cmim w=5.2u l=5.2u                            ; 40 fF, twice the drivers' gates; twice that gained only 11 mV
+XCout vss out cap_cmim w=3.65u l=3.65u                           ; 20 fF, drawn cell's power-up peak at slow_cold from 298 to 182 mV
 XMn3 mid node vss vss sg13_hv_nmos w=1u l=0.45u ng=1             ; prestage at a quarter of the driver
 XMp3 mid node vdda vdda sg13_hv_pmos w=2.5u l=0.45u ng=1
 XMn4 out mid vss vss sg13_hv_nmos w=4u l=0.45u ng=2              ; drivers wn 4 at 1 pF, 1.2 ns at slow_cold

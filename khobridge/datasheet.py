@@ -10,11 +10,14 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIGS = ["signoff/khobridge.toml", "signoff/khobridge_opamp.toml", "signoff/khobridge_passives.toml"]
+CONFIGS = ["signoff/khobridge.toml", "signoff/khobridge_opamp.toml", "signoff/khobridge_passives.toml",
+           "signoff/khobridge_level_shifters.toml", "signoff/khobridge_logic_switch.toml"]
 TITLES = {
     "khobridge": "Whole circuit",
     "khobridge_opamp": "Op-amp alone, drawn",
     "khobridge_passives": "Filter passives alone, drawn",
+    "khobridge_level_shifters": "Level shifters alone, drawn",
+    "khobridge_logic_switch": "Logic switch alone, drawn",
 }
 LOGIC_MACROS = ["khobridge_power_control", "khobridge_sequencer"]
 COMMAND_SOURCES = {"model": "model", "seq": "RTL simulation", "flow": "routed macros"}

@@ -4,7 +4,7 @@ from pathlib import Path
 import gdstk
 
 from layout import kit
-from layout.rows import (BAND_PITCH, STRAP, TIE_WIDTH, WELL_MARGIN, Layout, band, banded_row, channel,
+from layout.rows import (BAND_PITCH, STRAP, TIE_WIDTH, WELL_MARGIN, Layout, banded_row, channel,
                          device, draw_trunks, single, thick_oxide, tie_strip)
 
 NAME = "khobridge_level_shifters"
@@ -15,7 +15,7 @@ STDCELL_GDS = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
 INVERTER = "sg13g2_inv_1"
 
 # FLOORPLAN
-ROW_Y = 7.5            # NMOS row, above the tie strip and the gate band
+ROW_Y = 9.8            # NMOS row, above the tie strip and the gate band
 INVERTER_GAP = 4.7     # kit inverter's origin to the first hv device, keeps its thin-oxide well clear
 CAP_GAP = 2.5          # Metal5 plate to plate
 CELL_GAP = 4.0         # shifter to shifter
@@ -29,18 +29,25 @@ PIN_Y_SPAN = (0.61, 3.175)
 RAIL_VDD = 3.78
 
 # UP SHIFTER
+# The nets that sit high in sleep (node_b, mid, out_b) never run beside those that sit low (node, mid_b,
+# out) on a track or a trunk. Lateral coupling from the rising nets would lift the low ones while vdda
+# comes up and nothing drives them. Each band has a vss track on the low group's side and a vdda track
+# on the high group's side, so that both groups are pulled the way they go, and out runs beside vss.
 UP_NMOS = ["XMN3", "XMN4", "XMN8", "XMN2", "XMN1", "XMN9", "XMN5", "XMN6"]
 UP_PMOS = ["XMP3", "XMP4", "XMP2", "XMP1", "XMP5", "XMP6"]
-UP_NMOS_GATES = ["in_b", "in", "node", "node_b", "mid", "mid_b"]
-UP_NMOS_SD = ["vss", "node", "node_b", "mid", "mid_b", "out", "out_b"]
-UP_PMOS_GATES = ["node", "node_b", "mid", "mid_b"]
-UP_PMOS_SD = ["vdda", "node", "node_b", "mid", "mid_b", "out", "out_b"]
-UP_TRUNKS = [("vss", 1.0), ("vddd", 1.0), ("in", 0.6), ("in_b", 0.6), ("out", 0.6), ("out_b", 0.6),
-             ("node", 0.6), ("node_b", 0.6), ("mid", 0.6), ("mid_b", 0.6), ("vdda", 2.0)]
+UP_NMOS_GATES = ["in_b", "vss", "in", "mid_b", "node", "vss", "vdda", "node_b", "mid"]
+UP_NMOS_SD = ["out", "vss", "mid_b", "node", "vss", "vdda", "node_b", "mid", "out_b"]
+UP_PMOS_GATES = ["mid_b", "node", "vss", "vdda", "node_b", "mid"]
+UP_PMOS_SD = ["out", "vss", "mid_b", "node", "vss", "vdda", "node_b", "mid", "out_b"]
+UP_TRUNKS = [("vddd", 1.0), ("in_b", 0.6), ("mid_b", 0.6), ("node", 0.6), ("in", 0.6), ("out", 0.6),
+             ("vss", 2.0), ("out_b", 0.6), ("node_b", 0.6), ("mid", 0.6), ("vdda", 2.0)]
 
 # DOWN SHIFTER
-DOWN_NMOS_GATES = ["bias_good_l", "bias_good_b", "bias_good"]
-DOWN_TRUNKS = [("vss", 1.0), ("bias_good", 0.6), ("bias_good_l", 0.6), ("vddd", 2.0)]
+DOWN_NMOS_GATES = ["bias_good_l", "vss", "bias_good_b", "bias_good"]
+DOWN_NMOS_SD = ["vss", "bias_good_b"]
+DOWN_PMOS_GATES = ["bias_good"]
+DOWN_PMOS_SD = ["vddd", "bias_good_b"]
+DOWN_TRUNKS = [("vddd", 2.0), ("bias_good", 0.6), ("bias_good_l", 0.6), ("vss", 1.0), ("bias_good_b", 0.6)]
 
 
 def kit_inverter():
@@ -77,7 +84,8 @@ def place_inverter(layout, inverter, x, input_net, output_net, tracks):
 
 
 def place_caps(layout, caps, x, y):
-    # Each plate's Metal5 leaves on its lower rim to its trunk, and its TopMetal1 on a 2 um strap.
+    # Each plate's Metal5 leaves on its lower rim to its trunk, and its TopMetal1 on a 2 um strap. The
+    # straps of one plate cross the other trunks at heights where no other plate has a stack.
     placed = []
     for entry in caps:
         top_net, bottom_net = entry["nets"][:2]
@@ -108,31 +116,54 @@ def join_caps(layout, placed, x, trunks):
         layout.stacks.append((top_net, low + strap / 2, strap))
 
 
-def shifter(name, devices, nmos, pmos, gates, pmos_gates, well_net, caps, trunk_nets, inverter,
-            inverter_nets, top_supply):
+def tracks(nets, start, step, used, shield_x, layout):
+    # Track centres in the order given; an entry that no device of the row uses, or a repeated one, is a
+    # shield track.
+    centres, shields = {}, []
+    for index, net in enumerate(nets):
+        y = start + step * (index + 1)
+        if net in used and net not in centres:
+            centres[net] = y
+        else:
+            shields.append((net, y))
+    for net, y in shields:
+        layout.tracks.append((net, y, shield_x))
+    return centres
+
+
+def shifter(name, devices, nmos, pmos, gates, nmos_sd, pmos_gates, pmos_sd, well_net, caps, trunk_nets,
+            inverter, inverter_nets, top_supply):
     layout = Layout(name)
     nmos_blocks = [single(device(devices, key), "nmosHV", "bottom") for key in nmos]
     pmos_blocks = [single(device(devices, key), "pmosHV", "bottom") for key in pmos]
-    nmos_sd = sorted({net for block in nmos_blocks for _, net in block["columns"]}, key=str)
-    pmos_sd = sorted({net for block in pmos_blocks for _, net in block["columns"]}, key=str)
+    columns = {"nmos": {net for block in nmos_blocks for _, net in block["columns"]},
+               "pmos": {net for block in pmos_blocks for _, net in block["columns"]}}
+    gate_nets = {"nmos": {block["fingers"][0][2] for block in nmos_blocks} | set(inverter_nets),
+                 "pmos": {block["fingers"][0][2] for block in pmos_blocks}}
+    for kind, listed in (("nmos", nmos_sd), ("pmos", pmos_sd)):
+        if columns[kind] - set(listed):
+            raise kit.LayoutError(f"{name}: no {kind} track for {sorted(columns[kind] - set(listed))}")
+    for kind, listed in (("nmos", gates), ("pmos", pmos_gates)):
+        if gate_nets[kind] - set(listed):
+            raise kit.LayoutError(f"{name}: no {kind} gate track for {sorted(gate_nets[kind] - set(listed))}")
 
     # NMOS ROW, its gate band below and its S/D band above
     nmos_height = max(block["height"] for block in nmos_blocks)
-    below = band(ROW_Y - STRAP[1], gates, -BAND_PITCH)
-    above = band(ROW_Y + nmos_height + 0.1, nmos_sd, BAND_PITCH)
+    below = tracks(gates, ROW_Y - STRAP[1], -BAND_PITCH, gate_nets["nmos"], -0.3, layout)
+    above = tracks(nmos_sd, ROW_Y + nmos_height + 0.1, BAND_PITCH, columns["nmos"], -0.3, layout)
     nmos_right = banded_row(layout, ROW_Y, nmos_blocks, above, below)
     thick_oxide(layout, nmos_blocks, ROW_Y, False)
-    if min(below.values()) - 0.25 < TIE_WIDTH + 0.5:
+    if ROW_Y - STRAP[1] - BAND_PITCH * len(gates) - 0.25 < TIE_WIDTH + 0.5:
         raise kit.LayoutError(f"{name}: the gate band reaches the tie strip")
 
     # PMOS ROW IN ITS WELL
     pmos_height = max(block["height"] for block in pmos_blocks)
-    pmos_y = max(above.values()) + BAND_PITCH + STRAP[1] + BAND_PITCH * len(pmos_gates)
-    pmos_below = band(pmos_y - STRAP[1], pmos_gates, -BAND_PITCH)
-    pmos_above = band(pmos_y + pmos_height + 0.1, pmos_sd, BAND_PITCH)
+    pmos_y = ROW_Y + nmos_height + 0.1 + BAND_PITCH * (len(nmos_sd) + 1) + STRAP[1] + BAND_PITCH * len(pmos_gates)
+    pmos_below = tracks(pmos_gates, pmos_y - STRAP[1], -BAND_PITCH, gate_nets["pmos"], -0.3, layout)
+    pmos_above = tracks(pmos_sd, pmos_y + pmos_height + 0.1, BAND_PITCH, columns["pmos"], -0.3, layout)
     pmos_right = banded_row(layout, pmos_y, pmos_blocks, pmos_above, pmos_below)
     thick_oxide(layout, pmos_blocks, pmos_y, True)
-    tap_y = max(pmos_above.values()) + BAND_PITCH
+    tap_y = pmos_y + pmos_height + 0.1 + BAND_PITCH * (len(pmos_sd) + 1)
     tie_strip(layout, "ntap1", well_net, -0.5, pmos_right + 0.5, tap_y)
     top_y = tap_y + TIE_WIDTH + WELL_MARGIN
     layout.rect("NWell", -0.5 - WELL_MARGIN, pmos_y - 1.8, pmos_right + 0.5 + WELL_MARGIN, top_y)
@@ -144,8 +175,10 @@ def shifter(name, devices, nmos, pmos, gates, pmos_gates, well_net, caps, trunk_
 
     # TRUNKS AND CAPS
     right = max(nmos_right + 1.0, pmos_right + 0.5 + WELL_MARGIN) + 2.0
-    plate_nets = [entry["nets"][1] for entry in caps]
-    trunks = channel(trunk_nets + [(net, 0.6) for net in plate_nets], right, gap=0.6)
+    plates = {net for entry in caps for net in entry["nets"][:2]}
+    if plates - {net for net, _ in trunk_nets}:
+        raise kit.LayoutError(f"{name}: no trunk for the plates on {sorted(plates - {net for net, _ in trunk_nets})}")
+    trunks = channel(trunk_nets, right, gap=0.6)
     cap_x = max(x1 for _, x1 in trunks.values()) + 2.0
     placed = place_caps(layout, caps, cap_x, ROW_Y + 3.0)
     join_caps(layout, placed, cap_x, trunks)
@@ -170,9 +203,6 @@ def draw():
     drawn = set(UP_NMOS) | set(UP_PMOS) | set(up_caps) | {"XINV"}
     if set(up_devices) != drawn:
         raise kit.LayoutError(f"{UP} differs from the drawn set: {sorted(set(up_devices) ^ drawn)}")
-    for key in up_caps:
-        if up_devices[key]["nets"][0] != "vdda":
-            raise kit.LayoutError(f"{key} must have its top plate on vdda")
     if up_devices["XINV"]["nets"] != ["in_b", "in", "vddd", "vss"] or up_devices["XINV"]["model"] != INVERTER:
         raise kit.LayoutError(f"XINV is not the kit inverter from in to in_b: {up_devices['XINV']}")
 
@@ -191,14 +221,11 @@ def draw():
     inverter = kit_inverter()
 
     # SUBCELLS
-    # Plate nets get the trunks beside the plates, so their Metal5 straps cross no other stack.
-    plate_nets = [up_devices[key]["nets"][1] for key in up_caps]
-    up_trunks = [(net, width) for net, width in UP_TRUNKS if net not in plate_nets]
     up_cell, up_channel, up_top = shifter(
-        UP, up_devices, UP_NMOS, UP_PMOS, UP_NMOS_GATES, UP_PMOS_GATES, "vdda",
-        [up_devices[key] for key in up_caps], up_trunks, inverter, ("in", "in_b"), "vdda")
+        UP, up_devices, UP_NMOS, UP_PMOS, UP_NMOS_GATES, UP_NMOS_SD, UP_PMOS_GATES, UP_PMOS_SD, "vdda",
+        [up_devices[key] for key in up_caps], UP_TRUNKS, inverter, ("in", "in_b"), "vdda")
     down_cell, down_channel, _ = shifter(
-        DOWN, devices, ["XMN7"], ["XMP7"], DOWN_NMOS_GATES, ["bias_good"], "vddd",
+        DOWN, devices, ["XMN7"], ["XMP7"], DOWN_NMOS_GATES, DOWN_NMOS_SD, DOWN_PMOS_GATES, DOWN_PMOS_SD, "vddd",
         [devices["XCDOWN"]], DOWN_TRUNKS, inverter, ("bias_good_b", "bias_good_l"), None)
 
     # TOP: EIGHT UP SHIFTERS AND THE DOWN SHIFTER IN A ROW

@@ -51,9 +51,10 @@ modes, timing, area and every row.
 
 The tables below are written by khobridge/datasheet.py from the signoff results of one whole CI run
 (`.ci/run` on a clean clone with an empty HOME), named in their first line, and the khobridge datasheet
-carries the same tables with the plots and the area of every cell. The op-amp and the filter's passives
-are simulated from their extracted layouts (Magic, capacitance only) in every bench, and every other block
-from its schematic, so a figure from the whole circuit is marked "extracted core". The limits of the rows
+carries the same tables with the plots and the area of every cell. The op-amp, the filter's passives, the
+level shifters and the logic switch are simulated from their extracted layouts (Magic, capacitance only)
+in every bench, and every other block from its schematic, so a figure from the whole circuit is marked
+"extracted core". Run S5 predates the drawn level shifters and logic switch. The limits of the rows
 up to flow_violations are the specification's, and the rows after them are the project's own. Worst is
 over the corners tt, slow_cold and fast_hot unless the row names fewer, and the tt column shows a range
 where a bench prints several values at tt (the four loop cases, or mean plus and minus three sigma).
@@ -133,11 +134,14 @@ noise is an estimate from .noise plus kT/C of the hold capacitor, because the de
 silent in ngspice.
 
 The glitch behind shifter_high comes while vdda passes about 0.7 V, where no switch of the chain
-conducts, and the 400 mV bar is where an hv NMOS still passes under 0.1 uA a um at ff and 125 C. The
-drawn cells are judged on their own in signoff/khobridge_opamp.toml (phase margin of the op-amp alone in
-unity gain into 40 pF, and the area) and signoff/khobridge_passives.toml (the gain ratio, and the area),
-each with the kit's KLayout DRC and an LVS match. `make test` also measures LU.b and the wide-line spacing
-on both GDS files with layout/rules.py.
+conducts, and the 400 mV bar is where an hv NMOS still passes under 0.1 uA a um at ff and 125 C. A
+40 fF cap_cmim from vdda to each up shifter's mid node now keeps its output PMOS off there (see the design
+failure notes). The drawn cells are judged on their own in signoff/khobridge_opamp.toml (phase margin of
+the op-amp alone in unity gain into 40 pF), signoff/khobridge_passives.toml (the gain ratio),
+signoff/khobridge_level_shifters.toml (the slowest shifter edge into 1 pF) and
+signoff/khobridge_logic_switch.toml (the rail's droop at 0.56 pC clock edges), each with its area, the
+kit's KLayout DRC and an LVS match. `make test` also measures LU.b and the wide-line spacing on every
+drawn cell with layout/rules.py.
 
 Outside CI, `make crossings` runs each block's own bench at the 24 crossings of the specification's
 ranges that the three corners leave out. The note "Block benches at the crossings" records the last run,
@@ -179,7 +183,8 @@ signoff sim signoff/khobridge.toml chain --corner tt
 ```
 
 `make test` is what CI runs before `signoff run` on each configuration in signoff/ (khobridge.toml, the
-whole circuit, and khobridge_opamp.toml and khobridge_passives.toml, the drawn cells on their own).
+whole circuit, and khobridge_opamp.toml, khobridge_passives.toml, khobridge_level_shifters.toml and
+khobridge_logic_switch.toml, the drawn cells on their own).
 `.ci/run` does both and prints `signoff/pending`. On this machine's 8 cores, `.ci/run` on a clean clone
 with an empty HOME took 25 minutes 13 seconds in run S5 (1513 s, exit status 0), of which the
 whole-circuit configuration took 16.1 minutes for its benches, set by the power bench, and 7.6 minutes
