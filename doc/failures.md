@@ -67,8 +67,26 @@ simulations in ngspice unless an entry says otherwise.
   because the hv PMOS of its first inverter is still off there while the kit inverter behind it already
   conducts. A 20 fF cap_cmim from vddd to bias_good_b lifts that node with vddd, and bias_good_l now stays
   under 71 mV (scratch deck of the shifters alone at tt, slow_cold and fast_hot, both supply orders).
-  The true outputs still reach 0.2 V at slow_cold near vdda = 0.7 V, where no switch can conduct; rows
-  shifter_high (at most 400 mV) and shifter_low (at most 50 mV) bound both in the chain, test_modes and power benches.
+  The true outputs still reached 0.39 V at slow_cold near vdda = 0.7 V (see the next entry); rows
+  shifter_high (at most 400 mV) and shifter_low (at most 50 mV) bound both in the chain, test_modes and
+  power benches.
+- **True outputs lifted by their loads near vdda = 0.7 V.** Run S5 read 388 mV at slow_cold with vdda
+  first. While vdda passes about 0.7 V no device of the shifter conducts, so out follows vdda through the
+  gates of the switches it drives, whose wells and sources rise with vdda, and through XMp4's drain well,
+  and mid floats low enough to open XMp4. The shifters alone with 20 fF grounded loads read only 92 mV
+  there (`signoff sim` of a first version of the power-up bench at slow_cold, schematic), so the power-up
+  bench now runs the whole analog circuit. On the power-up bench at slow_cold (schematic), a 40 fF cap_cmim
+  from vdda to mid brought the peak from 386 to 275 mV with vdda first and from 298 to 274 mV with vddd
+  first.
+- **Coupling between the first drawn tracks.** The first drawing ran each shifter's Metal2 tracks in
+  alphabetical order, so out lay beside node_b and out_b (6.0 and 5.1 fF) and node beside node_b (15.7 fF),
+  and the nets that sit low in sleep were lifted with those that rise with vdda. The chain bench at slow_cold then read 461 mV (`signoff sim` of the
+  chain bench, extracted shifters). The nets that sit low in sleep (node, mid_b, out) are now kept apart
+  from those that sit high (node_b, mid, out_b) on every band and trunk, with a vss track on the low side
+  and a vdda track on the high side, and out runs beside vss. The power-up bench then read 288 and 298 mV
+  at slow_cold (vdda and vddd first, extracted shifters), and 80 fF on mid in place of 40 fF gained only 18
+  and 11 mV. A 20 fF cap_cmim from out to vss brought it to 177 and 182 mV, and the chain bench to 177 mV
+  at slow_cold (extracted shifters).
 
 ## Whole circuit
 
