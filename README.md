@@ -145,7 +145,8 @@ drawn cell with layout/rules.py.
 
 Outside CI, `make crossings` runs each block's own bench at the 24 crossings of the specification's
 ranges that the three corners leave out. The note "Block benches at the crossings" records the last run,
-in which every block row held (lowest pre-charge phase margin 69.1 deg at sf_36_m40_bcs, extracted core).
+in which every block row held (lowest pre-charge phase margin 69.1 deg at sf_36_m40_bcs, extracted core,
+and highest true level-shifter output at power-up 202 mV at ss_36_m40_bcs, extracted shifters).
 doc/layout.png shows the drawn core, from `make layout-plot`.
 
 Planted faults, each a patch in tests/faults/ that signoff applies to a copy, check that the checks bite:

@@ -16,7 +16,7 @@ Each bench was run on its own with
 
     signoff sim sweeps/crossings.toml BENCH
 
-for BENCH in bias_start, opamp_ol, loop, sh_pedestal, switches_ron, mux_ron and level_shift. The figures
+for BENCH in bias_start, opamp_ol, loop, sh_pedestal, switches_ron, mux_ron, level_shift and powerup. The figures
 are in build/signoff/crossings.sim.BENCH/spec/values.csv, and each corner's deck and log in
 build/signoff/crossings.sim.BENCH/spec/BENCH/CORNER/.
 
@@ -28,6 +28,9 @@ build/signoff/crossings.sim.BENCH/spec/BENCH/CORNER/.
 - opamp_ol is the op-amp alone, so its figures are wholly extracted. The loop bench places the extracted
   op-amp and passives among schematic switches, bias generator, sample-and-hold, test mux and level
   shifters, which is why signoff labels its values as schematic.
+- The powerup bench was added and run on 2026-12-26, on the sources committed with its section below,
+  with the level shifters drawn as well. Its runs alone used `-j 1`. The other benches have not been run
+  again since the shifters were drawn.
 - This sweep is outside CI. Nothing in it gates a release.
 
 | Bench | Wall time | Values |
@@ -39,8 +42,10 @@ build/signoff/crossings.sim.BENCH/spec/BENCH/CORNER/.
 | switches_ron | 3 s | 27 |
 | mux_ron | 2 s | 27 |
 | level_shift | 120 s | 27 |
+| powerup | 1002 s | 108 |
 
-Wall times are for all 27 corners, which signoff runs in parallel, on a machine shared with other jobs.
+Wall times are for all 27 corners, which signoff runs in parallel (powerup one at a time), on a machine
+shared with other jobs.
 
 ## Worst cases
 
@@ -140,9 +145,52 @@ shifter_powerup is a pass flag and is 1 at every corner.
 | fs_36_125_wcs | 0.146 | 935 | 0.249 | 10.18 | 1046 | 1 |
 | fs_36_125_bcs | 0.130 | 935 | 0.321 | 10.18 | 1046 | 1 |
 
+## Level shifters at power-up
+
+The powerup bench starts the whole analog circuit from 0 V in both supply orders and stops at en, with
+the level shifters, the op-amp and the passives extracted from their layouts and the other blocks from
+their schematics. Each true shifter output and bias_good_l must stay low, and each complement must sit
+at vdda once both supplies are up. The rows hold the project's bars (400 mV and 50 mV), and the
+shifters are designed to keep the true outputs under 300 mV.
+
+Every corner keeps the true outputs under 202 mV. The highest values are with slow MOS at -40 C
+(ss_30_m40_bcs and ss_36_m40_bcs), where the hv NMOS that holds each output down has its highest
+threshold, and they are about 20 mV above the 182 mV of slow_cold. The complements never fall more than 0.11 mV short of vdda. The worst value
+in each column is in bold.
+
+| Corner | powerup_high_vdda_first (mV, max 400) | powerup_high_vddd_first (mV, max 400) | powerup_low_vdda_first (mV, max 50) | powerup_low_vddd_first (mV, max 50) |
+|---|---|---|---|---|
+| tt | 139.5 | 148.6 | 2.2e-05 | 0.0277 |
+| slow_cold | 176.9 | 181.8 | 2.3e-05 | 0.0313 |
+| fast_hot | 80.9 | 84.4 | **3.9e-04** | 0.0302 |
+| ss_30_m40_bcs | 194.3 | 196.8 | 2.3e-05 | 0.0316 |
+| ss_30_125_bcs | 123.2 | 128.8 | 6.8e-05 | 0.0518 |
+| ss_36_m40_bcs | **195.6** | **201.5** | 2.5e-05 | 0.0379 |
+| ss_36_125_bcs | 125.9 | 134.3 | 7.5e-05 | 0.0591 |
+| ff_30_m40_wcs | 134.3 | 143.3 | 1.3e-05 | 0.0158 |
+| ff_30_125_wcs | 71.9 | 74.9 | 3.5e-04 | 0.0292 |
+| ff_36_m40_wcs | 135.6 | 147.7 | 1.3e-05 | 0.0167 |
+| ff_36_125_wcs | 74.1 | 78.3 | 3.9e-04 | 0.0298 |
+| sf_30_m40_wcs | 165.7 | 165.2 | 1.5e-05 | 0.0179 |
+| sf_30_m40_bcs | 181.7 | 178.1 | 1.5e-05 | 0.0181 |
+| sf_30_125_wcs | 112.0 | 117.7 | 6.9e-05 | 0.0320 |
+| sf_30_125_bcs | 129.0 | 141.9 | 7.0e-05 | 0.0324 |
+| sf_36_m40_wcs | 167.0 | 169.6 | 1.5e-05 | 0.0190 |
+| sf_36_m40_bcs | 183.2 | 182.8 | 1.6e-05 | 0.0193 |
+| sf_36_125_wcs | 104.7 | 109.7 | 1.3e-04 | **0.1077** |
+| sf_36_125_bcs | 121.2 | 133.1 | 7.3e-05 | 0.0332 |
+| fs_30_m40_wcs | 145.4 | 156.1 | 1.9e-05 | 0.0248 |
+| fs_30_m40_bcs | 159.6 | 170.5 | 1.9e-05 | 0.0251 |
+| fs_30_125_wcs | 80.5 | 88.8 | 2.4e-04 | 0.0423 |
+| fs_30_125_bcs | 88.0 | 96.3 | 2.4e-04 | 0.0427 |
+| fs_36_m40_wcs | 146.7 | 160.4 | 2.0e-05 | 0.0297 |
+| fs_36_m40_bcs | 161.1 | 175.1 | 2.0e-05 | 0.0281 |
+| fs_36_125_wcs | 83.0 | 93.6 | 2.7e-04 | 0.0455 |
+| fs_36_125_bcs | 90.7 | 101.4 | 2.7e-04 | 0.0459 |
+
 ## Run notes
 
 No run log holds an error, a failed measure or a timestep failure. The only warnings are rppd vmax
 warnings from the OSDI model (opamp_ol at tt and fs_30_m40_wcs, loop at the four sf corners at -40 C).
 They are printed while the operating point is still being searched, before gmin stepping completes, and
-none is printed during an analysis.
+none is printed during an analysis. The powerup runs print no warning.
