@@ -259,6 +259,9 @@ def draw():
         for x0, x1 in spans:
             kit.via(top, "Metal3", "Metal4", x0, strap_y - SUPPLY_STRAP / 2, x1, strap_y + SUPPLY_STRAP / 2)
         kit.label(top, "Metal4", net, spans[0][0] + 0.3, strap_y)
+    labelled = {label.text for label in top.labels}
+    if labelled != set(ports):
+        raise kit.LayoutError(f"labels and ports differ: {sorted(labelled ^ set(ports))}")
     return top
 
 
