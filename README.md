@@ -51,11 +51,10 @@ modes, timing, area and every row.
 
 The tables below are written by khobridge/datasheet.py from the signoff results of one whole CI run
 (`.ci/run` on a clean clone with an empty HOME), named in their first line, and the khobridge datasheet
-carries the same tables with the plots and the area of every cell. The drawn cells (the op-amp, the
-filter's passives, the bias generator and the sample-and-hold) are simulated from their extracted layouts
-(Magic, capacitance only) in every bench, and every other block from its schematic, so a figure from the
-whole circuit is marked "extracted core". The first line of the tables names the cells that were drawn in
-their run. The limits of the rows
+carries the same tables with the plots and the area of every cell. Every leaf cell is simulated from its
+extracted layout (Magic, capacitance only) in every bench, and only the wiring between the leaves is an
+estimate, so a figure from the whole circuit is marked "extracted leaves". The first line of the tables
+names the cells that were drawn in their run. The limits of the rows
 up to flow_violations are the specification's, and the rows after them are the project's own. Worst is
 over the corners tt, slow_cold and fast_hot unless the row names fewer, and the tt column shows a range
 where a bench prints several values at tt (the four loop cases, or mean plus and minus three sigma).
@@ -135,16 +134,28 @@ noise is an estimate from .noise plus kT/C of the hold capacitor, because the de
 silent in ngspice.
 
 The glitch behind shifter_high comes while vdda passes about 0.7 V, where no switch of the chain
-conducts, and the 400 mV bar is where an hv NMOS still passes under 0.1 uA a um at ff and 125 C. The
-drawn cells are judged on their own in signoff/khobridge_opamp.toml (phase margin of the op-amp alone in
-unity gain into 40 pF), signoff/khobridge_passives.toml (the gain ratio), signoff/khobridge_bias.toml
-(start-up into the op-amp's bias mirror) and signoff/khobridge_sample_hold.toml (the hold pedestal with
-the ADC's capacitor attached), each with its area, the kit's KLayout DRC and an LVS match. `make test`
-also measures LU.b and the wide-line spacing on every GDS file with layout/rules.py.
+conducts, and the 400 mV bar is where an hv NMOS still passes under 0.1 uA a um at ff and 125 C. A
+40 fF cap_cmim from vdda to each up shifter's mid node keeps its output PMOS off there, and 20 fF from
+out to vss holds the output down (see the design failure notes). Each drawn cell is judged on its own in
+a configuration of its own, with its area, the kit's KLayout DRC and an LVS match:
+
+| Configuration | Row on the cell alone |
+|---|---|
+| khobridge_opamp.toml | phase margin of the op-amp alone in unity gain into 40 pF |
+| khobridge_passives.toml | the gain ratio Rf/(Ra+Rb+1k) |
+| khobridge_bias.toml | start-up into the op-amp's bias mirror |
+| khobridge_sample_hold.toml | hold pedestal with the ADC's capacitor attached |
+| khobridge_switches.toml | leakage of the open switches into the summing node |
+| khobridge_test_mux.toml | on-resistance of either path onto the test bus |
+| khobridge_level_shifters.toml | slowest shifter edge into 1 pF |
+| khobridge_logic_switch.toml | the rail's droop at 0.56 pC clock edges |
+
+`make test` also measures LU.b and the wide-line spacing on every drawn cell with layout/rules.py.
 
 Outside CI, `make crossings` runs each block's own bench at the 24 crossings of the specification's
 ranges that the three corners leave out. The note "Block benches at the crossings" records the last run,
-in which every block row held (lowest pre-charge phase margin 69.1 deg at sf_36_m40_bcs, extracted core).
+in which every block row held (lowest pre-charge phase margin 69.1 deg at sf_36_m40_bcs, extracted core,
+and highest true level-shifter output at power-up 202 mV at ss_36_m40_bcs, extracted shifters).
 doc/layout.png shows the drawn core, from `make layout-plot`.
 
 Planted faults, each a patch in tests/faults/ that signoff applies to a copy, check that the checks bite:
