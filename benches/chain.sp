@@ -10,7 +10,7 @@ Vddd vddd 0 pwl(0 0 4u 0 5u {vddd})
 * COMMON MODE AND BRIDGE, UP WITH VDDA
 Vcm vcm_source 0 pwl(0 0 1u 0 3u {vdd/2})
 Rcm vcm_source vcm 100
-Vbridge bridge 0 pwl(0 0 1u 0 3u {vdd/2+0.1} 180u {vdd/2+0.1} 181u {vdd/2-0.1})
+Vbridge bridge 0 pwl(0 0 1u 0 3u {vdd/2+0.1} 130u {vdd/2+0.1} 131u {vdd/2-0.1})
 Rbridge bridge vin 1k
 Vtest vtest_source 0 pwl(0 0 1u 0 3u {vdd/2})
 Rtest vtest_source vtest 1k
@@ -20,7 +20,8 @@ Vclk clk_source 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u)
 Rclk clk_source clk 1k
 Vrst rst_source 0 pwl(0 0 6u 0 6.005u {vddd})
 Rrst rst_source rst_n 1k
-Ven en_source 0 pwl(0 0 10u 0 10.005u {vddd} 170u {vddd} 170.005u 0 190u 0 190.005u {vddd} 350u {vddd} 350.005u 0)
+* Each wake-up holds en for 110 us, past the 100 us wake-up bar, and the bridge moves between them.
+Ven en_source 0 pwl(0 0 10u 0 10.005u {vddd} 120u {vddd} 120.005u 0 140u 0 140.005u {vddd} 250u {vddd} 250.005u 0)
 Ren en_source en 1k
 Rtmode0 tmode0 0 1k
 Rtmode1 tmode1 0 1k
@@ -42,7 +43,7 @@ Catb_tester atb 0 22p
 Sadc held adc sample 0 adc_switch
 Cadc adc 0 1p
 Sreset adc adc_reset 0 sample adc_reset_switch
-Vadc_reset adc_reset_source 0 pwl(0 {vdd/2+1} 180u {vdd/2+1} 181u {vdd/2-1})
+Vadc_reset adc_reset_source 0 pwl(0 {vdd/2+1} 130u {vdd/2+1} 131u {vdd/2-1})
 Radc_reset adc_reset_source adc_reset 100
 .model adc_switch sw vt={vddd/2} vh=0.05 ron=200 roff=1e12
 .model adc_reset_switch sw vt={-vddd/2} vh=0.05 ron=200 roff=1e12
@@ -55,7 +56,7 @@ save v(en) v(sample) v(ready) v(held) v(xdut.out) v(xdut.bias_good) v(vdda) v(bi
 save v(xdut.pwr) v(xdut.cf_vcm) v(xdut.cf_sum) v(xdut.track) v(xdut.inj) v(xdut.in_short) v(xdut.atb_out)
 save v(xdut.atb_held) v(xdut.pwr_b) v(xdut.cf_vcm_b) v(xdut.cf_sum_b) v(xdut.track_b) v(xdut.inj_b)
 save v(xdut.in_short_b) v(xdut.atb_out_b) v(xdut.atb_held_b)
-tran 20n 360u
+tran 100n 260u
 wrdata chain.txt v(en) v(sample) v(ready) v(held) v(xdut.out)
 source $ROOT/benches/shifter_sleep.inc
 .endc

@@ -20,7 +20,8 @@ Vclk clk_source 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u)
 Rclk clk_source clk 1k
 Vrst rst_source 0 pwl(0 0 3u 0 3.005u {vddd})
 Rrst rst_source rst_n 1k
-Ven en_source 0 pwl(0 0 10u 0 10.005u {vddd} 230u {vddd} 230.005u 0)
+* en falls 150 us after it rose, 50 us after ready at slow_cold.
+Ven en_source 0 pwl(0 0 10u 0 10.005u {vddd} 160u {vddd} 160.005u 0)
 Ren en_source en 1k
 Rtmode0 tmode0 0 1k
 Rtmode1 tmode1 0 1k
@@ -48,7 +49,7 @@ Radc_reset adc_reset_source adc_reset 100
 .control
 set num_threads=1
 save v(en) v(sample) v(ready) v(held) v(xdut.out) v(xdut.bias_good)
-tran 20n 235u
+tran 100n 165u
 wrdata late_vdda.txt v(en) v(sample) v(ready) v(held) v(xdut.out)
 .endc
 .end

@@ -56,7 +56,7 @@ save v(held) v(atb) v(xdut.out) v(vdda) v(bias_good_l)
 save v(xdut.pwr) v(xdut.cf_vcm) v(xdut.cf_sum) v(xdut.track) v(xdut.inj) v(xdut.in_short) v(xdut.atb_out)
 save v(xdut.atb_held) v(xdut.pwr_b) v(xdut.cf_vcm_b) v(xdut.cf_sum_b) v(xdut.track_b) v(xdut.inj_b)
 save v(xdut.in_short_b) v(xdut.atb_out_b) v(xdut.atb_held_b)
-tran 20n 450u
+tran 100n 450u
 source $ROOT/benches/shifter_sleep.inc
 meas tran normal find v(held) at=84u
 meas tran moved find v(held) at=174u
