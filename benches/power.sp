@@ -17,42 +17,44 @@ Vtest vtest_source 0 pwl(0 0 3u 0 5u {vdd/2})
 Rtest vtest_source vtest 1k
 
 * CLOCK AND PINS FROM THE CHIP, 5 NS EDGES
-* en is written out every 0.2 ns through its edges, as the clock is.
+* en is written out every 0.2 ns through its edges, as the clock is, and held high for en_hold.
+.param en_hold = 7u
+.csparam en_hold = {en_hold}
 .include $ROOT/benches/clock.inc
 Vrst rst_source 0 pwl(0 0 3u 0 3.005u {vddd})
 Rrst rst_source rst_n 1k
 Ven en_source 0 pwl(
-+ 0 0 10.2995u 0 10.2997u 0 10.2999u 0 10.3001u {0.02*vddd} 10.3003u {0.06*vddd}
-+ 10.3005u {0.1*vddd} 10.3007u {0.14*vddd} 10.3009u {0.18*vddd} 10.3011u {0.22*vddd} 10.3013u {0.26*vddd} 10.3015u {0.3*vddd}
-+ 10.3017u {0.34*vddd} 10.3019u {0.38*vddd} 10.3021u {0.42*vddd} 10.3023u {0.46*vddd} 10.3025u {0.5*vddd} 10.3027u {0.54*vddd}
-+ 10.3029u {0.58*vddd} 10.3031u {0.62*vddd} 10.3033u {0.66*vddd} 10.3035u {0.7*vddd} 10.3037u {0.74*vddd} 10.3039u {0.78*vddd}
-+ 10.3041u {0.82*vddd} 10.3043u {0.86*vddd} 10.3045u {0.9*vddd} 10.3047u {0.94*vddd} 10.3049u {0.98*vddd} 10.3051u {vddd}
-+ 10.3053u {vddd} 10.3055u {vddd} 10.3057u {vddd} 10.3059u {vddd} 17.2995u {vddd} 17.2997u {vddd}
-+ 17.2999u {vddd} 17.3001u {0.98*vddd} 17.3003u {0.94*vddd} 17.3005u {0.9*vddd} 17.3007u {0.86*vddd} 17.3009u {0.82*vddd}
-+ 17.3011u {0.78*vddd} 17.3013u {0.74*vddd} 17.3015u {0.7*vddd} 17.3017u {0.66*vddd} 17.3019u {0.62*vddd} 17.3021u {0.58*vddd}
-+ 17.3023u {0.54*vddd} 17.3025u {0.5*vddd} 17.3027u {0.46*vddd} 17.3029u {0.42*vddd} 17.3031u {0.38*vddd} 17.3033u {0.34*vddd}
-+ 17.3035u {0.3*vddd} 17.3037u {0.26*vddd} 17.3039u {0.22*vddd} 17.3041u {0.18*vddd} 17.3043u {0.14*vddd} 17.3045u {0.1*vddd}
-+ 17.3047u {0.06*vddd} 17.3049u {0.02*vddd} 17.3051u 0 17.3053u 0 17.3055u 0 17.3057u 0
-+ 17.3059u 0)
++ 0 0 {10.3u-0.5n} 0 {10.3u-0.3n} 0 {10.3u-0.1n} 0 {10.3u+0.1n} {0.02*vddd} {10.3u+0.3n} {0.06*vddd}
++ {10.3u+0.5n} {0.10*vddd} {10.3u+0.7n} {0.14*vddd} {10.3u+0.9n} {0.18*vddd} {10.3u+1.1n} {0.22*vddd}
++ {10.3u+1.3n} {0.26*vddd} {10.3u+1.5n} {0.30*vddd} {10.3u+1.7n} {0.34*vddd} {10.3u+1.9n} {0.38*vddd}
++ {10.3u+2.1n} {0.42*vddd} {10.3u+2.3n} {0.46*vddd} {10.3u+2.5n} {0.50*vddd} {10.3u+2.7n} {0.54*vddd}
++ {10.3u+2.9n} {0.58*vddd} {10.3u+3.1n} {0.62*vddd} {10.3u+3.3n} {0.66*vddd} {10.3u+3.5n} {0.70*vddd}
++ {10.3u+3.7n} {0.74*vddd} {10.3u+3.9n} {0.78*vddd} {10.3u+4.1n} {0.82*vddd} {10.3u+4.3n} {0.86*vddd}
++ {10.3u+4.5n} {0.90*vddd} {10.3u+4.7n} {0.94*vddd} {10.3u+4.9n} {0.98*vddd} {10.3u+5.1n} {vddd}
++ {10.3u+5.3n} {vddd} {10.3u+5.5n} {vddd} {10.3u+5.7n} {vddd} {10.3u+5.9n} {vddd}
++ {10.3u+en_hold-0.5n} {vddd} {10.3u+en_hold-0.3n} {vddd} {10.3u+en_hold-0.1n} {vddd}
++ {10.3u+en_hold+0.1n} {0.98*vddd} {10.3u+en_hold+0.3n} {0.94*vddd} {10.3u+en_hold+0.5n} {0.90*vddd}
++ {10.3u+en_hold+0.7n} {0.86*vddd} {10.3u+en_hold+0.9n} {0.82*vddd} {10.3u+en_hold+1.1n} {0.78*vddd}
++ {10.3u+en_hold+1.3n} {0.74*vddd} {10.3u+en_hold+1.5n} {0.70*vddd} {10.3u+en_hold+1.7n} {0.66*vddd}
++ {10.3u+en_hold+1.9n} {0.62*vddd} {10.3u+en_hold+2.1n} {0.58*vddd} {10.3u+en_hold+2.3n} {0.54*vddd}
++ {10.3u+en_hold+2.5n} {0.50*vddd} {10.3u+en_hold+2.7n} {0.46*vddd} {10.3u+en_hold+2.9n} {0.42*vddd}
++ {10.3u+en_hold+3.1n} {0.38*vddd} {10.3u+en_hold+3.3n} {0.34*vddd} {10.3u+en_hold+3.5n} {0.30*vddd}
++ {10.3u+en_hold+3.7n} {0.26*vddd} {10.3u+en_hold+3.9n} {0.22*vddd} {10.3u+en_hold+4.1n} {0.18*vddd}
++ {10.3u+en_hold+4.3n} {0.14*vddd} {10.3u+en_hold+4.5n} {0.10*vddd} {10.3u+en_hold+4.7n} {0.06*vddd}
++ {10.3u+en_hold+4.9n} {0.02*vddd} {10.3u+en_hold+5.1n} 0 {10.3u+en_hold+5.3n} 0
++ {10.3u+en_hold+5.5n} 0 {10.3u+en_hold+5.7n} 0 {10.3u+en_hold+5.9n} 0)
 Ren en_source en 1k
 Rtmode0 tmode0 0 1k
-
-* STEP CONTROL AT SWITCH-ON
-* The same failure met the sequencer's rail coming up after switch_on rises at 12.5 us. This source
-* drives only its resistor, and its corners bound the step to 0.2 ns for the 300 ns of the rail's rise.
-* Each pulse needs a nonzero width, because ngspice sets no breakpoints for a pulse whose edges fill
-* its period.
-Vstep step 0 pulse(0 1m 12.5u 0.2n 0.2n 0.2n 0.8n 375)
-Vstep2 step2 0 pulse(0 1m 14.5u 0.2n 0.2n 0.2n 0.8n 375)
-Rstep2 step2 0 1k
-Rstep step 0 1k
-
-* With the routed netlists the run stopped at fast_hot on the edge at 14.5 us, where three level shifters
-* and the bias generator switch at once, with the step bounded to 0.2 or 0.1 ns by the second source
-* above. A tenth of the default charge tolerance carried every corner through it.
-.option chgtol=1e-15
 Rtmode1 tmode1 0 1k
 Ratb_sel atb_sel 0 1k
+
+* CHARGE TOLERANCE
+* With the routed netlists the run stopped at fast_hot on the edge at 14.5 us, where three level shifters
+* and the bias generator switch at once, even with the step bounded to 0.1 ns there, and at slow_cold
+* while the sequencer's rail came up after switch_on with no bound on the step. A tenth of the default
+* charge tolerance carries every corner through both, and costs less than bounding the step at
+* switch_on with trtol at 5 for the pwr edge (see the design failure notes).
+.option chgtol=1e-15
 
 * POWER CONTROL ON VDDD, SEQUENCER ON VDDD_SEQ
 Xcontrol clk rst_n en seq_pwr seq_cf_vcm seq_cf_sum seq_track seq_inj seq_in_short seq_atb_out seq_atb_held
@@ -77,22 +79,25 @@ Cready ready 0 1p
 set num_threads=1
 set t_up = 5u
 set t_en = 10.3u
-save i(vdda) i(vddd) v(vdda) v(vddd) v(vddd_seq) v(switch_on_b) v(clk) v(live) v(bias_good_l)
+save i(vdda) i(vddd) v(vdda) v(vddd) v(vddd_seq) v(switch_on_b) v(live) v(bias_good_l)
 save v(xdut.pwr) v(xdut.cf_vcm) v(xdut.cf_sum) v(xdut.track) v(xdut.inj) v(xdut.in_short) v(xdut.atb_out)
 save v(xdut.atb_held) v(xdut.pwr_b) v(xdut.cf_vcm_b) v(xdut.cf_sum_b) v(xdut.track_b) v(xdut.inj_b)
 save v(xdut.in_short_b) v(xdut.atb_out_b) v(xdut.atb_held_b)
 
 * Every awake clock edge costs seconds of CPU with the analog blocks on, so the run holds en for 7 us
-* only. en_sync rises at 11.5 us, switch_on at 12.5 us, live at 13.5 us and pwr at 14.5 us; en_sync falls
-* at 18.5 us, live at 19.5 us and switch_on at 20.5 us.
-tran 10n 27u
+* only. en_sync rises at 11.5 us, switch_on at 12.5 us, live at 13.5 us and pwr at 14.5 us. en_sync falls
+* 1.2 us after en, live a cycle later and switch_on a cycle after live.
+let stop = 20u + en_hold
+tran 10n $&stop
 
 * SLEEP, BEFORE THE FIRST WAKE-UP AND AFTER ONE
 * Three whole clock cycles each, with the clock running and en low: supplies up at 5 us, and the rail
 * off for three cycles after switch_on falls.
 let supply = -i(vdda) - i(vddd)
 meas tran sleep_first avg supply from=6.5u to=9.5u
-meas tran sleep_after avg supply from=23.5u to=26.5u
+let after_from = 16.5u + en_hold
+let after_to = 19.5u + en_hold
+meas tran sleep_after avg supply from=$&after_from to=$&after_to
 let sleep_ua = sleep_first*1e6
 echo "sleep_ua = $&sleep_ua"
 let sleep_ua = sleep_after*1e6
