@@ -125,6 +125,39 @@ simulations in ngspice unless an entry says otherwise.
   and the power run with the routed netlists takes 13 to 20 minutes, so the rail's rise and droop are
   now measured by a rail bench of the routed logic and the header alone (about 4 minutes), which sees
   the same vddd_seq because nothing analog loads it.
+- **The gate-current stop in the power bench, with the looser tolerances.** A deck of four kit flops
+  that stopped with the kit's models ran through with abstol = 1e-11 and vntol = 5e-5, and the stop
+  there most likely comes from the lv model's gate-current term, which stays as the kit has it. In the
+  power bench these tolerances did not carry the run. With the clock and en as plain 5 ns pulses, no
+  step bound and the default chgtol, it stopped 2 ns into the clock edge at 11.5 us at slow_cold (node
+  clk) and on the falling edge at 16.0 us at fast_hot (node vcm). With the clock written point by point,
+  the step sources and the default chgtol it stopped at the pwr edge at fast_hot (14.504 us, node
+  xdut.pwr), as it did without them. Added to chgtol = 1e-15, they changed the run's CPU time by 2 % at
+  tt. (`signoff sim` of scratch copies of the power bench, extracted core, 2026-12-26.)
+- **Cheaper tolerances for the power bench.** The power run took 843 s of CPU at tt, against 8 minutes
+  that CI allows a bench at one corner. The two pulse sources that bounded the step to 0.2 ns for 300 ns
+  at switch_on and at pwr put about 3,000 forced time points into it, and chgtol = 1e-15 alone carried
+  every corner through both places without them. trtol = 5 in place of chgtol = 1e-15 carried the pwr
+  edge at fast_hot in 447 s, but stopped at slow_cold 47 ns after switch_on (12.547 us, node tmode0)
+  unless the step source at switch_on came back, and with it the run cost more than with chgtol alone
+  (642 s at slow_cold, and a tt run stopped by hand after 670 s). A 20 ns step limit in place of 10 ns,
+  tried with trtol = 5, stopped at 1.46 us at slow_cold while vddd came up. The bench now has chgtol =
+  1e-15 and no step source, and the runs below show it through, with en held for 7 us as in CI and for
+  20 us, which adds 13 clock cycles with the analog blocks on. (`signoff sim` of the power bench and,
+  for 20 us, of a copy with en_hold = 20u, extracted core, 2026-12-26.)
+
+  | en held | Corner | CPU | Sleep before and after | Active | en to pwr |
+  |---|---|---|---|---|---|
+  | 7 us | tt | 578 s | 0.17035 and 0.17038 uA | 313.88 uA | 4.206 us |
+  | 7 us | slow_cold | 574 s | 0.06029 and 0.05930 uA | 234.70 uA | 4.207 us |
+  | 7 us | fast_hot | 563 s | 1.4458 and 1.4471 uA | 458.41 uA | 4.205 us |
+  | 20 us | tt | 965 s | 0.17035 and 0.17038 uA | 313.80 uA | 4.206 us |
+  | 20 us | slow_cold | 1009 s | 0.06029 and 0.05931 uA | 234.63 uA | 4.207 us |
+  | 20 us | fast_hot | 973 s | 1.4458 and 1.4470 uA | 458.33 uA | 4.206 us |
+
+  The stop depends on where the edges fall against the time steps, so a change to the logic, the flow or
+  the bench can still bring it back. A new stop is met with the bench's tolerances and step bounds, and
+  never with a changed model.
 - **Decoupling too small at fast_hot.** The first header cell had one 10 pF cap_cmim on vddd_seq. The
   power bench at fast_hot (`signoff sim` of the power bench, extracted core) read 0.953 of vddd at the worst awake clock edge, against the 0.95 bar, because
   an edge of the kit's cells at 1.32 V took 0.56 pC, about twice the estimate from the Liberty file. The
