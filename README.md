@@ -180,12 +180,39 @@ signoff sim signoff/khobridge.toml chain --corner tt
 
 `make test` is what CI runs before `signoff run` on each configuration in signoff/ (khobridge.toml, the
 whole circuit, and khobridge_opamp.toml and khobridge_passives.toml, the drawn cells on their own).
-`.ci/run` does both and prints `signoff/pending`. On this machine's 8 cores, `.ci/run` on a clean clone
-with an empty HOME took 25 minutes 13 seconds in run S5 (1513 s, exit status 0), of which the
-whole-circuit configuration took 16.1 minutes for its benches, set by the power bench, and 7.6 minutes
-for its planted faults. CI aims at 30 minutes, so a bench that lengthens it must be shortened or moved
-to a make target. `make layout`
-writes the GDS under build/layout, `make layout-plot` redraws doc/layout.png from it, and `make tables`
+`.ci/run` does both, runs the three configurations at once, prints each one's output whole once all have
+ended, and prints `signoff/pending`. CI must end within 20 minutes on this machine's 8 cores and use at
+most 80 minutes of CPU time (user plus system), so that it still ends within 120 minutes on 2 cores, and
+no bench may take more than 8 minutes at one corner. A bench that would break these bounds must be
+shortened or moved to a make target.
+
+The table gives each bench's CPU time at tt (`/usr/bin/time` around `signoff sim CONFIG BENCH --corner
+tt` on this machine, extracted core, 2026-12-26) and the runs that `signoff run` makes of it: corners
+times mismatch samples, plus the reruns of a planted fault. The power and rail benches, with the
+sequencer on the kit's cells, take most of it, and the power bench is over the 8 minutes at every corner
+(563 to 578 s). A `signoff run` of khobridge.toml alone on 2026-12-26, with the machine shared with
+other work, took 19.7 minutes and 4948 s of CPU (SIGNOFF PASS, its planted faults 8.4 minutes of it),
+so these bounds are not met yet.
+
+| Bench | Configuration | CPU at tt | Runs in CI |
+|---|---|---|---|
+| power | khobridge | 578 s | 3 corners |
+| rail | khobridge | 236 s | 3 corners, 3 fault reruns |
+| test_modes | khobridge | 191 s | 3 corners |
+| chain | khobridge | 99 s | 3 corners |
+| late_vdda | khobridge | 57 s | 3 corners |
+| offset | khobridge | 137 s for 30 samples | 30 samples at tt |
+| gain | khobridge | 62 s for 20 samples | 20 samples at 3 corners |
+| loop | khobridge | 13.2 s | 3 corners, 3 fault reruns |
+| model | khobridge | 12.5 s | 3 corners |
+| noise | khobridge | 7.0 s | 3 corners |
+| bias_start | khobridge | 7.0 s | 3 corners |
+| seq | khobridge | 5.3 s | once, 1 fault rerun |
+| flow | khobridge | 118 s | once |
+| opamp_ol | khobridge_opamp | 5.7 s | 3 corners |
+| passives_ratio | khobridge_passives | 2.0 s | 3 corners, 3 fault reruns |
+
+`make layout` writes the GDS under build/layout, `make layout-plot` redraws doc/layout.png from it, and `make tables`
 writes the gm/ID and driver delay tables that the sizes cite. `make datasheet RUN=build/signoff
 RUN_NAME=NAME` rewrites the results tables here and in the datasheet, and the datasheet's plots, from the
 signoff folders of one run.
