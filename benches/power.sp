@@ -17,32 +17,34 @@ Vtest vtest_source 0 pwl(0 0 3u 0 5u {vdd/2})
 Rtest vtest_source vtest 1k
 
 * CLOCK AND PINS FROM THE CHIP, 5 NS EDGES
-* en is written out every 0.2 ns through its edges, as the clock is, and held high for en_hold.
-.param en_hold = 7u
+* en is written out every 0.2 ns through its edges, as the clock is, rises at en_at and is held high for
+* en_hold.
+.param en_at = 8.3u en_hold = 7u
+.csparam en_at = {en_at}
 .csparam en_hold = {en_hold}
 .include $ROOT/benches/clock.inc
 Vrst rst_source 0 pwl(0 0 3u 0 3.005u {vddd})
 Rrst rst_source rst_n 1k
 Ven en_source 0 pwl(
-+ 0 0 {10.3u-0.5n} 0 {10.3u-0.3n} 0 {10.3u-0.1n} 0 {10.3u+0.1n} {0.02*vddd} {10.3u+0.3n} {0.06*vddd}
-+ {10.3u+0.5n} {0.10*vddd} {10.3u+0.7n} {0.14*vddd} {10.3u+0.9n} {0.18*vddd} {10.3u+1.1n} {0.22*vddd}
-+ {10.3u+1.3n} {0.26*vddd} {10.3u+1.5n} {0.30*vddd} {10.3u+1.7n} {0.34*vddd} {10.3u+1.9n} {0.38*vddd}
-+ {10.3u+2.1n} {0.42*vddd} {10.3u+2.3n} {0.46*vddd} {10.3u+2.5n} {0.50*vddd} {10.3u+2.7n} {0.54*vddd}
-+ {10.3u+2.9n} {0.58*vddd} {10.3u+3.1n} {0.62*vddd} {10.3u+3.3n} {0.66*vddd} {10.3u+3.5n} {0.70*vddd}
-+ {10.3u+3.7n} {0.74*vddd} {10.3u+3.9n} {0.78*vddd} {10.3u+4.1n} {0.82*vddd} {10.3u+4.3n} {0.86*vddd}
-+ {10.3u+4.5n} {0.90*vddd} {10.3u+4.7n} {0.94*vddd} {10.3u+4.9n} {0.98*vddd} {10.3u+5.1n} {vddd}
-+ {10.3u+5.3n} {vddd} {10.3u+5.5n} {vddd} {10.3u+5.7n} {vddd} {10.3u+5.9n} {vddd}
-+ {10.3u+en_hold-0.5n} {vddd} {10.3u+en_hold-0.3n} {vddd} {10.3u+en_hold-0.1n} {vddd}
-+ {10.3u+en_hold+0.1n} {0.98*vddd} {10.3u+en_hold+0.3n} {0.94*vddd} {10.3u+en_hold+0.5n} {0.90*vddd}
-+ {10.3u+en_hold+0.7n} {0.86*vddd} {10.3u+en_hold+0.9n} {0.82*vddd} {10.3u+en_hold+1.1n} {0.78*vddd}
-+ {10.3u+en_hold+1.3n} {0.74*vddd} {10.3u+en_hold+1.5n} {0.70*vddd} {10.3u+en_hold+1.7n} {0.66*vddd}
-+ {10.3u+en_hold+1.9n} {0.62*vddd} {10.3u+en_hold+2.1n} {0.58*vddd} {10.3u+en_hold+2.3n} {0.54*vddd}
-+ {10.3u+en_hold+2.5n} {0.50*vddd} {10.3u+en_hold+2.7n} {0.46*vddd} {10.3u+en_hold+2.9n} {0.42*vddd}
-+ {10.3u+en_hold+3.1n} {0.38*vddd} {10.3u+en_hold+3.3n} {0.34*vddd} {10.3u+en_hold+3.5n} {0.30*vddd}
-+ {10.3u+en_hold+3.7n} {0.26*vddd} {10.3u+en_hold+3.9n} {0.22*vddd} {10.3u+en_hold+4.1n} {0.18*vddd}
-+ {10.3u+en_hold+4.3n} {0.14*vddd} {10.3u+en_hold+4.5n} {0.10*vddd} {10.3u+en_hold+4.7n} {0.06*vddd}
-+ {10.3u+en_hold+4.9n} {0.02*vddd} {10.3u+en_hold+5.1n} 0 {10.3u+en_hold+5.3n} 0
-+ {10.3u+en_hold+5.5n} 0 {10.3u+en_hold+5.7n} 0 {10.3u+en_hold+5.9n} 0)
++ 0 0 {en_at-0.5n} 0 {en_at-0.3n} 0 {en_at-0.1n} 0 {en_at+0.1n} {0.02*vddd} {en_at+0.3n} {0.06*vddd}
++ {en_at+0.5n} {0.10*vddd} {en_at+0.7n} {0.14*vddd} {en_at+0.9n} {0.18*vddd} {en_at+1.1n} {0.22*vddd}
++ {en_at+1.3n} {0.26*vddd} {en_at+1.5n} {0.30*vddd} {en_at+1.7n} {0.34*vddd} {en_at+1.9n} {0.38*vddd}
++ {en_at+2.1n} {0.42*vddd} {en_at+2.3n} {0.46*vddd} {en_at+2.5n} {0.50*vddd} {en_at+2.7n} {0.54*vddd}
++ {en_at+2.9n} {0.58*vddd} {en_at+3.1n} {0.62*vddd} {en_at+3.3n} {0.66*vddd} {en_at+3.5n} {0.70*vddd}
++ {en_at+3.7n} {0.74*vddd} {en_at+3.9n} {0.78*vddd} {en_at+4.1n} {0.82*vddd} {en_at+4.3n} {0.86*vddd}
++ {en_at+4.5n} {0.90*vddd} {en_at+4.7n} {0.94*vddd} {en_at+4.9n} {0.98*vddd} {en_at+5.1n} {vddd}
++ {en_at+5.3n} {vddd} {en_at+5.5n} {vddd} {en_at+5.7n} {vddd} {en_at+5.9n} {vddd}
++ {en_at+en_hold-0.5n} {vddd} {en_at+en_hold-0.3n} {vddd} {en_at+en_hold-0.1n} {vddd}
++ {en_at+en_hold+0.1n} {0.98*vddd} {en_at+en_hold+0.3n} {0.94*vddd} {en_at+en_hold+0.5n} {0.90*vddd}
++ {en_at+en_hold+0.7n} {0.86*vddd} {en_at+en_hold+0.9n} {0.82*vddd} {en_at+en_hold+1.1n} {0.78*vddd}
++ {en_at+en_hold+1.3n} {0.74*vddd} {en_at+en_hold+1.5n} {0.70*vddd} {en_at+en_hold+1.7n} {0.66*vddd}
++ {en_at+en_hold+1.9n} {0.62*vddd} {en_at+en_hold+2.1n} {0.58*vddd} {en_at+en_hold+2.3n} {0.54*vddd}
++ {en_at+en_hold+2.5n} {0.50*vddd} {en_at+en_hold+2.7n} {0.46*vddd} {en_at+en_hold+2.9n} {0.42*vddd}
++ {en_at+en_hold+3.1n} {0.38*vddd} {en_at+en_hold+3.3n} {0.34*vddd} {en_at+en_hold+3.5n} {0.30*vddd}
++ {en_at+en_hold+3.7n} {0.26*vddd} {en_at+en_hold+3.9n} {0.22*vddd} {en_at+en_hold+4.1n} {0.18*vddd}
++ {en_at+en_hold+4.3n} {0.14*vddd} {en_at+en_hold+4.5n} {0.10*vddd} {en_at+en_hold+4.7n} {0.06*vddd}
++ {en_at+en_hold+4.9n} {0.02*vddd} {en_at+en_hold+5.1n} 0 {en_at+en_hold+5.3n} 0
++ {en_at+en_hold+5.5n} 0 {en_at+en_hold+5.7n} 0 {en_at+en_hold+5.9n} 0)
 Ren en_source en 1k
 Rtmode0 tmode0 0 1k
 Rtmode1 tmode1 0 1k
@@ -78,25 +80,27 @@ Cready ready 0 1p
 .control
 set num_threads=1
 set t_up = 5u
-set t_en = 10.3u
+let t_en = en_at
+set t_en = $&t_en
 save i(vdda) i(vddd) v(vdda) v(vddd) v(vddd_seq) v(switch_on_b) v(live) v(bias_good_l)
 save v(xdut.pwr) v(xdut.cf_vcm) v(xdut.cf_sum) v(xdut.track) v(xdut.inj) v(xdut.in_short) v(xdut.atb_out)
 save v(xdut.atb_held) v(xdut.pwr_b) v(xdut.cf_vcm_b) v(xdut.cf_sum_b) v(xdut.track_b) v(xdut.inj_b)
 save v(xdut.in_short_b) v(xdut.atb_out_b) v(xdut.atb_held_b)
 
-* Every awake clock edge costs seconds of CPU with the analog blocks on, so the run holds en for 7 us
-* only. en_sync rises at 11.5 us, switch_on at 12.5 us, live at 13.5 us and pwr at 14.5 us. en_sync falls
-* 1.2 us after en, live a cycle later and switch_on a cycle after live.
-let stop = 20u + en_hold
+* Every clock edge costs seconds of CPU, so the run holds en for 7 us only and keeps each sleep window to
+* two cycles. en_sync rises 1.2 us after en, switch_on a cycle later, live a cycle after that and pwr
+* 4.2 us after en. en_sync falls 1.2 us after en falls, live a cycle later and switch_on a cycle after live.
+let stop = en_at + en_hold + 8.7u
 tran 10n $&stop
 
 * SLEEP, BEFORE THE FIRST WAKE-UP AND AFTER ONE
-* Three whole clock cycles each, with the clock running and en low: supplies up at 5 us, and the rail
-* off for three cycles after switch_on falls.
+* Two whole clock cycles each, with the clock running and en low: supplies up at 5 us, and the rail off
+* for three cycles after switch_on falls.
 let supply = -i(vdda) - i(vddd)
-meas tran sleep_first avg supply from=6.5u to=9.5u
-let after_from = 16.5u + en_hold
-let after_to = 19.5u + en_hold
+let first_from = en_at - 2u
+meas tran sleep_first avg supply from=$&first_from to=$&en_at
+let after_from = en_at + en_hold + 6.2u
+let after_to = en_at + en_hold + 8.2u
 meas tran sleep_after avg supply from=$&after_from to=$&after_to
 let sleep_ua = sleep_first*1e6
 echo "sleep_ua = $&sleep_ua"
@@ -112,10 +116,12 @@ let rail_good = 0.95*vddd_final
 let switch_at = -1
 let rail_at = -1
 let live_at = -1
-meas tran switch_at when v(switch_on_b)=$&half_vddd fall=1 from=10u
-meas tran rail_at when v(vddd_seq)=$&rail_good rise=1 from=10u
-meas tran live_at when v(live)=$&half_vddd rise=1 from=10u
-if (switch_at lt 12u) | (rail_at lt switch_at) | (live_at lt switch_at)
+let watch_from = en_at - 0.3u
+let switch_earliest = en_at + 1.7u
+meas tran switch_at when v(switch_on_b)=$&half_vddd fall=1 from=$&watch_from
+meas tran rail_at when v(vddd_seq)=$&rail_good rise=1 from=$&watch_from
+meas tran live_at when v(live)=$&half_vddd rise=1 from=$&watch_from
+if (switch_at lt switch_earliest) | (rail_at lt switch_at) | (live_at lt switch_at)
   echo "power: switch_on, the rail or live did not rise after en"
   quit 1
 end
@@ -124,18 +130,21 @@ end
 let half = v(vdda)[length(v(vdda))-1]/2
 let pwr_at = -1
 meas tran pwr_at when v(xdut.pwr)=$&half rise=1
-if (pwr_at lt 10.3u) | (pwr_at gt 16.3u)
+let pwr_latest = en_at + 6u
+if (pwr_at lt en_at) | (pwr_at gt pwr_latest)
   echo "power: pwr did not rise within six cycles of en"
   quit 1
 end
-let pwr_us = (pwr_at - 10.3u)*1e6
+let pwr_us = (pwr_at - en_at)*1e6
 echo "pwr_us = $&pwr_us"
 
 * ACTIVE
 * Two whole cycles in PRECHARGE, from about 2 us after pwr rises, once the pre-charge loop has settled.
 * No block changes its bias between the awake states (the switches draw no static current), so PRECHARGE
 * draws what SETTLE and HOLD draw, apart from the clocked logic, which runs its counter in each of them.
-meas tran active_a avg supply from=16.75u to=18.75u
+let active_from = en_at + 6.45u
+let active_to = en_at + 8.45u
+meas tran active_a avg supply from=$&active_from to=$&active_to
 let active_ua = active_a*1e6
 echo "active_ua = $&active_ua"
 

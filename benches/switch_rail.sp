@@ -17,9 +17,11 @@ save v(vddd) v(vddd_seq)
 tran 0.1n 8u 0 2n
 
 * LOWEST RAIL OVER FIVE EDGES
-let low = -1
+* The load is a current source, so a rail without its decoupling is pulled below ground, and only the
+* marker value means that the measure found nothing.
+let low = -1e9
 meas tran low min v(vddd_seq) from=2.9u to=8u
-if low < 0
+if low < -1e8
   echo "switch_rail: no rail value"
   quit 1
 end

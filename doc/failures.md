@@ -192,6 +192,37 @@ simulations in ngspice unless an entry says otherwise.
   The stop depends on where the edges fall against the time steps, so a change to the logic, the flow or
   the bench can still bring it back. A new stop is met with the bench's tolerances and step bounds, and
   never with a changed model.
+- **Larger step limits and KLU did not shorten the power run.** With all eight leaves extracted, the
+  power run takes about 10 minutes of CPU a corner, over the 8 minutes that CI allows a bench. A 50 ns
+  step limit, with a pulse source that bounds the step to 5 ns through the supply ramps, stopped at
+  slow_cold at 11.5 us (en_sync's edge, node rst_n) after 513 s, no faster than the 10 ns limit to
+  that point. A 25 ns limit and the KLU solver were each still running after 8 to 9 minutes at every
+  corner and were stopped by hand. Most steps are set by the kit cells' edges and the truncation error,
+  not by the step limit. (`signoff sim` of scratch copies of the power bench, extracted leaves,
+  2026-12-26.)
+- **Shorter sleep windows in the power bench.** en now rises at 8.3 us in place of 10.3 us, and each
+  sleep figure is the mean over two whole clock cycles in place of three (6.3 to 8.3 us before the
+  wake-up, and from three cycles after switch_on falls), which takes 3 us off the run. It ran through
+  at every corner with en held for 7 us and for 20 us (`signoff sim` of the power bench and of a copy
+  with en_hold = 20u, extracted leaves, 2026-12-26):
+
+  | en held | Corner | CPU | Sleep before and after | Active | en to pwr |
+  |---|---|---|---|---|---|
+  | 7 us | tt | 598 s | 0.17197 and 0.17107 uA | 313.89 uA | 4.208 us |
+  | 7 us | slow_cold | 601 s | 0.06136 and 0.05991 uA | 234.69 uA | 4.210 us |
+  | 7 us | fast_hot | 599 s | 1.4447 and 1.4459 uA | 458.39 uA | 4.208 us |
+  | 20 us | tt | 957 s | 0.17197 and 0.17107 uA | 313.80 uA | 4.208 us |
+  | 20 us | slow_cold | 1010 s | 0.06136 and 0.05991 uA | 234.62 uA | 4.210 us |
+  | 20 us | fast_hot | 953 s | 1.4447 and 1.4459 uA | 458.32 uA | 4.208 us |
+
+  It still takes more than 8 minutes a corner, so that bound of CI is not met by the power bench.
+- **The decoupling fault moved to the header's own bench.** The fault reran the rail bench, about 4
+  minutes a corner with the routed logic, at all three corners. The header's configuration now carries
+  it on its own bench of the header, the decoupling and a 0.56 pC current load at each edge, which takes
+  seconds. That bench first read a missing value in the faulted copy, because the current load pulls a
+  rail without decoupling below ground and the bench took any negative low for a failed measure. Only
+  the marker value now means a failed measure, and the faulted copy reads -6.1 of vddd at slow_cold
+  (`signoff run` of the header's configuration, extracted leaf).
 - **Decoupling too small at fast_hot.** The first header cell had one 10 pF cap_cmim on vddd_seq. The
   power bench at fast_hot (`signoff sim` of the power bench, extracted core) read 0.953 of vddd at the worst awake clock edge, against the 0.95 bar, because
   an edge of the kit's cells at 1.32 V took 0.56 pC, about twice the estimate from the Liberty file. The
