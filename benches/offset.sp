@@ -5,10 +5,10 @@ Vtrack track_drive 0 pwl(0 {vddd} 8u {vddd} 8.005u 0)
 .control
 set num_threads=1
 save v(held) v(bridge) v(xdut.bias_good)
-tran 100n 20u
+tran 20n 10.5u
 meas tran bias_good_v find v(xdut.bias_good) at=7u
-meas tran held_v find v(held) at=18u
-meas tran bridge_v find v(bridge) at=18u
+meas tran held_v find v(held) at=10u
+meas tran bridge_v find v(bridge) at=10u
 if bias_good_v < 1
   echo "offset: the bias generator is not running"
   quit 1

@@ -22,6 +22,7 @@ Rtest vtest_source vtest 1k
 .param en_at = 8.3u en_hold = 7u
 .csparam en_at = {en_at}
 .csparam en_hold = {en_hold}
+.csparam supply_v = {vdd}
 .include $ROOT/benches/clock.inc
 Vrst rst_source 0 pwl(0 0 3u 0 3.005u {vddd})
 Rrst rst_source rst_n 1k
@@ -90,22 +91,38 @@ save v(xdut.in_short_b) v(xdut.atb_out_b) v(xdut.atb_held_b)
 * Every clock edge costs seconds of CPU, so the run holds en for 7 us only and keeps each sleep window to
 * two cycles. en_sync rises 1.2 us after en, switch_on a cycle later, live a cycle after that and pwr
 * 4.2 us after en. en_sync falls 1.2 us after en falls, live a cycle later and switch_on a cycle after live.
+* Sleep is judged at 3.6 V and active current at 3.3 V only, while the wake-up and power-up rows hold at
+* every corner, so a run stops once the rows of its supply are measured: at 3.0 V once pwr has risen, at
+* 3.3 V after the active window, and at 3.6 V after the second sleep window.
 let stop = en_at + en_hold + 8.7u
+let measure_sleep = 1
+let measure_active = 1
+if supply_v < 3.15
+  let stop = en_at + 5u
+  let measure_sleep = 0
+  let measure_active = 0
+end
+if (supply_v ge 3.15) & (supply_v < 3.45)
+  let stop = en_at + 8.7u
+  let measure_sleep = 0
+end
 tran 10n $&stop
+let supply = -i(vdda) - i(vddd)
 
 * SLEEP, BEFORE THE FIRST WAKE-UP AND AFTER ONE
 * Two whole clock cycles each, with the clock running and en low: supplies up at 5 us, and the rail off
 * for three cycles after switch_on falls.
-let supply = -i(vdda) - i(vddd)
-let first_from = en_at - 2u
-meas tran sleep_first avg supply from=$&first_from to=$&en_at
-let after_from = en_at + en_hold + 6.2u
-let after_to = en_at + en_hold + 8.2u
-meas tran sleep_after avg supply from=$&after_from to=$&after_to
-let sleep_ua = sleep_first*1e6
-echo "sleep_ua = $&sleep_ua"
-let sleep_ua = sleep_after*1e6
-echo "sleep_ua = $&sleep_ua"
+if measure_sleep
+  let first_from = en_at - 2u
+  meas tran sleep_first avg supply from=$&first_from to=$&en_at
+  let after_from = en_at + en_hold + 6.2u
+  let after_to = en_at + en_hold + 8.2u
+  meas tran sleep_after avg supply from=$&after_from to=$&after_to
+  let sleep_ua = sleep_first*1e6
+  echo "sleep_ua = $&sleep_ua"
+  let sleep_ua = sleep_after*1e6
+  echo "sleep_ua = $&sleep_ua"
+end
 
 * SWITCHED RAIL
 * The rail's rise and droop are the rail bench's figures. Here the run only has to show that switch_on,
@@ -142,11 +159,13 @@ echo "pwr_us = $&pwr_us"
 * Two whole cycles in PRECHARGE, from about 2 us after pwr rises, once the pre-charge loop has settled.
 * No block changes its bias between the awake states (the switches draw no static current), so PRECHARGE
 * draws what SETTLE and HOLD draw, apart from the clocked logic, which runs its counter in each of them.
-let active_from = en_at + 6.45u
-let active_to = en_at + 8.45u
-meas tran active_a avg supply from=$&active_from to=$&active_to
-let active_ua = active_a*1e6
-echo "active_ua = $&active_ua"
+if measure_active
+  let active_from = en_at + 6.45u
+  let active_to = en_at + 8.45u
+  meas tran active_a avg supply from=$&active_from to=$&active_to
+  let active_ua = active_a*1e6
+  echo "active_ua = $&active_ua"
+end
 
 source $ROOT/benches/shifter_sleep.inc
 .endc

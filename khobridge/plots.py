@@ -42,7 +42,7 @@ def source(folder, bench):
     extracted, schematic = datasheet.bench_cells(folder, bench)
     if extracted and schematic:
         return "schematic with extracted " + " and ".join(sorted(extracted))
-    return "extracted layout" if extracted else "schematic"
+    return "extracted leaves" if extracted else "schematic"
 
 
 def new_figure(rows):

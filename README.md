@@ -156,7 +156,7 @@ Outside CI, `make crossings` runs each block's own bench at the 24 crossings of 
 ranges that the three corners leave out. The note "Block benches at the crossings" records the last run,
 in which every block row held (lowest pre-charge phase margin 69.1 deg at sf_36_m40_bcs, extracted core,
 and highest true level-shifter output at power-up 202 mV at ss_36_m40_bcs, extracted shifters).
-doc/layout.png shows the drawn core, from `make layout-plot`.
+doc/layout.png shows every drawn leaf, from `make layout-plot`.
 
 Planted faults, each a patch in tests/faults/ that signoff applies to a copy, check that the checks bite:
 
@@ -166,7 +166,7 @@ Planted faults, each a patch in tests/faults/ that signoff applies to a copy, ch
 | passives_rf_short | Rf typed as 39 rppd units instead of 41 | ratio (passives bench), khobridge_passives.toml |
 | opamp_ties_dropped | the op-amp's NMOS rows drawn without substrate ties | the kit's DRC (LU.b), khobridge_opamp.toml |
 | logic_switch_on_held | the power control's switch_on holds itself instead of following en_sync or live | seq_bench (seq bench), khobridge.toml |
-| logic_switch_no_decap | the decoupling left off vddd_seq | rail_min (rail bench), khobridge.toml |
+| logic_switch_no_decap | the decoupling left off vddd_seq | switch_rail_min (switch_rail bench), khobridge_logic_switch.toml |
 
 passives_rf_short also moves the model's figures. The model bench on a copy with the fault (`signoff
 sim` of the model bench at tt, 2026-12-25, extracted core) read model_gain_1k = -9.498 against -9.984
@@ -184,8 +184,8 @@ line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything th
 `signoff/pending`.
 
 On a fresh machine, the first command installs the Python packages, builds the logic's Icarus and
-gate-level views, runs the OpenROAD flow on both logic macros, draws the core, and runs the tests; the second runs the main job, the whole chain at
-the typical corner:
+gate-level views, runs the OpenROAD flow on both logic macros, draws every analog leaf, and runs the tests;
+the second runs the main job, the whole chain at the typical corner:
 
 ```
 python3 -m pip install pytest numpy gdstk matplotlib && make test
@@ -194,7 +194,7 @@ signoff sim signoff/khobridge.toml chain --corner tt
 
 `make test` is what CI runs before `signoff run` on each configuration in signoff/ (khobridge.toml, the
 whole circuit, and one configuration for each drawn cell on its own).
-`.ci/run` does both, runs the three configurations at once, prints each one's output whole once all have
+`.ci/run` does both, runs every configuration at once, prints each one's output whole once all have
 ended, and prints `signoff/pending`. CI must end within 20 minutes on this machine's 8 cores and use at
 most 80 minutes of CPU time (user plus system), so that it still ends within 120 minutes on 2 cores, and
 no bench may take more than 8 minutes at one corner. A bench that would break these bounds must be

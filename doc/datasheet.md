@@ -115,8 +115,8 @@ cannot disturb the held sample.
 The tables are written from one signoff run by khobridge/datasheet.py, and the Results section of the
 README carries the same tables. The whole circuit runs with the sequencer in Icarus (d_cosim) in the
 chain, test-mode and late-vdda benches, and as the routed netlists of the OpenROAD flow on the kit's
-standard cells in the power and rail benches. The op-amp and the filter's passives are simulated from
-their extracted layouts (Magic, capacitance only), and every other block from its schematic. Worst is
+standard cells in the power and rail benches. Every analog leaf is simulated from its extracted layout
+(Magic, capacitance only), and only the wiring between the leaves is an estimate. Worst is
 over tt, slow_cold and fast_hot unless the row names fewer corners, and the tt column shows a range where
 the bench prints several values at tt (the four loop cases of pm, or mean plus and minus three sigma).
 
@@ -249,12 +249,11 @@ Loop gain and phase in each loop case from the loop bench at tt, run S5 (schemat
 
 ## Area
 
-The drawn cells are measured by signoff as the bounding box of their GDS. For the cells that are still
-schematics we estimate the area from the devices in the netlist. Each MOS finger counts its gate and 0.9 um
-of source or drain strip beside it, resistors and capacitors count W times L, and the kit's standard
-cells count their Liberty area. The sum is doubled for wells, ties, spacing and wiring, which the drawn
-cells bear out (their ratio is given under the table). The logic macros take the die area of the OpenROAD
-flow once it has run.
+Every analog leaf is drawn, and signoff measures it as the bounding box of its GDS. Under the table each
+drawn cell is compared with its own device area, in which each MOS finger counts its gate and 0.9 um of
+source or drain strip beside it, resistors and capacitors count W times L, and the kit's standard cells
+count their Liberty area. A cell that is not drawn would be given twice that device area as an estimate.
+The logic macros take the die area of the OpenROAD flow once it has run.
 
 <!-- area begin: written by khobridge/datasheet.py, do not edit -->
 | Cell | Area (um2) | Figure |
@@ -275,6 +274,6 @@ The drawn cells measure khobridge_opamp 1.55 and khobridge_passives 2.07 times t
 
 ## Layout
 
-![Drawn core](layout.png)
+![Drawn leaves](layout.png)
 
-The drawn op-amp and filter passives, plotted from the GDS that the layout scripts write (`make layout-plot`).
+Every drawn analog leaf, plotted from the GDS that the layout scripts write (`make layout-plot`).
