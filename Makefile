@@ -6,7 +6,7 @@ export PDK_ROOT ?= /opt/pdk
 LAYOUT_CELLS := khobridge_opamp khobridge_passives khobridge_bias khobridge_sample_hold khobridge_switches \
                 khobridge_test_mux khobridge_level_shifters khobridge_logic_switch
 LAYOUT_GDS   := $(LAYOUT_CELLS:%=build/layout/%.gds)
-CROSSING_BENCHES := bias_start opamp_ol loop sh_pedestal switches_ron mux_ron level_shift powerup
+CROSSING_BENCHES := bias_start opamp_ol loop sh_pedestal switches_ron mux_ron level_shift powerup rail
 
 all: seq-gates seq-cosim flow flow-netlists layout
 

@@ -91,20 +91,18 @@ save v(xdut.in_short_b) v(xdut.atb_out_b) v(xdut.atb_held_b)
 * Every clock edge costs seconds of CPU, so the run holds en for 7 us only and keeps each sleep window to
 * two cycles. en_sync rises 1.2 us after en, switch_on a cycle later, live a cycle after that and pwr
 * 4.2 us after en. en_sync falls 1.2 us after en falls, live a cycle later and switch_on a cycle after live.
-* Sleep is judged at 3.6 V and active current at 3.3 V only, while the wake-up and power-up rows hold at
-* every corner, so a run stops once the rows of its supply are measured: at 3.0 V once pwr has risen, at
-* 3.3 V after the active window, and at 3.6 V after the second sleep window.
+* Sleep is judged at 3.6 V and active current at 3.3 V only, while the wake-up, rail and power-up rows
+* hold at every corner, so a run below 3.45 V stops after the active window, once the rail has seen
+* five awake clock edges, and only the 3.6 V run goes on through the second sleep window.
 let stop = en_at + en_hold + 8.7u
 let measure_sleep = 1
 let measure_active = 1
-if supply_v < 3.15
-  let stop = en_at + 5u
-  let measure_sleep = 0
-  let measure_active = 0
-end
-if (supply_v ge 3.15) & (supply_v < 3.45)
+if supply_v < 3.45
   let stop = en_at + 8.7u
   let measure_sleep = 0
+end
+if supply_v < 3.15
+  let measure_active = 0
 end
 tran 10n $&stop
 let supply = -i(vdda) - i(vddd)
@@ -125,8 +123,8 @@ if measure_sleep
 end
 
 * SWITCHED RAIL
-* The rail's rise and droop are the rail bench's figures. Here the run only has to show that switch_on,
-* the rail and live came up after en.
+* Rise from switch_on_b falling through half of vddd to vddd_seq at 0.95 of vddd, and the lowest vddd_seq
+* over the awake clock edges, from live rising until half a cycle before live falls or the run ends.
 let vddd_final = v(vddd)[length(v(vddd))-1]
 let half_vddd = vddd_final/2
 let rail_good = 0.95*vddd_final
@@ -142,6 +140,15 @@ if (switch_at lt switch_earliest) | (rail_at lt switch_at) | (live_at lt switch_
   echo "power: switch_on, the rail or live did not rise after en"
   quit 1
 end
+let rail_up_us = (rail_at - switch_at)*1e6
+echo "rail_up_us = $&rail_up_us"
+let awake_to = en_at + en_hold + 1.7u
+if awake_to gt stop
+  let awake_to = stop
+end
+let awake = (time ge live_at) & (time le awake_to)
+let rail_min_ratio = vecmin(v(vddd_seq)/vddd_final*awake + 10*(1 - awake))
+echo "rail_min_ratio = $&rail_min_ratio"
 
 * WAKE-UP TO PWR
 let half = v(vdda)[length(v(vdda))-1]/2

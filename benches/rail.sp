@@ -30,7 +30,7 @@ Rbias_good bias_good_source bias_good_l 1k
 
 * STEP CONTROL AT SWITCH-ON
 * Drives only its resistor, and its corners bound the step to 0.2 ns for the 300 ns of the rail's rise
-* (see the power bench).
+* (see the design failure notes).
 Vstep step 0 pulse(0 1m 5.5u 0.2n 0.2n 0.2n 0.8n 375)
 Rstep step 0 1k
 

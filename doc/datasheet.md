@@ -115,7 +115,7 @@ cannot disturb the held sample.
 The tables are written from one signoff run by khobridge/datasheet.py, and the Results section of the
 README carries the same tables. The whole circuit runs with the sequencer in Icarus (d_cosim) in the
 chain, test-mode and late-vdda benches, and as the routed netlists of the OpenROAD flow on the kit's
-standard cells in the power and rail benches. Every analog leaf is simulated from its extracted layout
+standard cells in the power bench. Every analog leaf is simulated from its extracted layout
 (Magic, capacitance only), and only the wiring between the leaves is an estimate. Worst is
 over tt, slow_cold and fast_hot unless the row names fewer corners, and the tt column shows a range where
 the bench prints several values at tt (the four loop cases of pm, or mean plus and minus three sigma).

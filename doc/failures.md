@@ -215,7 +215,20 @@ simulations in ngspice unless an entry says otherwise.
   | 20 us | slow_cold | 1010 s | 0.06136 and 0.05991 uA | 234.62 uA | 4.210 us |
   | 20 us | fast_hot | 953 s | 1.4447 and 1.4459 uA | 458.32 uA | 4.208 us |
 
-  It still takes more than 8 minutes a corner, so that bound of CI is not met by the power bench.
+  Each run now also stops once the rows of its supply are measured, because sleep is judged at 3.6 V
+  and active current at 3.3 V only: below 3.45 V after the active window, and at 3.6 V after the second
+  sleep window. These runs are the first part of the whole runs above, with the same figures. The
+  fast_hot run still takes more than 8 minutes, so that bound of CI is not met by the power bench.
+  `signoff sim` of the power bench at tt or slow_cold alone lists sleep (and at slow_cold active) as not
+  measured, because it judges every row at the corner it is given.
+- **The rail bench cost as much as a power run.** With the decoupling fault moved to the header's own
+  bench, the rail bench of the routed logic and the header alone no longer needed to be short, and in a
+  whole CI run it took 285 to 293 s a corner (clean clone, 2026-12-26). The power bench already carries
+  the same logic, header and rail, so rail_min and rail_up are now taken from its awake edges (five
+  edges after live, as on the rail bench) and the rail bench runs only at the crossings. The power bench
+  read 0.9761, 0.9754 and 0.9730 of vddd and 0.122, 0.211 and 0.097 us at tt, slow_cold and
+  fast_hot, against 0.975, 0.974 and 0.972 and 0.121, 0.211 and 0.097 us on the rail bench (`signoff
+  sim` of both benches, extracted leaves), in 401, 424 and 570 s of CPU.
 - **The decoupling fault moved to the header's own bench.** The fault reran the rail bench, about 4
   minutes a corner with the routed logic, at all three corners. The header's configuration now carries
   it on its own bench of the header, the decoupling and a 0.56 pC current load at each edge, which takes
@@ -227,6 +240,13 @@ simulations in ngspice unless an entry says otherwise.
   power bench at fast_hot (`signoff sim` of the power bench, extracted core) read 0.953 of vddd at the worst awake clock edge, against the 0.95 bar, because
   an edge of the kit's cells at 1.32 V took 0.56 pC, about twice the estimate from the Liberty file. The
   rail now has 16.7 pF at slow_cold and 18 pF at fast_hot.
+
+- **The offset bench stopped at 100 ns steps.** To save CPU the offset bench had taken 100 ns steps, and
+  in a whole CI run on a clean clone one of its 30 mismatch samples at tt stopped with timestep too
+  small at the hold edge (8.0015 us, node vcm). It is back at 20 ns steps, and reads held 2 us after the
+  hold edge in place of 10 us, which shortens each run by half and gives the same offset within 0.4 uV
+  (0.6709 against 0.6713 mV at 3 sigma, `signoff sim` of the offset bench at tt with 30 samples,
+  extracted leaves).
 
 ## Sleep current
 
