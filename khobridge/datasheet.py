@@ -25,6 +25,7 @@ LOGIC_MACROS = ["khobridge_power_control", "khobridge_sequencer"]
 COMMAND_SOURCES = {"model": "model", "seq": "RTL simulation", "flow": "routed macros"}
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 STDCELL_LIB = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+KIT_CELL_PREFIX = "sg13g2_"
 
 # Source and drain strip beside each gate finger of an hv MOS, and the allowance for wells, ties,
 # spacing and wiring over the bare devices of a schematic cell.
@@ -177,10 +178,15 @@ def source_label(folder, benches, row, netlists):
         return COMMAND_SOURCES.get(bench, f"{bench} command")
     if netlists == {"layout"}:
         return "extracted layout"
-    if netlists != {"schematic"}:
+    # signoff writes "configured" where every cell of the bench has its configured (extracted) netlist
+    if not netlists or netlists - {"schematic", "configured"}:
         raise DatasheetError(f"row {row.name}: unknown netlist {', '.join(sorted(netlists))} in values.csv")
-    extracted, schematic = bench_cells(folder, bench)
-    if extracted and not schematic:
+    return cells_source(*bench_cells(folder, bench))
+
+
+def cells_source(extracted, schematic):
+    # the kit's standard cells come from the kit's own netlists
+    if extracted and not {cell for cell in schematic if not cell.startswith(KIT_CELL_PREFIX)}:
         return "extracted leaves"
     return "extracted core" if extracted else "schematic"
 
@@ -302,8 +308,9 @@ def results_markdown(run_name, runs, date=None):
     core = sorted(main.extracted) if main else []
     if core and set(core) >= set(main.cells):
         lines[0] += (" In the whole circuit, \"extracted leaves\" means every leaf cell (" + ", ".join(core)
-                     + ") from its extracted layout, and the levels above them from their schematics with"
-                     " estimated wire loads between the leaves; signoff labels such figures as schematic.")
+                     + ") from its extracted layout, the levels above them from their schematics with"
+                     " estimated wire loads between the leaves, and the kit's standard cells from the kit's"
+                     " netlists; signoff labels such figures as schematic.")
     elif core:
         lines[0] += (" In the whole circuit, \"extracted core\" means "
                      + " and ".join(core) + " from their extracted layouts and every other block from its"
@@ -476,8 +483,8 @@ def area_markdown(run_name, runs, cells_dir=ROOT / "cells", flow_dir=ROOT / "bui
             lines.append(f"| {macro} | {number(area)} | die area from the OpenROAD flow, run {run_name} |")
 
     if ratios:
-        lines += ["", "The drawn cells measure " + " and ".join(ratios)
-                  + " times their own device area, counted in the same way."]
+        listed = ratios[0] if len(ratios) == 1 else ", ".join(ratios[:-1]) + " and " + ratios[-1]
+        lines += ["", "The drawn cells measure " + listed + " times their own device area, counted in the same way."]
     return "\n".join(lines)
 
 

@@ -40,9 +40,10 @@ def bench_folder(run_folders, bench):
 
 def source(folder, bench):
     extracted, schematic = datasheet.bench_cells(folder, bench)
-    if extracted and schematic:
+    label = datasheet.cells_source(extracted, schematic)
+    if label == "extracted core":
         return "schematic with extracted " + " and ".join(sorted(extracted))
-    return "extracted leaves" if extracted else "schematic"
+    return label
 
 
 def new_figure(rows):

@@ -125,70 +125,112 @@ transient, so the figure is the .noise density at the held node while tracking, 
 1 MHz, plus kT/C of the hold capacitor at the corner's temperature.
 
 <!-- results begin: written by khobridge/datasheet.py, do not edit -->
-Run S5 of 2026-12-25. Verdicts: khobridge PASS, khobridge_opamp PASS, khobridge_passives PASS. In the whole circuit, "extracted core" means khobridge_opamp and khobridge_passives from their extracted layouts and every other block from its schematic; signoff labels such figures as schematic.
+Run S6 of 2026-12-26. Verdicts: khobridge PASS, khobridge_bias PASS, khobridge_level_shifters PASS, khobridge_logic_switch PASS, khobridge_opamp PASS, khobridge_passives PASS, khobridge_sample_hold PASS, khobridge_switches PASS, khobridge_test_mux PASS. In the whole circuit, "extracted leaves" means every leaf cell (khobridge_bias, khobridge_level_shifters, khobridge_logic_switch, khobridge_opamp, khobridge_passives, khobridge_sample_hold, khobridge_switches, khobridge_test_mux) from its extracted layout, the levels above them from their schematics with estimated wire loads between the leaves, and the kit's standard cells from the kit's netlists; signoff labels such figures as schematic.
 
-Whole circuit (khobridge, run S5):
-
-| Row | Description | Limit | tt | Worst | Where | Source | Status |
-|---|---|---|---|---|---|---|---|
-| wakeup | Wake-up, enable to held output within 1 mV of final, 100 mV input | at most 100 us | 56.5 | 56.5 us | slow_cold | extracted core, S5 | met |
-| wakeup_stretch | Wake-up, stretch goal | at most 80 us, stretch | 56.5 | 56.5 us | slow_cold | extracted core, S5 | met (stretch) |
-| noise | Held output noise, .noise 1 Hz to 1 MHz plus kT/C (estimate), bridge included | at most 150 uV | 59.33 | 70.98 uV | fast_hot | extracted core, S5 | met |
-| noise_stretch | Held output noise, stretch goal | at most 90 uV, stretch | 59.33 | 70.98 uV | fast_hot | extracted core, S5 | met (stretch) |
-| pm | Phase margin of the filter loop, sample-and-hold and test mux as load | at least 55 deg | 73.72 to 128.4 | 72.07 deg | fast_hot | extracted core, S5 | met |
-| offset | Offset referred to the bridge input, mean plus and minus three sigma, before trim | -6 to 6 mV | -0.529 to 0.7936 | 0.7936 mV | tt, 3sigma of 30 samples | extracted core, S5 | met |
-| gain | Gain at 1 kHz from the bridge open-circuit voltage, over corners and mismatch | -10.1 to -9.9 V/V | -10.01 to -9.964 | -9.947 V/V | fast_hot, 3sigma of 20 samples | extracted core, S5 | met |
-| active | Active current, all supplies, sequencer included on transistors | at most 1000 uA | 313.9 | 313.9 uA | tt | extracted core, S5 | met |
-| sleep | Sleep current, all supplies, sequencer included on transistors with the clock running | at most 2 uA |  | 1.447 uA | fast_hot | extracted core, S5 | met |
-| function_tt | Whole circuit with sequencer, held-sample gain from two wake-ups at +100 and -100 mV | -10.1 to -9.9 V/V | -9.992 | -9.992 V/V | tt | extracted core, S5 | met |
-| function | Whole circuit with sequencer, held-sample gain at every corner | -10.1 to -9.9 V/V | -9.992 | -9.969 V/V | fast_hot | extracted core, S5 | met |
-| bias_start | Beta-multiplier start-up, enable to 95 percent of final current | at most 10 us | 0.1417 | 0.1833 us | slow_cold | schematic, S5 | met |
-| model_agreement | Model output noise against the transistor chain | -1.5 to 1.5 dB | -0.03646 | -0.03646 dB | tt | model, S5 | met |
-| seq_bench | Sequencer self-checking bench against its reference model, failures | at most 0 | 0 | 0 | tt | RTL simulation, S5 | met |
-| seq_reset | Sequencer outputs unknown after reset | at most 0 | 0 | 0 | tt | RTL simulation, S5 | met |
-| flow_setup | Sequencer setup slack after routing, slow and fast | at least 0 ns | 299.9 to 799.7 | 299.9 ns | tt | routed macros, S5 | met |
-| flow_hold | Sequencer hold slack after routing, slow and fast | at least 0 ns | 0.1216 to 0.3692 | 0.1216 ns | tt | routed macros, S5 | met |
-| flow_violations | Sequencer routing and DRC violations | at most 0 | 0 | 0 | tt | routed macros, S5 | met |
-| pwr_delay | en to pwr at the level shifter's output: two synchroniser edges, switch_on, live and the first gated edge (4.2 us at a 1 MHz clock) | at most 5 us | 4.206 | 4.207 us | slow_cold | extracted core, S5 | met |
-| rail_min | Lowest vddd_seq over the awake clock edges, as a fraction of vddd | at least 0.95 V/V | 0.9744 | 0.971 V/V | fast_hot | schematic, S5 | met |
-| rail_up | vddd_seq from switch_on to 0.95 of vddd | at most 1 us | 0.1183 | 0.2046 us | slow_cold | schematic, S5 | met |
-| model_gain | Gain at 1 kHz by the model, from its bridge, pole-droop and loop-gain terms | -10.1 to -9.9 V/V | -9.984 | -9.967 V/V | fast_hot | model, S5 | met |
-| model_settle_residual | Pre-charge hand-over residual left at the hold edge, decayed over SETTLE, by the model | at most 100 uV | 2.711 | 3.754 uV | slow_cold | model, S5 | met |
-| model_frozen_noise | Pre-charge noise frozen on Cf when its plate leaves vcm, decayed over SETTLE, by the model | at most 10 uV | 3.194 | 5.194 uV | slow_cold | model, S5 | met |
-| tm_step | Step mode, held step from a +0.5 V vtest | -25 to -12 mV | -19.28 | -22.12 mV | slow_cold | extracted core, S5 | met |
-| tm_short_rejection | Short mode, held change for a 200 mV bridge change against the normal gain of 10: the short keeps the bridge below 1 percent of its normal effect | at most -40 dB | -52.18 | -51.09 dB | slow_cold | extracted core, S5 | met |
-| tm_vtest_coupling | Normal mode, held change when vtest moves by 1 V during SETTLE: the injection plate stays on vcm | -0.1 to 0.1 mV | 0 | 0 mV | tt | extracted core, S5 | met |
-| tm_step_atb | Step mode with atb_sel high, the test bus against the held node | -0.1 to 0.1 mV | 0 | 0 mV | tt | extracted core, S5 | met |
-| tm_short_atb | Short mode with atb_sel low, the test bus against the filter output | -0.1 to 0.1 mV | 0 | 0.001 mV | fast_hot | extracted core, S5 | met |
-| late_vdda_ready | vddd, rst_n and en up, vdda ramping 40 us after en: ready rises only once held is within 1 mV of its final value | at least 0 us | 0.9999 | 0.9989 us | slow_cold | extracted core, S5 | met |
-| shifter_high_vdda_first | Supplies from 0 V, vdda first: highest true level-shifter output or bias_good_l before en | at most 400 mV | 298.7 | 388.1 mV | slow_cold | extracted core, S5 | met |
-| shifter_low_vdda_first | Supplies from 0 V, vdda first: largest shortfall of a complement output from vdda between power-up and en | at most 50 mV | 5.466e-06 | 3.673e-04 mV | fast_hot | extracted core, S5 | met |
-| shifter_high_vddd_first | As shifter_high_vdda_first, with vddd first | at most 400 mV | 242 | 305.5 mV | slow_cold | extracted core, S5 | met |
-| shifter_low_vddd_first | As shifter_low_vdda_first, with vddd first | at most 50 mV | 0.1389 | 0.1467 mV | fast_hot | extracted core, S5 | met |
-| shifter_high_power | As shifter_high_vdda_first, with vddd first and the logic on the kit's cells | at most 400 mV | 237.3 | 299.5 mV | slow_cold | extracted core, S5 | met |
-| shifter_low_power | As shifter_low_vdda_first, with vddd first and the logic on the kit's cells | at most 50 mV | 0.1389 | 0.1467 mV | fast_hot | extracted core, S5 | met |
-
-Op-amp alone, drawn (khobridge_opamp, run S5):
+Whole circuit (khobridge, run S6):
 
 | Row | Description | Limit | tt | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|---|
-| opamp_unity_pm | Phase margin of the op-amp alone in unity gain into 40 pF, from the plan's budget for the block | at least 45 deg | 111.3 | 100.3 deg | fast_hot | extracted layout, S5 | met |
-| area | Area of the drawn cell's bounding box, printed for the datasheet | at most 100000 um2, stretch |  | 87650 um2 | the bounding box of khobridge_opamp | drawn layout, S5 | met (stretch) |
+| wakeup | Wake-up, enable to held output within 1 mV of final, 100 mV input | at most 100 us | 56.5 | 56.5 us | slow_cold | extracted leaves, S6 | met |
+| wakeup_stretch | Wake-up, stretch goal | at most 80 us, stretch | 56.5 | 56.5 us | slow_cold | extracted leaves, S6 | met (stretch) |
+| noise | Held output noise, .noise 1 Hz to 1 MHz plus kT/C (estimate), bridge included | at most 150 uV | 59.26 | 70.9 uV | fast_hot | extracted leaves, S6 | met |
+| noise_stretch | Held output noise, stretch goal | at most 90 uV, stretch | 59.26 | 70.9 uV | fast_hot | extracted leaves, S6 | met (stretch) |
+| pm | Phase margin of the filter loop, sample-and-hold and test mux as load | at least 55 deg | 73.7 to 128.4 | 72.05 deg | fast_hot | extracted leaves, S6 | met |
+| offset | Offset referred to the bridge input, mean plus and minus three sigma, before trim | -6 to 6 mV | -0.4422 to 0.6709 | 0.6709 mV | tt, 3sigma of 30 samples | extracted leaves, S6 | met |
+| gain | Gain at 1 kHz from the bridge open-circuit voltage, over corners and mismatch | -10.1 to -9.9 V/V | -10 to -9.964 | -9.947 V/V | fast_hot, 3sigma of 20 samples | extracted leaves, S6 | met |
+| active | Active current, all supplies, sequencer included on transistors | at most 1000 uA | 313.9 | 313.9 uA | tt | extracted leaves, S6 | met |
+| sleep | Sleep current, all supplies, sequencer included on transistors with the clock running | at most 2 uA |  | 1.446 uA | fast_hot | extracted leaves, S6 | met |
+| function_tt | Whole circuit with sequencer, held-sample gain from two wake-ups at +100 and -100 mV | -10.1 to -9.9 V/V | -9.993 | -9.993 V/V | tt | extracted leaves, S6 | met |
+| function | Whole circuit with sequencer, held-sample gain at every corner | -10.1 to -9.9 V/V | -9.993 | -9.97 V/V | fast_hot | extracted leaves, S6 | met |
+| bias_start | Beta-multiplier start-up, enable to 95 percent of final current | at most 10 us | 0.3218 | 0.4623 us | slow_cold | extracted leaves, S6 | met |
+| model_agreement | Model output noise against the transistor chain | -1.5 to 1.5 dB | -0.0354 | -0.0354 dB | tt | model, S6 | met |
+| seq_bench | Sequencer self-checking bench against its reference model, failures | at most 0 | 0 | 0 | tt | RTL simulation, S6 | met |
+| seq_reset | Sequencer outputs unknown after reset | at most 0 | 0 | 0 | tt | RTL simulation, S6 | met |
+| flow_setup | Sequencer setup slack after routing, slow and fast | at least 0 ns | 299.9 to 799.7 | 299.9 ns | tt | routed macros, S6 | met |
+| flow_hold | Sequencer hold slack after routing, slow and fast | at least 0 ns | 0.1216 to 0.3692 | 0.1216 ns | tt | routed macros, S6 | met |
+| flow_violations | Sequencer routing and DRC violations | at most 0 | 0 | 0 | tt | routed macros, S6 | met |
+| pwr_delay | en to pwr at the level shifter's output: two synchroniser edges, switch_on, live and the first gated edge (4.2 us at a 1 MHz clock) | at most 5 us | 4.208 | 4.21 us | slow_cold | extracted leaves, S6 | met |
+| rail_min | Lowest vddd_seq over the awake clock edges, as a fraction of vddd | at least 0.95 V/V | 0.9761 | 0.973 V/V | fast_hot | extracted leaves, S6 | met |
+| rail_up | vddd_seq from switch_on to 0.95 of vddd | at most 1 us | 0.1215 | 0.2113 us | slow_cold | extracted leaves, S6 | met |
+| model_gain | Gain at 1 kHz by the model, from its bridge, pole-droop and loop-gain terms | -10.1 to -9.9 V/V | -9.984 | -9.967 V/V | fast_hot | model, S6 | met |
+| model_settle_residual | Pre-charge hand-over residual left at the hold edge, decayed over SETTLE, by the model | at most 100 uV | 2.711 | 3.754 uV | slow_cold | model, S6 | met |
+| model_frozen_noise | Pre-charge noise frozen on Cf when its plate leaves vcm, decayed over SETTLE, by the model | at most 10 uV | 3.181 | 5.173 uV | slow_cold | model, S6 | met |
+| tm_step | Step mode, held step from a +0.5 V vtest | -25 to -12 mV | -19.22 | -22.1 mV | slow_cold | extracted leaves, S6 | met |
+| tm_short_rejection | Short mode, held change for a 200 mV bridge change against the normal gain of 10: the short keeps the bridge below 1 percent of its normal effect | at most -40 dB | -52.18 | -51.09 dB | slow_cold | extracted leaves, S6 | met |
+| tm_vtest_coupling | Normal mode, held change when vtest moves by 1 V during SETTLE: the injection plate stays on vcm | -0.1 to 0.1 mV | 0.0082 | 0.009 mV | slow_cold | extracted leaves, S6 | met |
+| tm_step_atb | Step mode with atb_sel high, the test bus against the held node | -0.1 to 0.1 mV | 0 | 0 mV | tt | extracted leaves, S6 | met |
+| tm_short_atb | Short mode with atb_sel low, the test bus against the filter output | -0.1 to 0.1 mV | 0 | 0 mV | tt | extracted leaves, S6 | met |
+| late_vdda_ready | vddd, rst_n and en up, vdda ramping 40 us after en: ready rises only once held is within 1 mV of its final value | at least 0 us | 0.998 | 0.9973 us | slow_cold | extracted leaves, S6 | met |
+| shifter_high_vdda_first | Supplies from 0 V, vdda first: highest true level-shifter output or bias_good_l before en | at most 400 mV | 161.2 | 204.4 mV | slow_cold | extracted leaves, S6 | met |
+| shifter_low_vdda_first | Supplies from 0 V, vdda first: largest shortfall of a complement output from vdda between power-up and en | at most 50 mV | 1.888e-05 | 3.832e-04 mV | fast_hot | extracted leaves, S6 | met |
+| shifter_high_vddd_first | As shifter_high_vdda_first, with vddd first | at most 400 mV | 158.9 | 198.2 mV | slow_cold | extracted leaves, S6 | met |
+| shifter_low_vddd_first | As shifter_low_vdda_first, with vddd first | at most 50 mV | 0.1011 | 0.107 mV | fast_hot | extracted leaves, S6 | met |
+| shifter_high_power | As shifter_high_vdda_first, with vddd first and the logic on the kit's cells | at most 400 mV | 158.6 | 197.9 mV | slow_cold | extracted leaves, S6 | met |
+| shifter_low_power | As shifter_low_vdda_first, with vddd first and the logic on the kit's cells | at most 50 mV | 0.101 | 0.107 mV | fast_hot | extracted leaves, S6 | met |
 
-Filter passives alone, drawn (khobridge_passives, run S5):
+Bias generator alone, drawn (khobridge_bias, run S6):
 
 | Row | Description | Limit | tt | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|---|
-| ratio | Rf/(Ra+Rb+1k) with the bridge's 1 kohm, which does not track rppd over corners (within 0.3 percent of 10.00) | 9.97 to 10.03 | 10 | 9.978 | fast_hot | extracted layout, S5 | met |
-| area | Area of the drawn cell's bounding box, printed for the datasheet | at most 60000 um2, stretch |  | 49810 um2 | the bounding box of khobridge_passives | drawn layout, S5 | met (stretch) |
+| bias_load_start | Start-up into the op-amp's bias mirror, pwr to 95 percent of the final current (the block's budget in the architecture, Blocks) | at most 10 us | 0.3205 | 0.4614 us | slow_cold | extracted layout, S6 | met |
+| area | Area of the drawn cell's bounding box, printed for the datasheet | at most 10000 um2, stretch |  | 8607 um2 | the bounding box of khobridge_bias | drawn layout, S6 | met (stretch) |
 
-Planted faults in run S5:
+Level shifters alone, drawn (khobridge_level_shifters, run S6):
+
+| Row | Description | Limit | tt | Worst | Where | Source | Status |
+|---|---|---|---|---|---|---|---|
+| shifter_delay | Slowest edge of an up shifter's true or complement output into 1 pF, at most a twentieth of the sequencer's 1 us cycle, so that every switch has its new control early in the cycle in which the state changed | at most 50 ns | 5.044 | 6.206 ns | slow_cold | extracted layout, S6 | met |
+| area | Area of the drawn cell's bounding box, printed for the datasheet | at most 28000 um2, stretch |  | 24070 um2 | the bounding box of khobridge_level_shifters | drawn layout, S6 | met (stretch) |
+
+Logic supply header alone, drawn (khobridge_logic_switch, run S6):
+
+| Row | Description | Limit | tt | Worst | Where | Source | Status |
+|---|---|---|---|---|---|---|---|
+| switch_rail_min | Lowest vddd_seq over five clock edges of 0.56 pC each, as a fraction of vddd, from the block's budget of 5 percent droop at every awake edge | at least 0.95 V/V | 0.975 | 0.9705 V/V | slow_cold | extracted layout, S6 | met |
+| area | Area of the drawn cell's bounding box, printed for the datasheet | at most 12000 um2, stretch |  | 9988 um2 | the bounding box of khobridge_logic_switch | drawn layout, S6 | met (stretch) |
+
+Op-amp alone, drawn (khobridge_opamp, run S6):
+
+| Row | Description | Limit | tt | Worst | Where | Source | Status |
+|---|---|---|---|---|---|---|---|
+| opamp_unity_pm | Phase margin of the op-amp alone in unity gain into 40 pF, from the plan's budget for the block | at least 45 deg | 111.3 | 100.3 deg | fast_hot | extracted layout, S6 | met |
+| area | Area of the drawn cell's bounding box, printed for the datasheet | at most 100000 um2, stretch |  | 87650 um2 | the bounding box of khobridge_opamp | drawn layout, S6 | met (stretch) |
+
+Filter passives alone, drawn (khobridge_passives, run S6):
+
+| Row | Description | Limit | tt | Worst | Where | Source | Status |
+|---|---|---|---|---|---|---|---|
+| ratio | Rf/(Ra+Rb+1k) with the bridge's 1 kohm, which does not track rppd over corners (within 0.3 percent of 10.00) | 9.97 to 10.03 | 10 | 9.978 | fast_hot | extracted layout, S6 | met |
+| area | Area of the drawn cell's bounding box, printed for the datasheet | at most 60000 um2, stretch |  | 49810 um2 | the bounding box of khobridge_passives | drawn layout, S6 | met (stretch) |
+
+Sample-and-hold alone, drawn (khobridge_sample_hold, run S6):
+
+| Row | Description | Limit | tt | Worst | Where | Source | Status |
+|---|---|---|---|---|---|---|---|
+| sh_pedestal | Hold pedestal at three levels with the ADC's capacitor attached (the block's budget in the architecture, Blocks) | at most 1 mV | 0.323 | 0.606 mV | fast_hot | extracted layout, S6 | met |
+| area | Area of the drawn cell's bounding box, printed for the datasheet | at most 12000 um2, stretch |  | 11360 um2 | the bounding box of khobridge_sample_hold | drawn layout, S6 | met (stretch) |
+
+Filter switches alone, drawn (khobridge_switches, run S6):
+
+| Row | Description | Limit | tt | Worst | Where | Source | Status |
+|---|---|---|---|---|---|---|---|
+| switch_leakage | Leakage of the open switches into the summing node while holding and in pre-charge, sum 10 mV off vcm | at most 100 pA | 0.01889 | 7.126 pA | fast_hot | extracted layout, S6 | met |
+| area | Area of the drawn cell's bounding box, printed for the datasheet | at most 8000 um2, stretch |  | 6299 um2 | the bounding box of khobridge_switches | drawn layout, S6 | met (stretch) |
+
+Test mux alone, drawn (khobridge_test_mux, run S6):
+
+| Row | Description | Limit | tt | Worst | Where | Source | Status |
+|---|---|---|---|---|---|---|---|
+| mux_ron | On-resistance of either path onto the test bus, from 0.4 V to vdda - 0.4 V | at most 2000 ohm | 938.6 | 1232 ohm | slow_cold | extracted layout, S6 | met |
+| area | Area of the drawn cell's bounding box, printed for the datasheet | at most 3000 um2, stretch |  | 2794 um2 | the bounding box of khobridge_test_mux | drawn layout, S6 | met (stretch) |
+
+Planted faults in run S6:
 
 | Configuration | Fault | Result |
 |---|---|---|
 | khobridge | logic_switch_on_held | caught by spec:seq_bench: 253 (at most 0) at tt |
-| khobridge | opamp_miller_quarter | caught by spec:pm: 29.5331 deg (at least 55) at fast_hot |
-| khobridge | logic_switch_no_decap | caught by spec:rail_min: 0.716201 V/V (at least 0.95) at fast_hot |
+| khobridge | opamp_miller_quarter | caught by spec:pm: 29.5183 deg (at least 55) at fast_hot |
+| khobridge_logic_switch | logic_switch_no_decap | caught by spec:switch_rail_min: -6.12397 V/V (at least 0.95) at slow_cold |
 | khobridge_opamp | opamp_ties_dropped | caught by drc:khobridge_opamp/LU.b |
 | khobridge_passives | passives_rf_short | caught by spec:ratio: 9.49162 (at least 9.97, at most 10.03) at fast_hot |
 <!-- results end -->
@@ -205,30 +247,30 @@ hand-over at the hold edge, and the wideband noise frozen on Cf when its plate l
 the 32 cycles of SETTLE.
 
 <!-- model begin: written by khobridge/datasheet.py, do not edit -->
-Model bench, run S5 (extracted op-amp and passives, other blocks schematic):
+Model bench, run S6 (khobridge_bias, khobridge_level_shifters, khobridge_logic_switch, khobridge_opamp, khobridge_passives, khobridge_sample_hold, khobridge_switches, khobridge_test_mux extracted):
 
 | Figure | tt | slow_cold | fast_hot | Unit |
 |---|---|---|---|---|
-| Held noise, 1 Hz to 1 MHz, model | 55.49 | 47.89 | 66.24 | uV |
-| Held noise, 1 Hz to 1 MHz, .noise of the whole chain | 55.73 | 48.07 | 66.55 | uV |
-| Model against .noise | -0.03646 | -0.03235 | -0.04059 | dB |
-| kT/C of the hold capacitor | 20.26 | 17.03 | 24.58 | uV |
-| Held noise with kT/C, model | 59.08 | 50.83 | 70.65 | uV |
+| Held noise, 1 Hz to 1 MHz, model | 55.47 | 47.85 | 66.21 | uV |
+| Held noise, 1 Hz to 1 MHz, .noise of the whole chain | 55.69 | 48.02 | 66.51 | uV |
+| Model against .noise | -0.0354 | -0.03109 | -0.03966 | dB |
+| kT/C of the hold capacitor | 20.25 | 17.02 | 24.56 | uV |
+| Held noise with kT/C, model | 59.04 | 50.79 | 70.62 | uV |
 | Gain at 1 kHz, model | -9.984 | -9.998 | -9.967 | V/V |
 | Gain error, bridge term | 0.002683 | 0.2033 | -0.2133 | % |
 | Gain error, pole droop at 1 kHz | -0.1263 | -0.1809 | -0.08661 | % |
-| Gain error, finite loop gain | -0.0359 | -0.04439 | -0.03291 | % |
+| Gain error, finite loop gain | -0.0359 | -0.04439 | -0.03292 | % |
 | Settling residual at the hold edge | 2.711 | 3.754 | 2.111 | uV |
-| Pre-charge noise frozen on Cf | 173.7 | 146.3 | 215.4 | uV |
-| The same, decayed over SETTLE | 3.194 | 5.194 | 1.724 | uV |
+| Pre-charge noise frozen on Cf | 173 | 145.7 | 214.5 | uV |
+| The same, decayed over SETTLE | 3.181 | 5.173 | 1.716 | uV |
 | Filter time constant Rf Cf | 8.008 | 9.586 | 6.628 | us |
 | Rf, extracted | 410 | 446.7 | 376.6 | kohm |
 | Cf, extracted | 19.53 | 21.46 | 17.6 | pF |
 | Hold switch on-resistance | 0.5749 | 0.6218 | 0.5843 | kohm |
-| Hold capacitance | 10.1 | 11.1 | 9.099 | pF |
+| Hold capacitance | 10.11 | 11.11 | 9.114 | pF |
 | Bias current | 10.01 | 7.483 | 14.48 | uA |
 | Op-amp DC gain | 101.4 | 102.7 | 97.8 | dB |
-| Op-amp unity-gain frequency | 4.229 | 3.99 | 4.401 | MHz |
+| Op-amp unity-gain frequency | 4.228 | 3.989 | 4.399 | MHz |
 <!-- model end -->
 
 ## Plots
@@ -236,15 +278,15 @@ Model bench, run S5 (extracted op-amp and passives, other blocks schematic):
 <!-- plots begin: written by khobridge/plots.py, do not edit -->
 ![Wake-up](wakeup.png)
 
-Two wake-ups at +100 and -100 mV from the chain bench at tt, run S5 (schematic with extracted khobridge_opamp and khobridge_passives).
+Two wake-ups at +100 and -100 mV from the chain bench at tt, run S6 (extracted leaves).
 
 ![Held noise](noise.png)
 
-Held output noise density and its running integral from the noise bench at tt, run S5 (schematic with extracted khobridge_opamp and khobridge_passives), with the kT/C of the hold capacitor. The total is an estimate from .noise plus kT/C.
+Held output noise density and its running integral from the noise bench at tt, run S6 (extracted leaves), with the kT/C of the hold capacitor. The total is an estimate from .noise plus kT/C.
 
 ![Loop gain](loop.png)
 
-Loop gain and phase in each loop case from the loop bench at tt, run S5 (schematic with extracted khobridge_opamp and khobridge_passives).
+Loop gain and phase in each loop case from the loop bench at tt, run S6 (extracted leaves).
 <!-- plots end -->
 
 ## Area
@@ -258,18 +300,18 @@ The logic macros take the die area of the OpenROAD flow once it has run.
 <!-- area begin: written by khobridge/datasheet.py, do not edit -->
 | Cell | Area (um2) | Figure |
 |---|---|---|
-| khobridge_opamp | 87650 | drawn, bounding box from signoff, run S5 |
-| khobridge_passives | 49810 | drawn, bounding box from signoff, run S5 |
-| khobridge_switches | 1000 | estimate, 2 times the device area of the schematic (524 um2) |
-| khobridge_bias | 1000 | estimate, 2 times the device area of the schematic (515 um2) |
-| khobridge_sample_hold | 14000 | estimate, 2 times the device area of the schematic (6760 um2) |
-| khobridge_test_mux | 260 | estimate, 2 times the device area of the schematic (132 um2) |
-| khobridge_level_shifters | 1700 | estimate, 2 times the device area of the schematic (849 um2) |
-| khobridge_logic_switch | 12000 | estimate, 2 times the device area of the schematic (6000 um2) |
-| khobridge_power_control | 4929 | die area from the OpenROAD flow, run S5 |
-| khobridge_sequencer | 11580 | die area from the OpenROAD flow, run S5 |
+| khobridge_opamp | 87650 | drawn, bounding box from signoff, run S6 |
+| khobridge_passives | 49810 | drawn, bounding box from signoff, run S6 |
+| khobridge_switches | 6299 | drawn, bounding box from signoff, run S6 |
+| khobridge_bias | 8607 | drawn, bounding box from signoff, run S6 |
+| khobridge_sample_hold | 11360 | drawn, bounding box from signoff, run S6 |
+| khobridge_test_mux | 2794 | drawn, bounding box from signoff, run S6 |
+| khobridge_level_shifters | 24070 | drawn, bounding box from signoff, run S6 |
+| khobridge_logic_switch | 9988 | drawn, bounding box from signoff, run S6 |
+| khobridge_power_control | 4929 | die area from the OpenROAD flow, run S6 |
+| khobridge_sequencer | 11580 | die area from the OpenROAD flow, run S6 |
 
-The drawn cells measure khobridge_opamp 1.55 and khobridge_passives 2.07 times their own device area, counted in the same way.
+The drawn cells measure khobridge_opamp 1.55, khobridge_passives 2.07, khobridge_switches 12.01, khobridge_bias 16.72, khobridge_sample_hold 1.68, khobridge_test_mux 21.21, khobridge_level_shifters 20.54 and khobridge_logic_switch 1.67 times their own device area, counted in the same way.
 <!-- area end -->
 
 ## Layout
