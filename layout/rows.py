@@ -39,6 +39,27 @@ def device(devices, name):
     return entry
 
 
+def read_leaf(schematic, name, ports, drawn, wells=()):
+    # The schematic's ports and devices must be the ones the script draws, each PMOS in its well.
+    found, devices = kit.read_subckt(schematic, name)
+    if found != ports:
+        raise kit.LayoutError(f"{name} ports {found} are not {ports}")
+    if set(devices) != set(drawn):
+        raise kit.LayoutError(f"{schematic.name} differs from the drawn set: {sorted(set(devices) ^ set(drawn))}")
+    for device_name, body in wells:
+        if device(devices, device_name)["nets"][3] != body:
+            raise kit.LayoutError(f"{device_name} must sit in the {body} well")
+    return devices
+
+
+def single_of(devices, name, gate_side):
+    entry = device(devices, name)
+    models = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
+    if entry["model"] not in models:
+        raise kit.LayoutError(f"{name} is a {entry['model']}, not an hv MOS")
+    return single(entry, models[entry["model"]], gate_side)
+
+
 def mos_size(entry, name):
     fingers = int(entry["params"].get("ng", "1"))
     width = kit.um(entry["params"]["w"])
@@ -127,12 +148,16 @@ def via_positions(x0, x1):
     return [x0 + (x1 - x0) * step / steps for step in range(steps + 1)]
 
 
-def draw_row(layout, y, blocks, tracks, x=0.0):
+def place_blocks(layout, y, blocks, x):
     for block in blocks:
         block["x"] = x
         layout.place(block["cell"], x, y)
         x += block["width"] + BLOCK_GAP
-    right = x - BLOCK_GAP
+    return x - BLOCK_GAP
+
+
+def draw_row(layout, y, blocks, tracks, x=0.0):
+    right = place_blocks(layout, y, blocks, x)
 
     # S/D tracks and their vias
     starts = {}
@@ -238,11 +263,7 @@ def channel_row(layout, y, blocks, below, above, local=(), x=0.0):
     and over the tallest active's top edge; the Metal2 of a local net joins its pins in this row only,
     every other track goes into layout.tracks for its trunk."""
     height = max(block["height"] for block in blocks)
-    for block in blocks:
-        block["x"] = x
-        layout.place(block["cell"], x, y)
-        x += block["width"] + BLOCK_GAP
-    right = x - BLOCK_GAP
+    right = place_blocks(layout, y, blocks, x)
     pins = {}
 
     # drains and sources down to the lower channel

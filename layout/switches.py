@@ -1,5 +1,6 @@
 from layout import kit
-from layout.rows import WELL_MARGIN, Layout, device, draw_trunks, row_stack, row_width, single, trunk_positions
+from layout.rows import (WELL_MARGIN, Layout, draw_trunks, read_leaf, row_stack, row_width, single_of,
+                         trunk_positions)
 
 NAME = "khobridge_switches"
 SCHEMATIC = kit.ROOT / "cells" / f"{NAME}.sp"
@@ -7,39 +8,30 @@ SCHEMATIC = kit.ROOT / "cells" / f"{NAME}.sp"
 PORTS = ["mid", "cfa", "sum", "cinj", "vcm", "vtest", "in_short", "in_short_b", "cf_vcm", "cf_vcm_b",
          "cf_sum", "cf_sum_b", "inj", "inj_b", "vdda", "vss"]
 DRAWN = {"XNSH", "XPSH", "XNCV", "XPCV", "XNCS", "XPCS", "XNIV", "XPIV", "XNIT", "XPIT"}
+WELLS = [("XPSH", "vcm"), ("XPCV", "vcm"), ("XPCS", "vcm"), ("XPIV", "vdda"), ("XPIT", "vdda")]
 TRUNK_GAP = 1.0
 
 
 def draw():
-    ports, devices = kit.read_subckt(SCHEMATIC, NAME)
-    if ports != PORTS:
-        raise kit.LayoutError(f"{NAME} ports {ports} are not {PORTS}")
-    if set(devices) != DRAWN:
-        raise kit.LayoutError(f"{SCHEMATIC.name} differs from the drawn set: {sorted(set(devices) ^ DRAWN)}")
-    for name, body in [("XPSH", "vcm"), ("XPCV", "vcm"), ("XPCS", "vcm"), ("XPIV", "vdda"), ("XPIT", "vdda")]:
-        if device(devices, name)["nets"][3] != body:
-            raise kit.LayoutError(f"{name} must sit in the {body} well")
+    devices = read_leaf(SCHEMATIC, NAME, PORTS, DRAWN, WELLS)
 
-    def nmos(name, side):
-        return single(device(devices, name), "nmosHV", side)
-
-    def pmos(name, side):
-        return single(device(devices, name), "pmosHV", side)
+    def mos(name, side):
+        return single_of(devices, name, side)
 
     # ROWS
     # One gate net a side in each row. The short and Cf PMOS share a well on vcm, the injection
     # selector's PMOS sit in their own well on vdda, because vtest swings a volt either side of vcm.
     nmos_rows = [
-        ([nmos("XNSH", "top")], {"vcm": 1.0, "mid": 8.5}),
-        ([nmos("XNCV", "top"), nmos("XNCS", "bottom")], {"vcm": 1.0, "cfa": 5.0, "sum": 8.5}),
-        ([nmos("XNIV", "top"), nmos("XNIT", "bottom")], {"vcm": 0.6, "cinj": 2.0, "vtest": 3.4}),
+        ([mos("XNSH", "top")], {"vcm": 1.0, "mid": 8.5}),
+        ([mos("XNCV", "top"), mos("XNCS", "bottom")], {"vcm": 1.0, "cfa": 5.0, "sum": 8.5}),
+        ([mos("XNIV", "top"), mos("XNIT", "bottom")], {"vcm": 0.6, "cinj": 2.0, "vtest": 3.4}),
     ]
     vcm_rows = [
-        ([pmos("XPSH", "top")], {"vcm": 1.0, "mid": 23.5}),
-        ([pmos("XPCV", "top"), pmos("XPCS", "bottom")], {"vcm": 1.0, "cfa": 12.5, "sum": 23.5}),
+        ([mos("XPSH", "top")], {"vcm": 1.0, "mid": 23.5}),
+        ([mos("XPCV", "top"), mos("XPCS", "bottom")], {"vcm": 1.0, "cfa": 12.5, "sum": 23.5}),
     ]
     vdda_rows = [
-        ([pmos("XPIV", "top"), pmos("XPIT", "bottom")], {"vcm": 1.0, "cinj": 5.0, "vtest": 8.5}),
+        ([mos("XPIV", "top"), mos("XPIT", "bottom")], {"vcm": 1.0, "cinj": 5.0, "vtest": 8.5}),
     ]
     width = max(row_width(blocks) for blocks, _ in nmos_rows + vcm_rows + vdda_rows) + 2.0
 
@@ -51,5 +43,5 @@ def draw():
     # TRUNKS
     widths = [(net, 1.5 if net in ("vdda", "vss", "vcm") else 1.0) for net in PORTS]
     trunks, _ = trunk_positions(width + WELL_MARGIN + 3.0, widths, TRUNK_GAP)
-    draw_trunks(layout, trunks, ports, y)
+    draw_trunks(layout, trunks, PORTS, y)
     return layout.top

@@ -1,43 +1,35 @@
 from layout import kit
-from layout.rows import WELL_MARGIN, Layout, device, draw_trunks, row_stack, row_width, single, trunk_positions
+from layout.rows import (WELL_MARGIN, Layout, draw_trunks, read_leaf, row_stack, row_width, single_of,
+                         trunk_positions)
 
 NAME = "khobridge_test_mux"
 SCHEMATIC = kit.ROOT / "cells" / f"{NAME}.sp"
 
 PORTS = ["out", "held", "atb", "atb_out", "atb_out_b", "atb_held", "atb_held_b", "vdda", "vss"]
 DRAWN = {"XNO", "XPO", "XNH1", "XPH1", "XNH2", "XPH2", "XNT", "XPT"}
+WELLS = [("XPO", "vdda"), ("XPH2", "vdda"), ("XPT", "vdda"), ("XPH1", "middle")]
 TRUNK_GAP = 1.0
 
 
 def draw():
-    ports, devices = kit.read_subckt(SCHEMATIC, NAME)
-    if ports != PORTS:
-        raise kit.LayoutError(f"{NAME} ports {ports} are not {PORTS}")
-    if set(devices) != DRAWN:
-        raise kit.LayoutError(f"{SCHEMATIC.name} differs from the drawn set: {sorted(set(devices) ^ DRAWN)}")
-    for name, body in [("XPO", "vdda"), ("XPH2", "vdda"), ("XPT", "vdda"), ("XPH1", "middle")]:
-        if device(devices, name)["nets"][3] != body:
-            raise kit.LayoutError(f"{name} must sit in the {body} well")
+    devices = read_leaf(SCHEMATIC, NAME, PORTS, DRAWN, WELLS)
 
-    def nmos(name, side):
-        return single(device(devices, name), "nmosHV", side)
-
-    def pmos(name, side):
-        return single(device(devices, name), "pmosHV", side)
+    def mos(name, side):
+        return single_of(devices, name, side)
 
     # ROWS
     # The T-switch's middle node is a net of its own, with the held-side PMOS alone in a well on it.
     # XNT is too narrow for two tracks, so its middle column reaches a track below the row.
     nmos_rows = [
-        ([nmos("XNH1", "top"), nmos("XNH2", "top")], {"held": 1.0, "middle": 3.0, "atb": 5.0}),
-        ([nmos("XNO", "top"), nmos("XNT", "top")], {"out": 0.5, "atb": 3.0, "middle": -1.5}),
+        ([mos("XNH1", "top"), mos("XNH2", "top")], {"held": 1.0, "middle": 3.0, "atb": 5.0}),
+        ([mos("XNO", "top"), mos("XNT", "top")], {"out": 0.5, "atb": 3.0, "middle": -1.5}),
     ]
     vdda_rows = [
-        ([pmos("XPH2", "bottom"), pmos("XPO", "top"), pmos("XPT", "top")],
+        ([mos("XPH2", "bottom"), mos("XPO", "top"), mos("XPT", "top")],
          {"out": 0.6, "middle": 1.9, "atb": 5.0}),
     ]
     middle_rows = [
-        ([pmos("XPH1", "bottom")], {"middle": 1.0, "held": 8.0}),
+        ([mos("XPH1", "bottom")], {"middle": 1.0, "held": 8.0}),
     ]
     width = max(row_width(blocks) for blocks, _ in nmos_rows + vdda_rows + middle_rows) + 2.0
 
@@ -49,5 +41,5 @@ def draw():
     # TRUNKS
     widths = [(net, 1.5 if net in ("vdda", "vss") else 1.0) for net in PORTS + ["middle"]]
     trunks, _ = trunk_positions(width + WELL_MARGIN + 3.0, widths, TRUNK_GAP)
-    draw_trunks(layout, trunks, ports, y)
+    draw_trunks(layout, trunks, PORTS, y)
     return layout.top
