@@ -54,10 +54,10 @@ The tables below are written by khobridge/datasheet.py from the signoff results 
 carries the same tables with the plots and the area of every cell. Every leaf cell is simulated from its
 extracted layout (Magic, capacitance only) in every bench, and only the wiring between the leaves is an
 estimate, so a figure from the whole circuit is marked "extracted leaves". The first line of the tables
-names the cells that were drawn in their run. The limits of the rows
-up to flow_violations are the specification's, and the rows after them are the project's own. Worst is
-over the corners tt, slow_cold and fast_hot unless the row names fewer, and the tt column shows a range
-where a bench prints several values at tt (the four loop cases, or mean plus and minus three sigma).
+names the cells that were drawn in their run. The limits of the rows up to flow_violations are the
+specification's, and the rows after them are the project's own. Worst is over the corners tt, slow_cold
+and fast_hot unless the row names fewer, and the tt column shows a range where a bench prints several
+values at tt (the four loop cases, or mean plus and minus three sigma).
 
 <!-- results begin: written by khobridge/datasheet.py, do not edit -->
 Run S6 of 2026-12-26. Verdicts: khobridge PASS, khobridge_bias PASS, khobridge_level_shifters PASS, khobridge_logic_switch PASS, khobridge_opamp PASS, khobridge_passives PASS, khobridge_sample_hold PASS, khobridge_switches PASS, khobridge_test_mux PASS. In the whole circuit, "extracted leaves" means every leaf cell (khobridge_bias, khobridge_level_shifters, khobridge_logic_switch, khobridge_opamp, khobridge_passives, khobridge_sample_hold, khobridge_switches, khobridge_test_mux) from its extracted layout, the levels above them from their schematics with estimated wire loads between the leaves, and the kit's standard cells from the kit's netlists; signoff labels such figures as schematic.
@@ -197,7 +197,8 @@ a configuration of its own, with its area, the kit's KLayout DRC and an LVS matc
 Outside CI, `make crossings` runs each block's own bench at the 24 crossings of the specification's
 ranges that the three corners leave out. The note "Block benches at the crossings" records the last run,
 in which every block row held (lowest pre-charge phase margin 69.1 deg at sf_36_m40_bcs, extracted core,
-and highest true level-shifter output at power-up 202 mV at ss_36_m40_bcs, extracted shifters).
+highest true level-shifter output at power-up 202 mV at ss_36_m40_bcs, extracted shifters, and lowest
+sequencer rail 0.970 of vddd at ff_30_125_wcs, every leaf extracted).
 doc/layout.png shows every drawn leaf, from `make layout-plot`.
 
 Planted faults, each a patch in tests/faults/ that signoff applies to a copy, check that the checks bite:

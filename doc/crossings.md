@@ -16,7 +16,8 @@ Each bench was run on its own with
 
     signoff sim sweeps/crossings.toml BENCH
 
-for BENCH in bias_start, opamp_ol, loop, sh_pedestal, switches_ron, mux_ron, level_shift and powerup. The figures
+for BENCH in bias_start, opamp_ol, loop, sh_pedestal, switches_ron, mux_ron, level_shift, powerup and rail. The
+figures
 are in build/signoff/crossings.sim.BENCH/spec/values.csv, and each corner's deck and log in
 build/signoff/crossings.sim.BENCH/spec/BENCH/CORNER/.
 
@@ -31,6 +32,7 @@ build/signoff/crossings.sim.BENCH/spec/BENCH/CORNER/.
 - The powerup bench was added and run on 2026-12-26, on the sources committed with its section below,
   with the level shifters drawn as well. Its runs alone used `-j 1`. The other benches have not been run
   again since the shifters were drawn.
+- The rail bench was added to the sweep and run on 2026-12-26, with all eight leaves drawn.
 - This sweep is outside CI. Nothing in it gates a release.
 
 | Bench | Wall time | Values |
@@ -43,6 +45,7 @@ build/signoff/crossings.sim.BENCH/spec/BENCH/CORNER/.
 | mux_ron | 2 s | 27 |
 | level_shift | 120 s | 27 |
 | powerup | 1002 s | 108 |
+| rail | 1081 s | 54 |
 
 Wall times are for all 27 corners, which signoff runs in parallel (powerup one at a time), on a machine
 shared with other jobs.
@@ -187,6 +190,50 @@ in each column is in bold.
 | fs_36_m40_bcs | 161.1 | 175.1 | 2.0e-05 | 0.0281 |
 | fs_36_125_wcs | 83.0 | 93.6 | 2.7e-04 | 0.0455 |
 | fs_36_125_bcs | 90.7 | 101.4 | 2.7e-04 | 0.0459 |
+
+## Logic rail and header
+
+The rail bench runs the routed power control and sequencer on the kit's cells behind the drawn header
+and its decoupling, from vddd at 0 V through the wake-up and five awake clock edges. In CI the same
+rows are taken from the power bench at the three locked corners, and this bench runs only here. Its
+rows hold the project's bars at every corner: the lowest vddd_seq over the awake edges stays at or
+above 0.970 of vddd (at ff_30_125_wcs), and the rail reaches 0.95 of vddd within 0.211 us of switch_on
+(at slow_cold). The worst value in each column is
+in bold.
+
+The bench was run on 2026-12-26 with every leaf drawn, with `-j 7`, in 1081 s of wall time and 7235 s
+of CPU time, and no run printed an error or a timestep failure.
+
+| Corner | header_rail_min (V/V, min 0.95) | header_rail_up (us, max 1) |
+|---|---|---|
+| tt | 0.9751 | 0.121 |
+| slow_cold | 0.9744 | **0.211** |
+| fast_hot | 0.9719 | 0.097 |
+| ss_30_m40_bcs | 0.9752 | 0.211 |
+| ss_30_125_bcs | 0.9745 | 0.182 |
+| ss_36_m40_bcs | 0.9755 | 0.114 |
+| ss_36_125_bcs | 0.9748 | 0.123 |
+| ff_30_m40_wcs | 0.9752 | 0.125 |
+| ff_30_125_wcs | **0.9700** | 0.133 |
+| ff_36_m40_wcs | 0.9752 | 0.081 |
+| ff_36_125_wcs | 0.9711 | 0.097 |
+| sf_30_m40_wcs | 0.9743 | 0.131 |
+| sf_30_m40_bcs | 0.9751 | 0.131 |
+| sf_30_125_wcs | 0.9721 | 0.133 |
+| sf_30_125_bcs | 0.9728 | 0.133 |
+| sf_36_m40_wcs | 0.9746 | 0.083 |
+| sf_36_m40_bcs | 0.9753 | 0.083 |
+| sf_36_125_wcs | 0.9726 | 0.097 |
+| sf_36_125_bcs | 0.9734 | 0.097 |
+| fs_30_m40_wcs | 0.9753 | 0.194 |
+| fs_30_m40_bcs | 0.9760 | 0.194 |
+| fs_30_125_wcs | 0.9737 | 0.177 |
+| fs_30_125_bcs | 0.9745 | 0.177 |
+| fs_36_m40_wcs | 0.9755 | 0.110 |
+| fs_36_m40_bcs | 0.9762 | 0.110 |
+| fs_36_125_wcs | 0.9741 | 0.122 |
+| fs_36_125_bcs | 0.9748 | 0.122 |
+
 
 ## Run notes
 
