@@ -242,8 +242,11 @@ ended, and prints `signoff/pending`. CI must end within 20 minutes on this machi
 most 80 minutes of CPU time (user plus system), so that it still ends within 120 minutes on 2 cores, and
 no bench should take more than 8 minutes at one corner. In run S6 (`.ci/run` on a clean clone with an
 empty HOME, 2026-12-26, exit status 0) CI took 14 minutes 25 seconds of wall time (865 s) and 68.2
-minutes of CPU time (4020 s user and 70 s system). The power bench at fast_hot took 592 s, so the bound
-of 8 minutes for one bench at one corner is not met there; the design failure notes give the attempts.
+minutes of CPU time (4020 s user and 70 s system). Run S7, the same on the commit that added the rail
+bench's crossings to the notes, also ended SIGNOFF PASS on every configuration in 925 s and 72.7 minutes
+of CPU time (4282 s user and 82 s system). The power bench at fast_hot took 592 s in S6 and 629 s in S7,
+so the bound of 8 minutes for one bench at one corner is not met there; the design failure notes give
+the attempts.
 
 The table gives the time of each bench's runs in run S6, from the start of a run's deck to the end of
 its log, with every configuration running at once. A run's time is close to its CPU time.
