@@ -452,10 +452,15 @@ def flow_die_area(flow_dir, macro):
         raise DatasheetError(f"{reports[0]}: no die area ({error})") from None
 
 
-def area_markdown(run_name, runs, cells_dir=ROOT / "cells", flow_dir=ROOT / "build" / "flow"):
+def whole_circuit(runs):
     main = next((run for run in runs if run.name == "khobridge"), None)
     if main is None:
         raise DatasheetError("the whole circuit's configuration khobridge is not in the run")
+    return main
+
+
+def area_markdown(run_name, runs, cells_dir=ROOT / "cells", flow_dir=ROOT / "build" / "flow"):
+    main = whole_circuit(runs)
     drawn = {}
     for run in runs:
         for key, value in run.figures.items():
@@ -533,13 +538,14 @@ def read_model_log(path):
     return figures
 
 
-def model_markdown(run_name, signoff_dir, extracted=("khobridge_opamp", "khobridge_passives"), cells=()):
+def model_markdown(run_name, signoff_dir, extracted=(), cells=()):
     """The model bench's own figures at each corner, from its command logs in the run."""
     folder = Path(signoff_dir) / "khobridge" / "spec" / "model"
     columns = {corner: read_model_log(folder / corner / "command.log") for corner in MODEL_CORNERS}
     schematic = sorted(set(cells) - set(extracted))
-    source = (", ".join(sorted(extracted)) + " extracted" + (", " + ", ".join(schematic) + " schematic"
-                                                             if schematic else ""))
+    parts = ([", ".join(sorted(extracted)) + " extracted"] if extracted else []) + \
+        ([", ".join(schematic) + " schematic"] if schematic else [])
+    source = ", ".join(parts) or "cells not named"
     lines = [f"Model bench, run {run_name} ({source}):", "",
              "| Figure | " + " | ".join(MODEL_CORNERS) + " | Unit |",
              "|---|" + "---|" * len(MODEL_CORNERS) + "---|"]
@@ -605,9 +611,7 @@ def main(argv=None):
         flow_dir = Path(arguments.flow_dir or Path(arguments.signoff_dir).resolve().parent / "flow")
         area = area_markdown(arguments.run, runs, flow_dir=flow_dir)
         # Both files are filled before either is written, so they never disagree.
-        main_run = runs[0] if runs and runs[0].name == "khobridge" else None
-        if main_run is None:
-            raise DatasheetError("the whole circuit's configuration khobridge must come first")
+        main_run = whole_circuit(runs)
         model = model_markdown(arguments.run, arguments.signoff_dir, main_run.extracted, main_run.cells)
         datasheet = fill_blocks(arguments.datasheet, {"results": results, "area": area, "model": model})
         readme = fill_blocks(arguments.readme, {"results": results})
