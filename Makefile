@@ -4,7 +4,8 @@ export PDK_ROOT ?= /opt/pdk
 .PHONY: all test pytest passives-check tables layout layout-rules layout-plot crossings clean
 
 LAYOUT_CELLS := khobridge_opamp khobridge_passives khobridge_bias khobridge_sample_hold khobridge_switches \
-                khobridge_test_mux khobridge_level_shifters khobridge_logic_switch
+                khobridge_test_mux khobridge_level_shifters khobridge_logic_switch khobridge_chopper \
+                khobridge_ref_buffer
 LAYOUT_GDS   := $(LAYOUT_CELLS:%=build/layout/%.gds)
 CROSSING_BENCHES := bias_start opamp_ol loop sh_pedestal switches_ron mux_ron level_shift powerup rail
 

@@ -12,6 +12,9 @@ Vcm vcm_source 0 pwl(0 0 50u 0 60u {vdd/2})
 Rcm vcm_source vcm 100
 Vbridge bridge 0 pwl(0 0 50u 0 60u {vdd/2+0.1})
 Rbridge bridge vin 1k
+* The bridge's second output is unused in the single-ended mode and sits at vcm.
+Vbridge_n bridge_n 0 pwl(0 0 50u 0 60u {vdd/2})
+Rbridge_n bridge_n vin_n 1k
 Vtest vtest_source 0 pwl(0 0 50u 0 60u {vdd/2})
 Rtest vtest_source vtest 1k
 
@@ -26,12 +29,13 @@ Ren en_source en 1k
 Rtmode0 tmode0 0 1k
 Rtmode1 tmode1 0 1k
 Ratb_sel atb_sel 0 1k
+Rchop chop 0 1k
 
 * SEQUENCER AND KHOBRIDGE
-Xseq clk rst_n en tmode0 tmode1 atb_sel bias_good_l pwr_l cf_vcm_l cf_sum_l track_l inj_l in_short_l
-+ atb_out_l atb_held_l sample ready vddd 0 khobridge_sequencer_cosim
-Xdut vdda vddd 0 vin vcm vtest held atb pwr_l cf_vcm_l cf_sum_l track_l inj_l in_short_l atb_out_l
-+ atb_held_l bias_good_l khobridge
+Xseq clk rst_n en tmode0 tmode1 atb_sel chop bias_good_l pwr_l cf_vcm_l cf_sum_l track_l inj_l in_short_l
++ atb_out_l atb_held_l swap_l chop_l track2_l sample sample2 ready vddd 0 khobridge_sequencer_cosim
+Xdut vdda vddd 0 vin vin_n vcm vtest held held2 atb pwr_l cf_vcm_l cf_sum_l track_l inj_l in_short_l
++ atb_out_l atb_held_l swap_l chop_l track2_l bias_good_l khobridge
 
 * TEST BUS: 5 PF ON CHIP, PAD AND TESTER
 Xatb_bus atb 0 cap_cmim w=57.7u l=57.7u

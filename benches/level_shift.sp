@@ -19,10 +19,14 @@ Xb5 l1_inj in_1 vdrv 0 sg13g2_buf_1
 Xb6 l1_in_short in_1 vdrv 0 sg13g2_buf_1
 Xb7 l1_atb_out in_1 vdrv 0 sg13g2_buf_1
 Xb8 l1_atb_held in_1 vdrv 0 sg13g2_buf_1
+Xb9 l1_swap in_1 vdrv 0 sg13g2_buf_1
+Xb10 l1_chop in_1 vdrv 0 sg13g2_buf_1
+Xb11 l1_track2 in_1 vdrv 0 sg13g2_buf_1
 X1 vddd_1 vdda_1 0 l1_pwr l1_cf_vcm l1_cf_sum l1_track l1_inj l1_in_short l1_atb_out l1_atb_held
++ l1_swap l1_chop l1_track2
 + h1_pwr h1_pwr_b h1_cf_vcm h1_cf_vcm_b h1_cf_sum h1_cf_sum_b h1_track h1_track_b h1_inj h1_inj_b
-+ h1_in_short h1_in_short_b h1_atb_out h1_atb_out_b h1_atb_held h1_atb_held_b bias_1 l1_bias_good
-+ khobridge_level_shifters
++ h1_in_short h1_in_short_b h1_atb_out h1_atb_out_b h1_atb_held h1_atb_held_b h1_swap h1_swap_b
++ h1_chop h1_chop_b h1_track2 h1_track2_b bias_1 l1_bias_good khobridge_level_shifters
 C1a h1_pwr 0 1p
 C1b h1_pwr_b 0 1p
 C1c h1_cf_vcm 0 1p
@@ -39,6 +43,12 @@ C1m h1_atb_out 0 1p
 C1n h1_atb_out_b 0 1p
 C1o h1_atb_held 0 1p
 C1p h1_atb_held_b 0 1p
+C1r h1_swap 0 1p
+C1s h1_swap_b 0 1p
+C1t h1_chop 0 1p
+C1u h1_chop_b 0 1p
+C1v h1_track2 0 1p
+C1w h1_track2_b 0 1p
 C1q l1_bias_good 0 10f
 
 * COPIES 2 TO 5: POWER-UP WITH THE INPUTS ASLEEP
@@ -55,9 +65,10 @@ Vddd_5 vddd_5 0 0
 .subckt powerup_case vddd vdda
 Rin in 0 1k
 Rbias bias 0 1k
-X1 vddd vdda 0 in in in in in in in in
+X1 vddd vdda 0 in in in in in in in in in in in
 + pwr pwr_b cf_vcm cf_vcm_b cf_sum cf_sum_b track track_b inj inj_b
-+ in_short in_short_b atb_out atb_out_b atb_held atb_held_b bias bias_l khobridge_level_shifters
++ in_short in_short_b atb_out atb_out_b atb_held atb_held_b swap swap_b chop chop_b track2 track2_b
++ bias bias_l khobridge_level_shifters
 Ca pwr 0 1p
 Cb pwr_b 0 1p
 Cc cf_vcm 0 1p
@@ -74,6 +85,12 @@ Cm atb_out 0 1p
 Cn atb_out_b 0 1p
 Co atb_held 0 1p
 Cp atb_held_b 0 1p
+Cr swap 0 1p
+Cs swap_b 0 1p
+Ct chop 0 1p
+Cu chop_b 0 1p
+Cv track2 0 1p
+Cw track2_b 0 1p
 Cq bias_l 0 10f
 .ends powerup_case
 X2 vddd_2 vdda_2 powerup_case
@@ -85,9 +102,13 @@ X5 vddd_5 vdda_5 powerup_case
 set num_threads=1
 save v(half_a) v(half_d) v(l1_pwr) v(h1_pwr) v(h1_pwr_b) v(bias_1) v(l1_bias_good) i(Vdda_1) i(Vddd_1)
 + v(x2.pwr) v(x2.cf_vcm) v(x2.cf_sum) v(x2.track) v(x2.inj) v(x2.in_short) v(x2.atb_out) v(x2.atb_held)
++ v(x2.swap) v(x2.chop) v(x2.track2)
 + v(x3.pwr) v(x3.cf_vcm) v(x3.cf_sum) v(x3.track) v(x3.inj) v(x3.in_short) v(x3.atb_out) v(x3.atb_held)
++ v(x3.swap) v(x3.chop) v(x3.track2)
 + v(x4.pwr) v(x4.cf_vcm) v(x4.cf_sum) v(x4.track) v(x4.inj) v(x4.in_short) v(x4.atb_out) v(x4.atb_held)
++ v(x4.swap) v(x4.chop) v(x4.track2)
 + v(x5.pwr) v(x5.cf_vcm) v(x5.cf_sum) v(x5.track) v(x5.inj) v(x5.in_short) v(x5.atb_out) v(x5.atb_held)
++ v(x5.swap) v(x5.chop) v(x5.track2)
 + v(x2.pwr_b) v(x3.pwr_b) v(x4.pwr_b) v(x5.pwr_b) v(x2.bias_l) v(x3.bias_l)
 tran 10n 130u 0 50n
 
@@ -151,6 +172,9 @@ let true_max = max(true_max, vecmax(v(x2.inj)))
 let true_max = max(true_max, vecmax(v(x2.in_short)))
 let true_max = max(true_max, vecmax(v(x2.atb_out)))
 let true_max = max(true_max, vecmax(v(x2.atb_held)))
+let true_max = max(true_max, vecmax(v(x2.swap)))
+let true_max = max(true_max, vecmax(v(x2.chop)))
+let true_max = max(true_max, vecmax(v(x2.track2)))
 let true_max = max(true_max, vecmax(v(x3.pwr)))
 let true_max = max(true_max, vecmax(v(x3.cf_vcm)))
 let true_max = max(true_max, vecmax(v(x3.cf_sum)))
@@ -159,6 +183,9 @@ let true_max = max(true_max, vecmax(v(x3.inj)))
 let true_max = max(true_max, vecmax(v(x3.in_short)))
 let true_max = max(true_max, vecmax(v(x3.atb_out)))
 let true_max = max(true_max, vecmax(v(x3.atb_held)))
+let true_max = max(true_max, vecmax(v(x3.swap)))
+let true_max = max(true_max, vecmax(v(x3.chop)))
+let true_max = max(true_max, vecmax(v(x3.track2)))
 let true_max = max(true_max, vecmax(v(x4.pwr)))
 let true_max = max(true_max, vecmax(v(x4.cf_vcm)))
 let true_max = max(true_max, vecmax(v(x4.cf_sum)))
@@ -167,6 +194,9 @@ let true_max = max(true_max, vecmax(v(x4.inj)))
 let true_max = max(true_max, vecmax(v(x4.in_short)))
 let true_max = max(true_max, vecmax(v(x4.atb_out)))
 let true_max = max(true_max, vecmax(v(x4.atb_held)))
+let true_max = max(true_max, vecmax(v(x4.swap)))
+let true_max = max(true_max, vecmax(v(x4.chop)))
+let true_max = max(true_max, vecmax(v(x4.track2)))
 let true_max = max(true_max, vecmax(v(x5.pwr)))
 let true_max = max(true_max, vecmax(v(x5.cf_vcm)))
 let true_max = max(true_max, vecmax(v(x5.cf_sum)))
@@ -175,6 +205,9 @@ let true_max = max(true_max, vecmax(v(x5.inj)))
 let true_max = max(true_max, vecmax(v(x5.in_short)))
 let true_max = max(true_max, vecmax(v(x5.atb_out)))
 let true_max = max(true_max, vecmax(v(x5.atb_held)))
+let true_max = max(true_max, vecmax(v(x5.swap)))
+let true_max = max(true_max, vecmax(v(x5.chop)))
+let true_max = max(true_max, vecmax(v(x5.track2)))
 let last = length(time) - 1
 let complement_min = min(min(v(x2.pwr_b)[last], v(x3.pwr_b)[last]), min(v(x4.pwr_b)[last], v(x5.pwr_b)[last]))
 let bias_l_max = max(v(x2.bias_l)[last], v(x3.bias_l)[last])

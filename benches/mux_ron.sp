@@ -7,28 +7,29 @@ Von on 0 {vdd}
 Voff off 0 0
 
 * RON, OUT PATH AND HELD PATH
+* isolate stays low in every instance, as in the single-ended mode.
 Vsig sig 0 1.5
 Vao atb_o sig 10m
-Xo sig sig atb_o on off off on vdda vss khobridge_test_mux
+Xo sig sig atb_o on off off on off vdda vss khobridge_test_mux
 Vah atb_h sig 10m
-Xh sig sig atb_h off on on off vdda vss khobridge_test_mux
+Xh sig sig atb_h off on on off off vdda vss khobridge_test_mux
 
 * LEAKAGE INTO HELD WITH BOTH PATHS OFF, BUS AT EITHER RAIL
 Vlh0 held_l0 sig 0
 Vlh1 held_l1 sig 0
-Xl0 sig held_l0 vss off on off on vdda vss khobridge_test_mux
-Xl1 sig held_l1 vdda off on off on vdda vss khobridge_test_mux
+Xl0 sig held_l0 vss off on off on off vdda vss khobridge_test_mux
+Xl1 sig held_l1 vdda off on off on off vdda vss khobridge_test_mux
 
 * CAPACITANCE ON OUT WITH BOTH PATHS OFF
 Vhc held_c 0 {vdd/2}
 Rcb out_c held_c 1g
 Ic 0 out_c dc 0 ac 1
-Xc out_c held_c held_c off on off on vdda vss khobridge_test_mux
+Xc out_c held_c held_c off on off on off vdda vss khobridge_test_mux
 
 * NOISE OF BOTH PATHS INTO THE BUS, AGAINST A 1 KOHM REFERENCE
 Vno src_n 0 {vdd/2} ac 1
-Xno src_n src_n atb_no on off off on vdda vss khobridge_test_mux
-Xnh src_n src_n atb_nh off on on off vdda vss khobridge_test_mux
+Xno src_n src_n atb_no on off off on off vdda vss khobridge_test_mux
+Xnh src_n src_n atb_nh off on on off off vdda vss khobridge_test_mux
 XCno atb_no vss cparasitic c=25p
 XCnh atb_nh vss cparasitic c=25p
 Rref ref src_n 1k

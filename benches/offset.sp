@@ -1,6 +1,7 @@
 khobridge offset referred to the bridge input: awake, hold, read held
 .include $ROOT/benches/awake_static.inc
 Vtrack track_drive 0 pwl(0 {vddd} 8u {vddd} 8.005u 0)
+Vtrack2 track2_drive 0 0
 
 .control
 set num_threads=1

@@ -13,6 +13,8 @@ Vcm vcm_source 0 pwl(0 0 3u 0 5u {vdd/2})
 Rcm vcm_source vcm 100
 Vbridge bridge 0 pwl(0 0 3u 0 5u {vdd/2+0.1})
 Rbridge bridge vin 1k
+Vbridge_n bridge_n 0 pwl(0 0 3u 0 5u {vdd/2-0.1})
+Rbridge_n bridge_n vin_n 1k
 Vtest vtest_source 0 pwl(0 0 3u 0 5u {vdd/2})
 Rtest vtest_source vtest 1k
 
@@ -50,6 +52,7 @@ Ren en_source en 1k
 Rtmode0 tmode0 0 1k
 Rtmode1 tmode1 0 1k
 Ratb_sel atb_sel 0 1k
+Rchop chop 0 1k
 
 * CHARGE TOLERANCE
 * With the routed netlists the run stopped at fast_hot on the edge at 14.5 us, where three level shifters
@@ -61,21 +64,25 @@ Ratb_sel atb_sel 0 1k
 
 * POWER CONTROL ON VDDD, SEQUENCER ON VDDD_SEQ
 Xcontrol clk rst_n en seq_pwr seq_cf_vcm seq_cf_sum seq_track seq_inj seq_in_short seq_atb_out seq_atb_held
-+ seq_sample seq_ready en_sync seq_clk seq_rst_n switch_on_b live pwr_l cf_vcm_l cf_sum_l track_l inj_l
-+ in_short_l atb_out_l atb_held_l sample ready vddd 0 khobridge_power_control_routed
++ seq_swap seq_chop_en seq_track2 seq_sample seq_ready en_sync seq_clk seq_rst_n switch_on_b live pwr_l
++ cf_vcm_l cf_sum_l track_l inj_l in_short_l atb_out_l atb_held_l swap_l chop_l track2_l sample sample2 ready
++ vddd 0 khobridge_power_control_routed
 Xswitch vddd vddd_seq switch_on_b 0 khobridge_logic_switch
-Xseq seq_clk seq_rst_n en_sync tmode0 tmode1 atb_sel bias_good_l seq_pwr seq_cf_vcm seq_cf_sum seq_track
-+ seq_inj seq_in_short seq_atb_out seq_atb_held seq_sample seq_ready vddd_seq 0 khobridge_sequencer_routed
+Xseq seq_clk seq_rst_n en_sync tmode0 tmode1 atb_sel chop bias_good_l seq_pwr seq_cf_vcm seq_cf_sum seq_track
++ seq_inj seq_in_short seq_atb_out seq_atb_held seq_swap seq_chop_en seq_track2 seq_sample seq_ready vddd_seq 0
++ khobridge_sequencer_routed
 
 * KHOBRIDGE
-Xdut vdda vddd 0 vin vcm vtest held atb pwr_l cf_vcm_l cf_sum_l track_l inj_l in_short_l atb_out_l
-+ atb_held_l bias_good_l khobridge
+Xdut vdda vddd 0 vin vin_n vcm vtest held held2 atb pwr_l cf_vcm_l cf_sum_l track_l inj_l in_short_l
++ atb_out_l atb_held_l swap_l chop_l track2_l bias_good_l khobridge
 
 * LOADS
 Xatb_bus atb 0 cap_cmim w=57.7u l=57.7u
 Catb_tester atb 0 22p
 Cadc held 0 1p
+Cadc2 held2 0 1p
 Csample sample 0 1p
+Csample2 sample2 0 1p
 Cready ready 0 1p
 
 .control
@@ -87,6 +94,7 @@ save i(vdda) i(vddd) v(vdda) v(vddd) v(vddd_seq) v(switch_on_b) v(live) v(bias_g
 save v(xdut.pwr) v(xdut.cf_vcm) v(xdut.cf_sum) v(xdut.track) v(xdut.inj) v(xdut.in_short) v(xdut.atb_out)
 save v(xdut.atb_held) v(xdut.pwr_b) v(xdut.cf_vcm_b) v(xdut.cf_sum_b) v(xdut.track_b) v(xdut.inj_b)
 save v(xdut.in_short_b) v(xdut.atb_out_b) v(xdut.atb_held_b)
+save v(xdut.swap) v(xdut.chop) v(xdut.track2) v(xdut.swap_b) v(xdut.chop_b) v(xdut.track2_b)
 
 * Every clock edge costs seconds of CPU, so the run holds en for 7 us only and keeps each sleep window to
 * two cycles. en_sync rises 1.2 us after en, switch_on a cycle later, live a cycle after that and pwr

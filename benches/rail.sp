@@ -23,6 +23,7 @@ Ren en_source en 1k
 Rtmode0 tmode0 0 1k
 Rtmode1 tmode1 0 1k
 Ratb_sel atb_sel 0 1k
+Rchop chop 0 1k
 
 * BIAS_GOOD FROM THE DOWN-SHIFTER, UP WITH VDDD
 Vbias_good bias_good_source 0 pwl(0 0 1u 0 2u {vddd})
@@ -36,11 +37,13 @@ Rstep step 0 1k
 
 * POWER CONTROL ON VDDD, SEQUENCER ON VDDD_SEQ
 Xcontrol clk rst_n en seq_pwr seq_cf_vcm seq_cf_sum seq_track seq_inj seq_in_short seq_atb_out seq_atb_held
-+ seq_sample seq_ready en_sync seq_clk seq_rst_n switch_on_b live pwr_l cf_vcm_l cf_sum_l track_l inj_l
-+ in_short_l atb_out_l atb_held_l sample ready vddd 0 khobridge_power_control_routed
++ seq_swap seq_chop_en seq_track2 seq_sample seq_ready en_sync seq_clk seq_rst_n switch_on_b live pwr_l
++ cf_vcm_l cf_sum_l track_l inj_l in_short_l atb_out_l atb_held_l swap_l chop_l track2_l sample sample2 ready
++ vddd 0 khobridge_power_control_routed
 Xswitch vddd vddd_seq switch_on_b 0 khobridge_logic_switch
-Xseq seq_clk seq_rst_n en_sync tmode0 tmode1 atb_sel bias_good_l seq_pwr seq_cf_vcm seq_cf_sum seq_track
-+ seq_inj seq_in_short seq_atb_out seq_atb_held seq_sample seq_ready vddd_seq 0 khobridge_sequencer_routed
+Xseq seq_clk seq_rst_n en_sync tmode0 tmode1 atb_sel chop bias_good_l seq_pwr seq_cf_vcm seq_cf_sum seq_track
++ seq_inj seq_in_short seq_atb_out seq_atb_held seq_swap seq_chop_en seq_track2 seq_sample seq_ready vddd_seq 0
++ khobridge_sequencer_routed
 
 * LOADS
 * The level shifters' inputs, and the chip's pins
@@ -52,7 +55,11 @@ Cinj inj_l 0 5f
 Cin_short in_short_l 0 5f
 Catb_out atb_out_l 0 5f
 Catb_held atb_held_l 0 5f
+Cswap swap_l 0 5f
+Cchop chop_l 0 5f
+Ctrack2 track2_l 0 5f
 Csample sample 0 1p
+Csample2 sample2 0 1p
 Cready ready 0 1p
 
 .control

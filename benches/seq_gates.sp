@@ -21,13 +21,16 @@ Ren en_src en 1k
 Rtmode0 tmode0 vss 1k
 Rtmode1 tmode1 vss 1k
 Ratb atb_sel vss 1k
+Rchop chop vddd 1k
 Rbias bias_good vddd 1k
 
 Xcontrol clk rst_n en seq_pwr seq_cf_vcm seq_cf_sum seq_track seq_inj seq_in_short seq_atb_out seq_atb_held
-+ seq_sample seq_ready en_sync seq_clk seq_rst_n switch_on_b live pwr cf_vcm cf_sum track inj in_short atb_out
-+ atb_held sample ready vddd vss khobridge_power_control_gates
-Xseq seq_clk seq_rst_n en_sync tmode0 tmode1 atb_sel bias_good seq_pwr seq_cf_vcm seq_cf_sum seq_track seq_inj
-+ seq_in_short seq_atb_out seq_atb_held seq_sample seq_ready vddd_seq vss khobridge_sequencer_gates
++ seq_swap seq_chop_en seq_track2 seq_sample seq_ready en_sync seq_clk seq_rst_n switch_on_b live pwr cf_vcm
++ cf_sum track inj in_short atb_out atb_held swap chop_en track2 sample sample2 ready vddd vss
++ khobridge_power_control_gates
+Xseq seq_clk seq_rst_n en_sync tmode0 tmode1 atb_sel chop bias_good seq_pwr seq_cf_vcm seq_cf_sum seq_track
++ seq_inj seq_in_short seq_atb_out seq_atb_held seq_swap seq_chop_en seq_track2 seq_sample seq_ready vddd_seq vss
++ khobridge_sequencer_gates
 
 * level-shifter inputs and wiring
 Cpwr pwr 0 10f
@@ -38,7 +41,11 @@ Cinj inj 0 10f
 Cin_short in_short 0 10f
 Catb_out atb_out 0 10f
 Catb_held atb_held 0 10f
+Cswap swap 0 10f
+Cchop_en chop_en 0 10f
+Ctrack2 track2 0 10f
 Csample sample 0 10f
+Csample2 sample2 0 10f
 Cready ready 0 10f
 
 * The kit's MOS models lose edges at default tolerances here (a flop passes its input through).
@@ -47,7 +54,7 @@ Cready ready 0 10f
 .control
 set num_threads=1
 save v(ready) v(pwr) v(half) i(Vddd) i(Vseq_rail)
-tran 100n 66u
+tran 100n 106u
 
 * SLEEP CURRENT
 * three whole clock cycles after reset and before en
@@ -78,7 +85,7 @@ else
   echo "seq_gates: ready did not rise once and stay high"
 end
 
-meas tran active_avg avg i(Vddd) from=30u to=50u
+meas tran active_avg avg i(Vddd) from=30u to=90u
 let logic_active_na = -active_avg * 1e9
 echo "logic_active_na = $&logic_active_na"
 .endc

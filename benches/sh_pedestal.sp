@@ -28,27 +28,28 @@ XNA held track adc vss sg13_hv_nmos w=1u l=0.45u
 XPA held track_b adc vdrv sg13_hv_pmos w=2.5u l=0.4u
 XCA adc vss cap_cmim w=25.82u l=25.82u
 
-Xdut out held track track_b vdda vss khobridge_sample_hold
+* isolate stays low in every instance, as in the single-ended mode.
+Xdut out held track track_b vss vdda vss khobridge_sample_hold
 
 * RON WHILE TRACKING
 Vsig out_r 0 1.5
 Vr held_r out_r 10m
-Xr out_r held_r vdda vss vdda vss khobridge_sample_hold
+Xr out_r held_r vdda vss vss vdda vss khobridge_sample_hold
 
 * LEAKAGE WHILE HOLDING, HELD AND OUT AT ONE LEVEL
 Vlo out_l out_r 0
 Vlh held_l out_r 0
-Xl out_l held_l vss vdda vdda vss khobridge_sample_hold
+Xl out_l held_l vss vdda vss vdda vss khobridge_sample_hold
 
 * HELD CAPACITANCE WHILE HOLDING
 Vco out_c 0 {half}
 Rcb held_c out_c 1g
 Ic 0 held_c dc 0 ac 1
-Xc out_c held_c vss vdda vdda vss khobridge_sample_hold
+Xc out_c held_c vss vdda vss vdda vss khobridge_sample_hold
 
 * NOISE WHILE TRACKING, AGAINST A 1 KOHM REFERENCE
 Vno out_n 0 {half} ac 1
-Xn out_n held_n vdda vss vdda vss khobridge_sample_hold
+Xn out_n held_n vdda vss vss vdda vss khobridge_sample_hold
 Rref ref out_n 1k
 XCref ref vss cap_cmim w=81.65u l=81.65u
 

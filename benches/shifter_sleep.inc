@@ -6,7 +6,8 @@
 .control
 let shifter_high = 0
 let shifter_low = 0
-foreach signal xdut.pwr xdut.cf_vcm xdut.cf_sum xdut.track xdut.inj xdut.in_short xdut.atb_out xdut.atb_held bias_good_l
+foreach signal xdut.pwr xdut.cf_vcm xdut.cf_sum xdut.track xdut.inj xdut.in_short xdut.atb_out xdut.atb_held
++ xdut.swap xdut.chop xdut.track2 bias_good_l
   let high = -1
   meas tran high max v($signal) from=0 to=$t_en
   if high < -0.5
@@ -17,7 +18,8 @@ foreach signal xdut.pwr xdut.cf_vcm xdut.cf_sum xdut.track xdut.inj xdut.in_shor
     let shifter_high = high
   end
 end
-foreach signal xdut.pwr_b xdut.cf_vcm_b xdut.cf_sum_b xdut.track_b xdut.inj_b xdut.in_short_b xdut.atb_out_b xdut.atb_held_b
+foreach signal xdut.pwr_b xdut.cf_vcm_b xdut.cf_sum_b xdut.track_b xdut.inj_b xdut.in_short_b xdut.atb_out_b
++ xdut.atb_held_b xdut.swap_b xdut.chop_b xdut.track2_b
   let shortfall = v(vdda) - v($signal)
   let low = -1
   meas tran low max shortfall from=$t_up to=$t_en

@@ -6,14 +6,15 @@ Vss vss 0 0
 Von on 0 {vdd}
 Voff off 0 0
 
-* STATE A: SHORT, CF TO VCM, INJECTION PLATE ON VCM
+* STATE A: SHORT, CF TO THE PARK PLATE, INJECTION PLATE ON VCM
+* park and well sit on vcm in every instance, as in the single-ended mode.
 Vsig vcm_a 0 1.5
 Vma mid_a vcm_a 10m
 Vca cfa_a vcm_a 10m
 Via cinj_a vcm_a 10m
 Vsa sum_a vcm_a 0
 Vta vtest_a vcm_a 0
-Xa mid_a cfa_a sum_a cinj_a vcm_a vtest_a on off on off off on off on vdda vss khobridge_switches
+Xa mid_a cfa_a sum_a cinj_a vcm_a vcm_a vcm_a vtest_a on off on off off on off on vdda vss khobridge_switches
 
 * STATE B: CF TO SUM, INJECTION PLATE ON VTEST
 Vcmb vcm_b vcm_a 0
@@ -22,15 +23,15 @@ Vcb cfa_b sum_b 10m
 Vtb vtest_b vcm_a 0
 Vib cinj_b vtest_b 10m
 Vmb mid_b vcm_a 0
-Xb mid_b cfa_b sum_b cinj_b vcm_b vtest_b off on off on on off on off vdda vss khobridge_switches
+Xb mid_b cfa_b sum_b cinj_b vcm_b vcm_b vcm_b vtest_b off on off on on off on off vdda vss khobridge_switches
 
 * LEAKAGE INTO SUM, HOLD AND PRECHARGE
 * Sum sits 10 mV off vcm, a pessimistic op-amp offset across the open cf_vcm switch.
 Vcml vcm_l 0 {vdd/2}
 Vsh sum_h vcm_l 10m
 Vsp sum_p vcm_l 10m
-Xh mid_h cfa_h sum_h cinj_h vcm_l vcm_l off on off on on off off on vdda vss khobridge_switches
-Xp mid_p cfa_p sum_p cinj_p vcm_l vcm_l off on on off off on off on vdda vss khobridge_switches
+Xh mid_h cfa_h sum_h cinj_h vcm_l vcm_l vcm_l vcm_l off on off on on off off on vdda vss khobridge_switches
+Xp mid_p cfa_p sum_p cinj_p vcm_l vcm_l vcm_l vcm_l off on on off off on off on vdda vss khobridge_switches
 XCmh mid_h vss cparasitic c=1p
 XCmp mid_p vss cparasitic c=1p
 XCch cinj_h vss cparasitic c=1p
@@ -40,8 +41,8 @@ XCfh cfa_h vss cparasitic c=1p
 
 * NOISE, SWITCH INTO 1 PF, AGAINST A 1 KOHM REFERENCE
 Vcmn vcm_n 0 {vdd/2} ac 1
-Xna mid_na cfa_na sum_na cinj_na vcm_n vcm_n on off on off off on off on vdda vss khobridge_switches
-Xnb mid_nb cfa_nb vcm_n cinj_nb vcm_n vtest_nb off on off on on off on off vdda vss khobridge_switches
+Xna mid_na cfa_na sum_na cinj_na vcm_n vcm_n vcm_n vcm_n on off on off off on off on vdda vss khobridge_switches
+Xnb mid_nb cfa_nb vcm_n cinj_nb vcm_n vcm_n vcm_n vtest_nb off on off on on off on off vdda vss khobridge_switches
 Vtn vtest_nb vcm_n 0
 XCn1 mid_na vss cparasitic c=1p
 XCn2 cfa_na vss cparasitic c=1p

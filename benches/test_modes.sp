@@ -12,6 +12,9 @@ Vcm vcm_source 0 pwl(0 0 3u 0 5u {vdd/2})
 Rcm vcm_source vcm 100
 Vbridge bridge 0 pwl(0 0 3u 0 5u {vdd/2+0.1} 365u {vdd/2+0.1} 366u {vdd/2-0.1})
 Rbridge bridge vin 1k
+* The bridge's second output is unused in the single-ended mode and sits at vcm.
+Vbridge_n bridge_n 0 pwl(0 0 3u 0 5u {vdd/2})
+Rbridge_n bridge_n vin_n 1k
 Vtest vtest_source 0 pwl(0 0 3u 0 5u {vdd/2+0.5} 145u {vdd/2+0.5} 146u {vdd/2-0.5} 180u {vdd/2-0.5} 181u {vdd/2+0.5})
 Rtest vtest_source vtest 1k
 
@@ -34,12 +37,13 @@ Vtmode1 tmode1_source 0 pwl(0 0 180u 0 180.005u {vddd} 270u {vddd} 270.005u 0)
 Rtmode1 tmode1_source tmode1 1k
 Vatb_sel atb_sel_source 0 pwl(0 0 180u 0 180.005u {vddd} 270u {vddd} 270.005u 0)
 Ratb_sel atb_sel_source atb_sel 1k
+Rchop chop 0 1k
 
 * SEQUENCER AND KHOBRIDGE
-Xseq clk rst_n en tmode0 tmode1 atb_sel bias_good_l pwr_l cf_vcm_l cf_sum_l track_l inj_l in_short_l
-+ atb_out_l atb_held_l sample ready vddd 0 khobridge_sequencer_cosim
-Xdut vdda vddd 0 vin vcm vtest held atb pwr_l cf_vcm_l cf_sum_l track_l inj_l in_short_l atb_out_l
-+ atb_held_l bias_good_l khobridge
+Xseq clk rst_n en tmode0 tmode1 atb_sel chop bias_good_l pwr_l cf_vcm_l cf_sum_l track_l inj_l in_short_l
++ atb_out_l atb_held_l swap_l chop_l track2_l sample sample2 ready vddd 0 khobridge_sequencer_cosim
+Xdut vdda vddd 0 vin vin_n vcm vtest held held2 atb pwr_l cf_vcm_l cf_sum_l track_l inj_l in_short_l
++ atb_out_l atb_held_l swap_l chop_l track2_l bias_good_l khobridge
 
 * TEST BUS AND ADC
 Xatb_bus atb 0 cap_cmim w=57.7u l=57.7u
@@ -55,7 +59,8 @@ set t_en = 10u
 save v(held) v(atb) v(xdut.out) v(vdda) v(bias_good_l)
 save v(xdut.pwr) v(xdut.cf_vcm) v(xdut.cf_sum) v(xdut.track) v(xdut.inj) v(xdut.in_short) v(xdut.atb_out)
 save v(xdut.atb_held) v(xdut.pwr_b) v(xdut.cf_vcm_b) v(xdut.cf_sum_b) v(xdut.track_b) v(xdut.inj_b)
-save v(xdut.in_short_b) v(xdut.atb_out_b) v(xdut.atb_held_b)
+save v(xdut.in_short_b) v(xdut.atb_out_b) v(xdut.atb_held_b) v(xdut.swap) v(xdut.chop) v(xdut.track2)
+save v(xdut.swap_b) v(xdut.chop_b) v(xdut.track2_b)
 tran 100n 450u
 source $ROOT/benches/shifter_sleep.inc
 meas tran normal find v(held) at=84u

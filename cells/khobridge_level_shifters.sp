@@ -33,8 +33,8 @@ XMp6 out_b mid_b vdda vdda sg13_hv_pmos w=10u l=0.45u ng=2
 .ends khobridge_level_shifter_up
 
 .subckt khobridge_level_shifters vddd vdda vss pwr_l cf_vcm_l cf_sum_l track_l inj_l in_short_l atb_out_l
-+ atb_held_l pwr pwr_b cf_vcm cf_vcm_b cf_sum cf_sum_b track track_b inj inj_b in_short in_short_b atb_out
-+ atb_out_b atb_held atb_held_b bias_good bias_good_l
++ atb_held_l swap_l chop_l track2_l pwr pwr_b cf_vcm cf_vcm_b cf_sum cf_sum_b track track_b inj inj_b in_short
++ in_short_b atb_out atb_out_b atb_held atb_held_b swap swap_b chop chop_b track2 track2_b bias_good bias_good_l
 
 * UP SHIFTERS
 Xpwr pwr_l pwr pwr_b vddd vdda vss khobridge_level_shifter_up
@@ -45,6 +45,9 @@ Xinj inj_l inj inj_b vddd vdda vss khobridge_level_shifter_up
 Xin_short in_short_l in_short in_short_b vddd vdda vss khobridge_level_shifter_up
 Xatb_out atb_out_l atb_out atb_out_b vddd vdda vss khobridge_level_shifter_up
 Xatb_held atb_held_l atb_held atb_held_b vddd vdda vss khobridge_level_shifter_up
+Xswap swap_l swap swap_b vddd vdda vss khobridge_level_shifter_up
+Xchop chop_l chop chop_b vddd vdda vss khobridge_level_shifter_up
+Xtrack2 track2_l track2 track2_b vddd vdda vss khobridge_level_shifter_up
 
 * DOWN SHIFTER
 * An hv inverter on vddd takes the 3.3 V gate swing, then a kit inverter restores polarity.

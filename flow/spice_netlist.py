@@ -5,19 +5,20 @@ import re
 import sys
 from pathlib import Path
 
-CONTROLS = ["pwr", "cf_vcm", "cf_sum", "track", "inj", "in_short", "atb_out", "atb_held", "sample", "ready"]
+CONTROLS = ["pwr", "cf_vcm", "cf_sum", "track", "inj", "in_short", "atb_out", "atb_held", "swap", "chop_en",
+            "track2", "sample", "ready"]
 
 # Signal ports in the order of the RTL, then the supply and vss.
 MODULES = {
     "khobridge_power_control": {
         "subcircuit": "khobridge_power_control_gates",
         "inputs": ["clk", "rst_n", "en"] + [f"seq_{name}" for name in CONTROLS],
-        "outputs": ["en_sync", "seq_clk", "seq_rst_n", "switch_on_b", "live"] + CONTROLS,
+        "outputs": ["en_sync", "seq_clk", "seq_rst_n", "switch_on_b", "live"] + CONTROLS[:-1] + ["sample2", "ready"],
         "supply": "vddd",
     },
     "khobridge_sequencer": {
         "subcircuit": "khobridge_sequencer_gates",
-        "inputs": ["clk", "rst_n", "en_sync", "tmode0", "tmode1", "atb_sel", "bias_good"],
+        "inputs": ["clk", "rst_n", "en_sync", "tmode0", "tmode1", "atb_sel", "chop", "bias_good"],
         "outputs": CONTROLS,
         "supply": "vddd_seq",
     },

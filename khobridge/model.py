@@ -39,11 +39,18 @@ BIAS_FILE = "opamp_bias.txt"
 BIAS_NOISE_FILE = "bias_noise.txt"
 OPAMP_NOISE_FILE = "opamp_noise.txt"
 CHAIN_NOISE_FILE = "chain_noise.txt"
+CHAIN_NOISE_A_FILE = "chain_noise_a.txt"
+CHAIN_NOISE_B_FILE = "chain_noise_b.txt"
 COMPARISON_FILE = "model_vs_chain.txt"
 TERMS = ["input", "feedback", "vcm_source", "opamp", "bias"]
 
 BLOCK_FIGURES = ["temp_c", "ra_ohm", "rb_ohm", "rf_ohm", "cf_f", "cinj_f", "ron_ohm", "chold_f",
-                 "pedestal_v", "ibias_a", "opamp_offset_v", "opamp_idd_a", "chain_gain_1k"]
+                 "pedestal_v", "ibias_a", "opamp_offset_v", "opamp_idd_a", "chain_gain_1k", "drive_ron_ohm",
+                 "ref_ron_ohm", "buffer_offset_v", "precharge_error_v"]
+
+# DIFFERENTIAL MODE
+DIFF_COMMON_V = 0.03            # the bridge's common mode above vcm
+DIFF_STEP_V = 1.89              # out's move from phase A to phase B at vd = 90 mV
 
 
 class ModelError(RuntimeError):
@@ -215,7 +222,8 @@ def read_blocks(folder):
     """Scalar block figures, the op-amp on its own sweep, and its input admittance."""
     folder = Path(folder)
     figures = read_figures(folder / BLOCK_FILE, BLOCK_FIGURES)
-    for name in ("ra_ohm", "rb_ohm", "rf_ohm", "cf_f", "cinj_f", "ron_ohm", "chold_f", "ibias_a"):
+    for name in ("ra_ohm", "rb_ohm", "rf_ohm", "cf_f", "cinj_f", "ron_ohm", "chold_f", "ibias_a", "drive_ron_ohm",
+                 "ref_ron_ohm"):
         if figures[name] <= 0:
             raise ModelError(f"{folder / BLOCK_FILE}: {name} = {figures[name]:g} is not positive")
 
@@ -264,7 +272,7 @@ def input_capacitance(frequency, admittance, at_hz=1e5):
 
 # COMBINATION
 
-def combine(figures, opamp, admittance, chain_frequency, chain_density, settle_cycles):
+def combine(figures, opamp, admittance, chain_frequency, chain_density, settle_cycles, diff_spectra):
     temp_c = figures["temp_c"]
     rin = BRIDGE_OHM + figures["ra_ohm"] + figures["rb_ohm"]
     rf, cf = figures["rf_ohm"], figures["cf_f"]
@@ -308,6 +316,23 @@ def combine(figures, opamp, admittance, chain_frequency, chain_density, settle_c
     # The op-amp's offset is the step the summing node takes when Cf joins it.
     handover = abs(figures["opamp_offset_v"])
 
+    # DIFFERENTIAL MODE
+    # In each phase the drive switch adds to the inverting input's resistance and the bridge's other output,
+    # behind its 1 kohm and the ref switch, drives the non-inverting input in place of vcm. Both phases have
+    # the same noise, so the difference carries each term twice.
+    rin_diff = rin + figures["drive_ron_ohm"]
+    plus_source = BRIDGE_OHM + figures["ref_ron_ohm"]
+    phased = Filter(rin_diff, rf, cf, csum, plus_source, temp_c)
+    phase_terms = filter_output_v2(opamp.on(chain_frequency), phased)
+    phase_v2 = sample_hold_v2(chain_frequency, sum(phase_terms.values()), figures["ron_ohm"], c_track, temp_c)
+    model_diff_v2 = 2 * integrate_v2(chain_frequency, np.sqrt(phase_v2), *BAND_HZ)
+    loop_diff = loop_gain_term(gain_1k, phased, GAIN_HZ)
+    model_diff_gain = (1 + 2 * rf / rin_diff * (1 + droop)) * (1 + loop_diff)
+
+    # Phase B hands over with the pre-charge's own shortfall after PRECHARGE2 and the step between the
+    # op-amp's and the park buffer's offsets, both decayed over SETTLE2.
+    handover_b = abs(figures["precharge_error_v"]) + abs(figures["opamp_offset_v"] - figures["buffer_offset_v"])
+
     results = {
         "noise_agree_db": 10 * math.log10(model_v2 / chain_v2),
         "model_noise_uv": math.sqrt(model_v2 + ktc) * 1e6,
@@ -340,6 +365,21 @@ def combine(figures, opamp, admittance, chain_frequency, chain_density, settle_c
         "opamp_offset_mv": figures["opamp_offset_v"] * 1e3,
         "opamp_idd_ua": figures["opamp_idd_a"] * 1e6,
     }
+    results.update({
+        "model_diff_gain": model_diff_gain,
+        "model_diff_noise_uv": math.sqrt(model_diff_v2 + 2 * ktc + 2 * decayed(frozen_start, settle_time, tau) ** 2)
+        * 1e6,
+        "settle_residual_b_uv": decayed(handover_b, settle_time, tau) * 1e6,
+        "precharge2_error_mv": figures["precharge_error_v"] * 1e3,
+        "drive_ron_ohm": figures["drive_ron_ohm"],
+        "ref_ron_ohm": figures["ref_ron_ohm"],
+        "buffer_offset_mv": figures["buffer_offset_v"] * 1e3,
+    })
+    chain_diff_v2 = sum(integrate_v2(frequency, density, *BAND_HZ) for frequency, density in diff_spectra)
+    if chain_diff_v2 <= 0:
+        raise ModelError("the chain's .noise in the two chopper phases integrates to zero")
+    results["diff_noise_agree_db"] = 10 * math.log10(model_diff_v2 / chain_diff_v2)
+    results["chain_diff_noise_uv"] = math.sqrt(chain_diff_v2 + 2 * ktc) * 1e6
     for name, value in results.items():
         if not math.isfinite(value):
             raise ModelError(f"{name} is not finite")
@@ -400,13 +440,13 @@ Vdda vdda 0 {{vdd}}
 * RON WHILE TRACKING
 Vron_out ron_out 0 {{level}}
 Vron ron_held ron_out 10m
-Xron ron_out ron_held vdda 0 vdda 0 khobridge_sample_hold
+Xron ron_out ron_held vdda 0 0 vdda 0 khobridge_sample_hold
 
 * HELD CAPACITANCE WHILE HOLDING
 Vcap_out cap_out 0 {{level}}
 Rcap cap_held cap_out 1g
 Icap 0 cap_held dc 0 ac 1
-Xcap cap_out cap_held 0 vdda vdda 0 khobridge_sample_hold
+Xcap cap_out cap_held 0 vdda 0 vdda 0 khobridge_sample_hold
 
 * PEDESTAL
 * The hold edge comes from a shifter-like source with a 20 ns ramp behind 1 kohm, and the ADC's switch
@@ -422,7 +462,7 @@ Rout out_src out 1k
 XNA held track adc 0 sg13_hv_nmos w=1u l=0.45u
 XPA held track_b adc vdda sg13_hv_pmos w=2.5u l=0.4u
 XCA adc 0 cap_cmim w=25.82u l=25.82u
-Xdut out held track track_b vdda 0 khobridge_sample_hold
+Xdut out held track track_b 0 vdda 0 khobridge_sample_hold
 
 .control
 set num_threads=1
@@ -558,11 +598,106 @@ wrdata {noise_file} inoise_spectrum
 .end
 """
 
-CHAIN_DECK = """khobridge chain, held output noise and gain while tracking, for the model
+CHOPPER_DECK = """khobridge_chopper drive and ref path resistance in phase A, at the bridge's common mode
+.include {header}
+.include {netlist}
+.param level={{vdd/2+{common}}}
+
+Vdda vdda 0 {{vdd}}
+Vvcm vcm 0 {{vdd/2}}
+Vin vin 0 {{level}}
+Vin_n vin_n 0 {{level}}
+Vdrive drive vin 10m
+Vref ref vin_n 10m
+
+* PHASE A: CHOP HIGH, SWAP LOW, NO SHORT
+Xdut vin vin_n vcm drive ref 0 vdda vdda 0 0 vdda vdda 0 khobridge_chopper
+
+.control
+set num_threads=1
+op
+let drive_ron = 10m/abs(i(vdrive))
+let ref_ron = 10m/abs(i(vref))
+echo "drive_ron_ohm = $&drive_ron"
+echo "ref_ron_ohm = $&ref_ron"
+.endc
+.end
+"""
+
+BUFFER_DECK = """khobridge_ref_buffer offset in the differential mode, biased like the op-amp's mirror
+.include {header}
+.include {netlist}
+.param iref={ibias:.9g}
+
+Vdda vdda 0 {{vdd}}
+Vvcm vcm 0 {{vdd/2}}
+Vref ref 0 {{vdd/2+{common}}}
+
+* BIAS LINE
+* The op-amp's diode, sunk by the bias generator's current at this corner.
+XLOAD ibias ibias vdda vdda sg13_hv_pmos w=27u l=2u ng=3
+Iref ibias 0 {{iref}}
+
+* PARK PLATE: CF TO A QUIET OUTPUT
+Cpark park 0 {cf:.9g}
+Xdut ref park park vcm ibias vdda 0 vdda 0 khobridge_ref_buffer
+
+.control
+set num_threads=1
+op
+let offset = v(park) - v(ref)
+if abs(offset) > 0.05
+  echo "model: the ref buffer's operating point is off, offset $&offset V"
+  quit 1
+end
+echo "buffer_offset_v = $&offset"
+.endc
+.end
+"""
+
+PRECHARGE_DECK = """khobridge_opamp phase B pre-charge: out's shortfall after PRECHARGE2 for a full-scale phase change
+.include {header}
+.include {netlist}
+.param rin={rin:.9g} rf={rf:.9g} cf={cf:.9g} ron={ron:.9g} c_track={c_track:.9g} iref={ibias:.9g}
+.param swing={swing:.9g}
+
+Vdda vdda 0 {{vdd}}
+Vpwr pwr 0 {{vdd}}
+Vpwr_b pwr_b 0 0
+Iref ibias 0 {{iref}}
+
+* LOOP OF THE PRE-CHARGE
+* Rf alone closes the loop with Cf parked on a quiet source, and drive steps so that out moves by the
+* whole phase change in 20 ns, as the chopper swaps.
+Vcm inp 0 {{vdd/2}}
+Vdrive drive 0 pwl(0 {{vdd/2-swing*rin/(2*rf)}} 1u {{vdd/2-swing*rin/(2*rf)}} 1.02u {{vdd/2+swing*rin/(2*rf)}})
+Rin drive sum {{rin}}
+Rf out sum {{rf}}
+Cf out park {{cf}}
+Vpark park 0 {{vdd/2}}
+Rsh out held {{ron}}
+Chold held 0 {{c_track}}
+Cwire out 0 {out_wire:.9g}
+
+Xdut inp sum out ibias pwr pwr_b vdda 0 khobridge_opamp
+
+.control
+set num_threads=1
+tran 5n {stop:.9g}
+meas tran handed find v(out) at={handover:.9g}
+meas tran settled find v(out) at={stop:.9g}
+let precharge_error = handed - settled
+echo "precharge_error_v = $&precharge_error"
+.endc
+.end
+"""
+
+CHAIN_DECK = """khobridge chain, held output noise and gain while tracking, single-ended and in both chopper phases, for the model
 .include {header}
 .include {netlist}
 .include awake_static.inc
 Vtrack track_drive 0 {{vddd}}
+Vtrack2 track2_drive 0 0
 
 .control
 set num_threads=1
@@ -571,6 +706,11 @@ if v(xdut.bias_good) < v(vdda)/2
   echo "model: the bias generator is not running after the operating point"
   quit 1
 end
+let vddd_op = v(vddd)
+let vdda_op = v(vdda)
+set high = "$&vddd_op"
+let common = vdda_op/2 + {common}
+set bridge_cm = "$&common"
 
 ac lin 1 1k 1k
 let gain = v(held)/v(bridge)
@@ -586,6 +726,19 @@ echo "chain_gain_1k = $&chain_gain"
 noise v(held) vbridge dec 20 1 1e6
 setplot previous
 wrdata {noise_file} onoise_spectrum
+
+* PHASE A ON HELD, PHASE B ON HELD2
+alter vbridge dc = $bridge_cm
+alter vbridge_n dc = $bridge_cm
+alter vchop dc = $high
+alter vtrack2 dc = $high
+noise v(held) vbridge dec 20 1 1e6
+setplot previous
+wrdata {noise_a_file} onoise_spectrum
+alter vswap dc = $high
+noise v(held2) vbridge dec 20 1 1e6
+setplot previous
+wrdata {noise_b_file} onoise_spectrum
 .endc
 .end
 """
@@ -634,7 +787,7 @@ def run_deck(text, folder, name):
 def simulate(folder, header, netlist, temp_c):
     folder.mkdir(parents=True, exist_ok=True)
     for name in (BLOCK_FILE, GAIN_FILE, INPUT_FILE, BIAS_FILE, BIAS_NOISE_FILE, OPAMP_NOISE_FILE, CHAIN_NOISE_FILE,
-                 COMPARISON_FILE):
+                 CHAIN_NOISE_A_FILE, CHAIN_NOISE_B_FILE, COMPARISON_FILE):
         (folder / name).unlink(missing_ok=True)
     paths = {"header": header, "netlist": netlist}
     figures = {"temp_c": temp_c}
@@ -657,9 +810,24 @@ def simulate(folder, header, netlist, temp_c):
     log = run_deck(deck, folder, "opamp")
     figures.update(figures_of(log, ["opamp_offset_v", "opamp_idd_a"], "opamp"))
 
+    log = run_deck(CHOPPER_DECK.format(**paths, common=DIFF_COMMON_V), folder, "chopper")
+    figures.update(figures_of(log, ["drive_ron_ohm", "ref_ron_ohm"], "chopper"))
+    log = run_deck(BUFFER_DECK.format(**paths, common=DIFF_COMMON_V, ibias=figures["ibias_a"], cf=figures["cf_f"]),
+                   folder, "buffer")
+    figures.update(figures_of(log, ["buffer_offset_v"], "buffer"))
+    handover = 1e-6 + sequencer_cycles("PRECHARGE2_LAST") / CLOCK_HZ
+    deck = PRECHARGE_DECK.format(**paths, rin=BRIDGE_OHM + figures["ra_ohm"] + figures["rb_ohm"]
+                                 + figures["drive_ron_ohm"], rf=figures["rf_ohm"], cf=figures["cf_f"],
+                                 ron=figures["ron_ohm"], c_track=figures["chold_f"] + ADC_F + HELD_WIRE_F,
+                                 ibias=figures["ibias_a"], swing=DIFF_STEP_V, out_wire=OUT_WIRE_F,
+                                 handover=handover, stop=handover + 20e-6)
+    log = run_deck(deck, folder, "precharge")
+    figures.update(figures_of(log, ["precharge_error_v"], "precharge"))
+
     # The awake setup names its includes from the project root, which signoff fills in for plain decks.
     (folder / "awake_static.inc").write_text(AWAKE.read_text().replace("$ROOT", str(ROOT)))
-    log = run_deck(CHAIN_DECK.format(**paths, noise_file=CHAIN_NOISE_FILE), folder, "chain")
+    log = run_deck(CHAIN_DECK.format(**paths, noise_file=CHAIN_NOISE_FILE, noise_a_file=CHAIN_NOISE_A_FILE,
+                                     noise_b_file=CHAIN_NOISE_B_FILE, common=DIFF_COMMON_V), folder, "chain")
     figures.update(figures_of(log, ["chain_gain_1k"], "chain"))
 
     (folder / BLOCK_FILE).write_text("".join(f"{name} = {figures[name]:.9g}\n" for name in BLOCK_FIGURES))
@@ -670,8 +838,9 @@ def main(argv=None):
         prog="python3 -m khobridge.model",
         description="Model of the chain's noise, gain error, settling and pre-charge noise from block "
                     "simulations at one corner, compared with a .noise run of the whole chain.",
-        epilog="Under signoff it simulates khobridge_passives, khobridge_sample_hold, khobridge_bias and "
-               "khobridge_opamp, then the awake chain, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST in "
+        epilog="Under signoff it simulates khobridge_passives, khobridge_sample_hold, khobridge_bias, "
+               "khobridge_opamp, khobridge_chopper, khobridge_ref_buffer and the op-amp's phase B pre-charge, "
+               "then the awake chain in the single-ended mode and in both chopper phases, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST in "
                "$SIGNOFF_DIR at the corner's $SIGNOFF_TEMP, and prints `name = number` lines. It writes "
                f"{COMPARISON_FILE} there: frequency, model and chain held density, and the model's input, "
                "feedback, vcm source, op-amp and bias generator terms at out, all in V/rtHz.")
@@ -687,8 +856,13 @@ def main(argv=None):
             simulate(folder, header, netlist, temp_c)
         figures, opamp, admittance = read_blocks(folder)
         chain_frequency, chain = read_columns(folder / CHAIN_NOISE_FILE, ["density"])
+        diff_spectra = []
+        for name in (CHAIN_NOISE_A_FILE, CHAIN_NOISE_B_FILE):
+            frequency, phase = read_columns(folder / name, ["density"])
+            diff_spectra.append((frequency, phase["density"]))
         settle_cycles = sequencer_cycles("SETTLE_LAST")
-        results, table = combine(figures, opamp, admittance, chain_frequency, chain["density"], settle_cycles)
+        results, table = combine(figures, opamp, admittance, chain_frequency, chain["density"], settle_cycles,
+                                 diff_spectra)
         np.savetxt(folder / COMPARISON_FILE, table, fmt="%.6e")
     except (ModelError, WaveformError, spice.SpiceError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)

@@ -87,8 +87,8 @@ def read_capacitance_pf(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Integrate an output noise density from ngspice's .noise and add the hold capacitor's kT/C.",
-        epilog="SPECTRUM is what `wrdata FILE onoise_spectrum` writes (frequency, density in V/rtHz). FILE holds the hold capacitance in pF as one number, as the noise bench writes it from the kit's model at the corner.")
-    parser.add_argument("spectrum")
+        epilog="SPECTRUM is what `wrdata FILE onoise_spectrum` writes (frequency, density in V/rtHz). FILE holds the hold capacitance in pF as one number, as the noise bench writes it from the kit's model at the corner. With several spectra, as for the two held samples of the differential mode, each is integrated with its own kT/C and the root sum of squares is printed.")
+    parser.add_argument("spectrum", nargs="+")
     parser.add_argument("--from", dest="f_low", type=float, required=True)
     parser.add_argument("--to", dest="f_high", type=float, required=True)
     parser.add_argument("--ktc-pf", type=float, default=None, help="hold capacitance whose kT/C is added")
@@ -113,10 +113,13 @@ def main(argv=None):
             parser.error("--temp is needed when SIGNOFF_TEMP is not set")
         temp = float(os.environ["SIGNOFF_TEMP"])
     try:
-        frequency, columns = read_columns(arguments.spectrum, ["density"])
         capacitance = None if arguments.ktc_pf is None else arguments.ktc_pf * 1e-12
-        value = held_noise_uv(frequency, columns["density"], arguments.f_low, arguments.f_high,
-                              capacitance, temp if temp is not None else 27.0)
+        values = []
+        for spectrum in arguments.spectrum:
+            frequency, columns = read_columns(spectrum, ["density"])
+            values.append(held_noise_uv(frequency, columns["density"], arguments.f_low, arguments.f_high,
+                                        capacitance, temp if temp is not None else 27.0))
+        value = math.sqrt(sum(value ** 2 for value in values))
     except (WaveformError, ValueError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 2

@@ -13,6 +13,8 @@ CELLS = {
     "khobridge_test_mux": "layout.test_mux",
     "khobridge_level_shifters": "layout.level_shifters",
     "khobridge_logic_switch": "layout.logic_switch",
+    "khobridge_chopper": "layout.chopper",
+    "khobridge_ref_buffer": "layout.ref_buffer",
 }
 
 

@@ -228,7 +228,7 @@ def draw():
         DOWN, devices, ["XMN7"], ["XMP7"], DOWN_NMOS_GATES, DOWN_NMOS_SD, DOWN_PMOS_GATES, DOWN_PMOS_SD, "vddd",
         [devices["XCDOWN"]], DOWN_TRUNKS, inverter, ("bias_good_b", "bias_good_l"), None)
 
-    # TOP: EIGHT UP SHIFTERS AND THE DOWN SHIFTER IN A ROW
+    # TOP: ELEVEN UP SHIFTERS AND THE DOWN SHIFTER IN A ROW
     top = gdstk.Cell(NAME)
     up_span = up_cell.bounding_box()
     down_span = down_cell.bounding_box()

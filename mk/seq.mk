@@ -6,14 +6,15 @@ SEQ_BUILD   := build/seq
 SEQ_MODULES := khobridge_power_control khobridge_sequencer
 SEQ_RTL     := $(SEQ_MODULES:%=rtl/%.sv) rtl/khobridge_logic.sv
 SEQ_CELLS   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-SEQ_TESTS   := reset timeline step pins bias_late bias_drop rewake pulse switch_edge drop reset_asleep reset_awake
+SEQ_TESTS   := reset timeline step pins bias_late bias_drop rewake pulse switch_edge drop reset_asleep reset_awake \
+               chop_timeline chop_moving chop_step chop_short chop_drop chop_bias_drop chop_reset
 SEQ_TB      := tb/khobridge_sequencer_tb.sv tb/khobridge_sequencer_ref.sv
 SEQ_JSON    := $(SEQ_MODULES:%=$(SEQ_BUILD)/%.json)
 SEQ_GATES_V := $(SEQ_MODULES:%=$(SEQ_BUILD)/%_gates.v)
 SEQ_GATES   := $(SEQ_MODULES:%=$(SEQ_BUILD)/%_gates.sp)
 
 # The power control stays on vddd through SLEEP, so its size is its leakage.
-khobridge_power_control_max_cells := 20
+khobridge_power_control_max_cells := 23
 
 seq_need = command -v $(1) >/dev/null 2>&1 || { echo "$@: $(1) not found ($(2))" >&2; exit 1; }
 seq_kit  = test -f $(SEQ_CELLS)/$(1) || { echo "$@: $(SEQ_CELLS)/$(1) missing; set PDK_ROOT to the kit's root" >&2; exit 1; }
@@ -48,23 +49,31 @@ seq-cosim: $(SEQ_BUILD)/khobridge_sequencer_cosim.vvp
 seq-clean:
 	rm -rf $(SEQ_BUILD)
 
-# CLOCK GATE MODEL
-# Only the kit's sg13g2_lgcp_1 and its latch primitive are taken, because the whole library
-# makes Icarus print a warning for nearly every cell.
-$(SEQ_BUILD)/sg13g2_lgcp_1.v:
+# KIT CELL MODELS
+# Only the kit cells that the power control instantiates and their primitives are taken, because the
+# whole library makes Icarus print a warning for nearly every cell.
+SEQ_KIT_MODULES    := sg13g2_lgcp_1 sg13g2_and2_1 sg13g2_dfrbp_1
+SEQ_KIT_PRIMITIVES := ihp_latch ihp_dff_r
+
+$(SEQ_BUILD)/kit_cells.v: mk/seq.mk
 	@$(call seq_kit,verilog/sg13g2_stdcell.v)
 	@$(call seq_kit,verilog/sg13g2_udp.v)
 	@mkdir -p $(@D)
-	awk '/^`timescale/ { scale = $$0 } /^module sg13g2_lgcp_1 / { print scale; keep = 1 } keep { print } keep && /^endmodule/ { exit }' \
-	  $(SEQ_CELLS)/verilog/sg13g2_stdcell.v > $@.tmp
-	awk '/^`ifdef _udp_def_ihp_latch_$$/ { keep = 1 } keep { print } keep && /^`endif/ { exit }' \
-	  $(SEQ_CELLS)/verilog/sg13g2_udp.v >> $@.tmp
-	@grep -q '^module sg13g2_lgcp_1 ' $@.tmp && grep -q '^primitive ihp_latch ' $@.tmp || \
-	  { echo "$@: sg13g2_lgcp_1 or ihp_latch not found in the kit's Verilog" >&2; rm -f $@.tmp; exit 1; }
+	rm -f $@.tmp
+	for cell in $(SEQ_KIT_MODULES); do \
+	  awk -v cell="$$cell" '/^`timescale/ { scale = $$0 } $$1 == "module" && $$2 == cell { print scale; keep = 1 } keep { print } keep && /^endmodule/ { exit }' \
+	    $(SEQ_CELLS)/verilog/sg13g2_stdcell.v >> $@.tmp; \
+	  grep -q "^module $$cell " $@.tmp || { echo "$@: $$cell not found in the kit's Verilog" >&2; rm -f $@.tmp; exit 1; }; \
+	done
+	for primitive in $(SEQ_KIT_PRIMITIVES); do \
+	  awk -v guard="\`ifdef _udp_def_$${primitive}_" '$$0 == guard { keep = 1 } keep { print } keep && /^`endif/ { exit }' \
+	    $(SEQ_CELLS)/verilog/sg13g2_udp.v >> $@.tmp; \
+	  grep -q "^primitive $$primitive " $@.tmp || { echo "$@: $$primitive not found in the kit's Verilog" >&2; rm -f $@.tmp; exit 1; }; \
+	done
 	mv $@.tmp $@
 
 # RTL TESTBENCH
-$(SEQ_BUILD)/khobridge_sequencer_tb.vvp: $(SEQ_TB) $(SEQ_RTL) $(SEQ_BUILD)/sg13g2_lgcp_1.v
+$(SEQ_BUILD)/khobridge_sequencer_tb.vvp: $(SEQ_TB) $(SEQ_RTL) $(SEQ_BUILD)/kit_cells.v
 	@$(call seq_need,iverilog,Icarus Verilog 13)
 	iverilog -g2012 -Wall -s khobridge_sequencer_tb -o $@ $^
 
@@ -95,7 +104,7 @@ $(SEQ_BUILD)/khobridge_sequencer_gatesim.vvp: $(SEQ_TB) rtl/khobridge_logic.sv $
 	  $(SEQ_CELLS)/verilog/sg13g2_stdcell.v 2> $(SEQ_BUILD)/gatesim.log || { cat $(SEQ_BUILD)/gatesim.log >&2; exit 1; }
 
 # D_COSIM
-$(SEQ_BUILD)/khobridge_sequencer_cosim.vvp: tb/khobridge_sequencer_cosim.sv $(SEQ_RTL) $(SEQ_BUILD)/sg13g2_lgcp_1.v
+$(SEQ_BUILD)/khobridge_sequencer_cosim.vvp: tb/khobridge_sequencer_cosim.sv $(SEQ_RTL) $(SEQ_BUILD)/kit_cells.v
 	@$(call seq_need,iverilog,Icarus Verilog 13)
 	@test -f /usr/local/lib/ngspice/ivlng.vpi || { echo "$@: ngspice's ivlng.vpi is not installed" >&2; exit 1; }
 	iverilog -g2012 -Wall -s khobridge_sequencer_cosim -o $@ $^

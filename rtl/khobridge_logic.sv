@@ -7,6 +7,7 @@ module khobridge_logic (
     input  logic       en,
     input  logic [1:0] tmode,
     input  logic       atb_sel,
+    input  logic       chop,
     input  logic       bias_good,
     output logic       pwr,
     output logic       cf_vcm,
@@ -16,7 +17,11 @@ module khobridge_logic (
     output logic       in_short,
     output logic       atb_out,
     output logic       atb_held,
+    output logic       swap,
+    output logic       chop_en,
+    output logic       track2,
     output logic       sample,
+    output logic       sample2,
     output logic       ready,
     output logic       switch_on_b,
     output logic       live
@@ -25,6 +30,7 @@ module khobridge_logic (
   logic en_sync, seq_clk, seq_rst_n;
   logic seq_pwr, seq_cf_vcm, seq_cf_sum, seq_track, seq_inj;
   logic seq_in_short, seq_atb_out, seq_atb_held, seq_sample, seq_ready;
+  logic seq_swap, seq_chop_en, seq_track2;
 
   // ALWAYS ON
 
@@ -40,6 +46,9 @@ module khobridge_logic (
       .seq_in_short(seq_in_short),
       .seq_atb_out (seq_atb_out),
       .seq_atb_held(seq_atb_held),
+      .seq_swap    (seq_swap),
+      .seq_chop_en (seq_chop_en),
+      .seq_track2  (seq_track2),
       .seq_sample  (seq_sample),
       .seq_ready   (seq_ready),
       .en_sync     (en_sync),
@@ -55,7 +64,11 @@ module khobridge_logic (
       .in_short    (in_short),
       .atb_out     (atb_out),
       .atb_held    (atb_held),
+      .swap        (swap),
+      .chop_en     (chop_en),
+      .track2      (track2),
       .sample      (sample),
+      .sample2     (sample2),
       .ready       (ready)
   );
 
@@ -67,6 +80,7 @@ module khobridge_logic (
       .en_sync  (en_sync),
       .tmode    (tmode),
       .atb_sel  (atb_sel),
+      .chop     (chop),
       .bias_good(bias_good),
       .pwr      (seq_pwr),
       .cf_vcm   (seq_cf_vcm),
@@ -76,6 +90,9 @@ module khobridge_logic (
       .in_short (seq_in_short),
       .atb_out  (seq_atb_out),
       .atb_held (seq_atb_held),
+      .swap     (seq_swap),
+      .chop_en  (seq_chop_en),
+      .track2   (seq_track2),
       .sample   (seq_sample),
       .ready    (seq_ready)
   );

@@ -13,6 +13,9 @@ module khobridge_power_control (
     input  logic seq_in_short,
     input  logic seq_atb_out,
     input  logic seq_atb_held,
+    input  logic seq_swap,
+    input  logic seq_chop_en,
+    input  logic seq_track2,
     input  logic seq_sample,
     input  logic seq_ready,
     output logic en_sync,
@@ -28,7 +31,11 @@ module khobridge_power_control (
     output logic in_short,
     output logic atb_out,
     output logic atb_held,
+    output logic swap,
+    output logic chop_en,
+    output logic track2,
     output logic sample,
+    output logic sample2,
     output logic ready
 );
 
@@ -43,17 +50,19 @@ module khobridge_power_control (
 
   // SWITCH AND LIVE
 
-  // Both flops take levels, not edges, so a short en pulse can never leave the rail on.
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      switch_on <= 1'b0;
-      live      <= 1'b0;
-    end else begin
-      switch_on <= en_sync | live;
-      live      <= en_sync & switch_on;
-    end
+  // Both flops take levels, not edges, so a short en pulse can never leave the rail on. The switch
+  // flop is a kit cell whose Q_N drives the header, which saves an inverter on vddd.
+  sg13g2_dfrbp_1 switch_flop (
+      .Q      (switch_on),
+      .Q_N    (switch_on_b),
+      .CLK    (clk),
+      .D      (en_sync | live),
+      .RESET_B(rst_n)
+  );
 
-  assign switch_on_b = ~switch_on;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) live <= 1'b0;
+    else        live <= en_sync & switch_on;
 
   // SEQUENCER CLOCK AND RESET
 
@@ -65,19 +74,32 @@ module khobridge_power_control (
       .GATE(live)
   );
 
-  assign seq_rst_n = live & rst_n;
+  // A kit cell, so that synthesis cannot fold it into the isolation gates below.
+  sg13g2_and2_1 reset_gate (
+      .X(seq_rst_n),
+      .A(live),
+      .B(rst_n)
+  );
 
   // ISOLATION
 
+  // live reaches the gates on two nets, its own and the reset gate's, which carries the same level
+  // because rst_n also clears live. Both are ports as well, so the kit's fanout limit of 8 still
+  // costs the flow one buffer. sample2 takes the reset gate's net and track2 live, so that synthesis
+  // cannot merge their gates into one net with two port names.
   assign pwr      = seq_pwr & live;
   assign cf_vcm   = seq_cf_vcm & live;
   assign cf_sum   = seq_cf_sum & live;
-  assign track    = seq_track & live;
-  assign inj      = seq_inj & live;
-  assign in_short = seq_in_short & live;
-  assign atb_out  = seq_atb_out & live;
-  assign atb_held = seq_atb_held & live;
-  assign sample   = seq_sample & live;
-  assign ready    = seq_ready & live;
+  assign track2   = seq_track2 & live;
+  assign track    = seq_track & seq_rst_n;
+  assign inj      = seq_inj & seq_rst_n;
+  assign in_short = seq_in_short & seq_rst_n;
+  assign atb_out  = seq_atb_out & seq_rst_n;
+  assign atb_held = seq_atb_held & seq_rst_n;
+  assign swap     = seq_swap & seq_rst_n;
+  assign chop_en  = seq_chop_en & seq_rst_n;
+  assign sample   = seq_sample & seq_rst_n;
+  assign sample2  = seq_track2 & seq_rst_n;
+  assign ready    = seq_ready & seq_rst_n;
 
 endmodule

@@ -7,6 +7,7 @@ module khobridge_sequencer_ref (
     input  logic       en,
     input  logic [1:0] tmode,
     input  logic       atb_sel,
+    input  logic       chop,
     input  logic       bias_good,
     output logic       pwr,
     output logic       cf_vcm,
@@ -16,14 +17,19 @@ module khobridge_sequencer_ref (
     output logic       in_short,
     output logic       atb_out,
     output logic       atb_held,
+    output logic       swap,
+    output logic       chop_en,
+    output logic       track2,
     output logic       sample,
+    output logic       sample2,
     output logic       ready,
     output logic       switch_on,
     output logic       live,
     output int         phase
 );
 
-  localparam int P_SLEEP = 0, P_PRECHARGE = 1, P_GAP = 2, P_SETTLE = 3, P_STEP = 4, P_HOLD = 5;
+  localparam int P_SLEEP = 0, P_PRECHARGE = 1, P_GAP = 2, P_SETTLE = 3, P_STEP = 4, P_HOLD_A = 5,
+                 P_PRECHARGE2 = 6, P_GAP2 = 7, P_SETTLE2 = 8, P_HOLD = 9;
 
   int         next_phase;
   int         phase_cycles;  // cycles spent in the present phase
@@ -31,6 +37,7 @@ module khobridge_sequencer_ref (
   logic [1:0] en_stage, bias_stage;
   logic [1:0] mode_held;
   logic       select_held;
+  logic       chop_held;
   logic       ready_flag;
   logic       en_seen, bias_seen;
   logic       was_live;
@@ -42,6 +49,7 @@ module khobridge_sequencer_ref (
     bias_stage   = 2'b00;
     mode_held    = 2'b00;
     select_held  = 1'b0;
+    chop_held    = 1'b0;
     ready_flag   = 1'b0;
   endtask
 
@@ -71,9 +79,14 @@ module khobridge_sequencer_ref (
           P_SLEEP:     if (en_seen) next_phase = P_PRECHARGE;
           P_PRECHARGE: if (bias_seen && good_cycles == 15) next_phase = P_GAP;
           P_GAP:       next_phase = P_SETTLE;
-          P_SETTLE:    if (phase_cycles == 31) next_phase = (mode_held == 2'b10) ? P_STEP : P_HOLD;
-          P_STEP:      if (phase_cycles == 7) next_phase = P_HOLD;
-          default:     ;
+          P_SETTLE:
+            if (phase_cycles == 31) next_phase = (mode_held == 2'b10) ? P_STEP : chop_held ? P_HOLD_A : P_HOLD;
+          P_STEP:       if (phase_cycles == 7) next_phase = chop_held ? P_HOLD_A : P_HOLD;
+          P_HOLD_A:     next_phase = P_PRECHARGE2;
+          P_PRECHARGE2: if (phase_cycles == 5) next_phase = P_GAP2;
+          P_GAP2:       next_phase = P_SETTLE2;
+          P_SETTLE2:    if (phase_cycles == 31) next_phase = P_HOLD;
+          default:      ;
         endcase
         if (phase >= P_GAP && !bias_seen) next_phase = P_SLEEP;
         if (!en_seen) next_phase = P_SLEEP;
@@ -87,6 +100,7 @@ module khobridge_sequencer_ref (
         if (phase == P_SLEEP) begin
           mode_held   = tmode;
           select_held = atb_sel;
+          chop_held   = chop;
         end
 
         // synchroniser
@@ -102,14 +116,19 @@ module khobridge_sequencer_ref (
   // OUTPUTS
   always @* begin
     pwr      = live && (phase != P_SLEEP);
-    cf_vcm   = live && (phase == P_PRECHARGE);
-    cf_sum   = live && (phase >= P_SETTLE);
+    cf_vcm   = live && (phase == P_PRECHARGE || phase == P_PRECHARGE2);
+    cf_sum   = live && (phase == P_SETTLE || phase == P_STEP || phase == P_HOLD_A || phase == P_SETTLE2 ||
+                        phase == P_HOLD);
     track    = live && (phase >= P_PRECHARGE) && (phase <= P_STEP);
-    inj      = live && ((phase == P_STEP) || (phase == P_HOLD && mode_held == 2'b10));
+    inj      = live && ((phase == P_STEP) || (phase >= P_HOLD_A && mode_held == 2'b10));
     in_short = pwr && (mode_held == 2'b01);
     atb_out  = pwr && (mode_held != 2'b00) && !select_held;
     atb_held = pwr && (mode_held != 2'b00) && select_held;
+    chop_en  = pwr && chop_held;
+    swap     = chop_en && (phase >= P_PRECHARGE2);
+    track2   = chop_en && (phase != P_HOLD);
     sample   = track;
+    sample2  = track2;
     ready    = live && ready_flag;
   end
 

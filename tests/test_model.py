@@ -167,6 +167,38 @@ def test_agreement_reads_model_against_chain(tmp_path, capsys):
     assert figures["noise_agree_db"] == pytest.approx(-20 * math.log10(2), abs=0.01)
 
 
+def test_differential_figures(tmp_path, capsys):
+    status, figures, _ = run(results_copy(tmp_path), capsys)
+    assert status == 0
+    rin_diff = 41e3 + 10
+    droop = figures["droop_pct"] / 100
+    # the loop gain term moves under 0.01 percent between the modes, so the single-ended one bounds it here
+    assert figures["model_diff_gain"] == pytest.approx(
+        (1 + 2 * 410e3 / rin_diff * (1 + droop)) * (1 + figures["loop_gain_pct"] / 100), rel=1e-4)
+    assert figures["model_diff_gain"] == pytest.approx(21 * (1 + droop), rel=2e-3)
+    # the pre-charge shortfall and the offset step between op-amp (-0.15 mV) and buffer (0.85 mV)
+    assert figures["settle_residual_b_uv"] == pytest.approx((200 + 1000) * math.exp(-32 / 7.995), rel=1e-3)
+    frozen = figures["frozen_noise_uv"]
+    ktc = figures["ktc_uv"]
+    assert figures["model_diff_noise_uv"] ** 2 > 2 * (ktc ** 2 + frozen ** 2)
+    assert figures["chain_diff_noise_uv"] ** 2 == pytest.approx(2 * figures["chain_noise_uv"] ** 2, rel=1e-4)
+
+
+def test_differential_agreement_reads_both_phases(tmp_path, capsys):
+    folder = results_copy(tmp_path)
+    status, before, _ = run(folder, capsys)
+    path = folder / model.CHAIN_NOISE_A_FILE
+    table = np.loadtxt(path)
+    table[:, 1] *= 2
+    np.savetxt(path, table)
+    status, after, _ = run(folder, capsys)
+    assert status == 0
+    # phase A's power grows fourfold, so the chain's difference goes from 2 to 5 units
+    assert after["diff_noise_agree_db"] - before["diff_noise_agree_db"] == pytest.approx(10 * math.log10(2 / 5),
+                                                                                         abs=0.01)
+    assert after["noise_agree_db"] == pytest.approx(before["noise_agree_db"], abs=1e-9)
+
+
 def drop_last_line(path):
     path.write_text("".join(path.read_text().splitlines(keepends=True)[:-1]))
 
@@ -198,6 +230,10 @@ def scale_columns(factor):
     (model.BLOCK_FILE, replace_text("ron_ohm = 575", "ron_ohm 575"), "not a `name = number` line"),
     (model.GAIN_FILE, scale_columns(1e-6), "does not fall through 1"),
     (model.CHAIN_NOISE_FILE, drop_last_line, "not the band"),
+    (model.CHAIN_NOISE_B_FILE, Path.unlink, "no such file"),
+    (model.CHAIN_NOISE_A_FILE, replace_text("7.704403779e-06", "nan"), "not finite"),
+    (model.BLOCK_FILE, replace_text("precharge_error_v = 0.0002", ""), "no value for precharge_error_v"),
+    (model.BLOCK_FILE, replace_text("drive_ron_ohm = 10", "drive_ron_ohm = 0"), "not positive"),
 ])
 def test_bad_results_fail(tmp_path, capsys, name, change, message):
     folder = results_copy(tmp_path)

@@ -69,6 +69,27 @@ def test_cli_prints_the_figure(tmp_path, capsys):
     assert float(value) == pytest.approx(math.hypot(10.0, 20.35), abs=0.01)
 
 
+def test_two_spectra_add_in_root_sum_of_squares(tmp_path, capsys):
+    quiet = write_spectrum(tmp_path / "a.txt", np.logspace(0, 6, 7), np.full(7, 10e-9))
+    loud = write_spectrum(tmp_path / "b.txt", np.logspace(0, 6, 7), np.full(7, 30e-9))
+    assert noise.main([str(quiet), str(loud), "--from", "1", "--to", "1e6", "--ktc-pf", "10", "--temp", "27",
+                       "--name", "diff_noise_uv"]) == 0
+    name, value = capsys.readouterr().out.strip().split(" = ")
+    ktc_uv = 20.35
+    assert name == "diff_noise_uv"
+    assert float(value) == pytest.approx(math.sqrt(10.0 ** 2 + 30.0 ** 2 + 2 * ktc_uv ** 2), abs=0.02)
+
+
+def test_second_spectrum_garbled_fails(tmp_path, capsys):
+    good = write_spectrum(tmp_path / "a.txt", np.logspace(0, 6, 7), np.full(7, 10e-9))
+    bad = tmp_path / "b.txt"
+    bad.write_text("1 1e-9\n2 abc\n")
+    assert noise.main([str(good), str(bad), "--from", "1", "--to", "1e6"]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "could not convert" in captured.err
+
+
 @pytest.mark.parametrize("text, message", [
     ("1 1e-9\n2 nan\n", "not finite"),
     ("1 1e-9\n2 abc\n", "could not convert"),
