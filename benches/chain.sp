@@ -52,6 +52,12 @@ Radc_reset adc_reset_source adc_reset 100
 .model adc_switch sw vt={vddd/2} vh=0.05 ron=200 roff=1e12
 .model adc_reset_switch sw vt={-vddd/2} vh=0.05 ron=200 roff=1e12
 
+* CHARGE TOLERANCE
+* With the chopper and the park plate buffer in place the wake-up stopped with a timestep too small at
+* the pwr edge, where the bias, the op-amp and several shifters switch at once. A tenth of the default
+* charge tolerance carries it through, as in the power bench.
+.option chgtol=1e-15
+
 .control
 set num_threads=1
 set t_up = 5u

@@ -81,6 +81,12 @@ Xref_buffer ref_ref ref_park ref_park vcm ref_ibias ref_high 0 vdda 0 khobridge_
 Xref_filter ref_drive ref_ref vcm vtest ref_out ref_out ref_park ref_ibias ref_high 0 ref_cf_vcm ref_cf_vcm_b
 + ref_cf_sum ref_cf_sum_b 0 ref_high 0 ref_high vdda 0 khobridge_filter
 
+* CHARGE TOLERANCE
+* With the chopper and the park plate buffer in place the wake-up stopped with a timestep too small at
+* the pwr edge, where the bias, the op-amp, the buffer and several shifters switch at once. The second
+* wake-up stopped there even at a tenth of the default charge tolerance, and a hundredth carries it through.
+.option chgtol=1e-16
+
 .control
 set num_threads=1
 set t_up = 5u

@@ -60,6 +60,12 @@ Radc_reset adc_reset_source adc_reset 100
 .model adc_switch sw vt={vddd/2} vh=0.05 ron=200 roff=1e12
 .model adc_reset_switch sw vt={-vddd/2} vh=0.05 ron=200 roff=1e12
 
+* CHARGE TOLERANCE
+* With the chopper and the park plate buffer in place the wake-up stopped with a timestep too small at
+* the pwr edge, where the bias, the op-amp, the buffer and several shifters switch at once. The second
+* wake-up stopped there even at a tenth of the default charge tolerance, and a hundredth carries it through.
+.option chgtol=1e-16
+
 .control
 set num_threads=1
 save v(adc) v(adc2) v(ready) v(sample2)

@@ -21,22 +21,22 @@ XNI3 bridge bridge_b vss vss sg13_hv_nmos w=1u l=0.45u
 * opens as soon as its select leaves and closes only after the chain has followed. The chains run
 * forward from the controls with no loop through the switch gates, because the cross-coupled form
 * stopped the whole circuit's operating point.
-XPL1 direct_wait_b swap vdda vdda sg13_hv_pmos w=2.5u l=2u      ; L 2u for about 2 ns a stage
-XNL1 direct_wait_b swap vss vss sg13_hv_nmos w=1u l=2u
-XPL2 direct_wait direct_wait_b vdda vdda sg13_hv_pmos w=2.5u l=2u
-XNL2 direct_wait direct_wait_b vss vss sg13_hv_nmos w=1u l=2u
-XPL3 crossed_wait_b straight vdda vdda sg13_hv_pmos w=2.5u l=2u
-XNL3 crossed_wait_b straight vss vss sg13_hv_nmos w=1u l=2u
-XPL4 crossed_wait crossed_wait_b vdda vdda sg13_hv_pmos w=2.5u l=2u
-XNL4 crossed_wait crossed_wait_b vss vss sg13_hv_nmos w=1u l=2u
-XPL5 bridge_wait_b bridge_b vdda vdda sg13_hv_pmos w=2.5u l=2u
-XNL5 bridge_wait_b bridge_b vss vss sg13_hv_nmos w=1u l=2u
-XPL6 bridge_wait bridge_wait_b vdda vdda sg13_hv_pmos w=2.5u l=2u
-XNL6 bridge_wait bridge_wait_b vss vss sg13_hv_nmos w=1u l=2u
-XPL7 common_wait_b bridge vdda vdda sg13_hv_pmos w=2.5u l=2u
-XNL7 common_wait_b bridge vss vss sg13_hv_nmos w=1u l=2u
-XPL8 common_wait common_wait_b vdda vdda sg13_hv_pmos w=2.5u l=2u
-XNL8 common_wait common_wait_b vss vss sg13_hv_nmos w=1u l=2u
+XPL1 direct_wait_b swap vdda vdda sg13_hv_pmos w=2.5u l=4u      ; L 4u, 2.9 ns of gap at slow_cold where 2u gave 0.2 ns
+XNL1 direct_wait_b swap vss vss sg13_hv_nmos w=1u l=4u
+XPL2 direct_wait direct_wait_b vdda vdda sg13_hv_pmos w=2.5u l=4u
+XNL2 direct_wait direct_wait_b vss vss sg13_hv_nmos w=1u l=4u
+XPL3 crossed_wait_b straight vdda vdda sg13_hv_pmos w=2.5u l=4u
+XNL3 crossed_wait_b straight vss vss sg13_hv_nmos w=1u l=4u
+XPL4 crossed_wait crossed_wait_b vdda vdda sg13_hv_pmos w=2.5u l=4u
+XNL4 crossed_wait crossed_wait_b vss vss sg13_hv_nmos w=1u l=4u
+XPL5 bridge_wait_b bridge_b vdda vdda sg13_hv_pmos w=2.5u l=4u
+XNL5 bridge_wait_b bridge_b vss vss sg13_hv_nmos w=1u l=4u
+XPL6 bridge_wait bridge_wait_b vdda vdda sg13_hv_pmos w=2.5u l=4u
+XNL6 bridge_wait bridge_wait_b vss vss sg13_hv_nmos w=1u l=4u
+XPL7 common_wait_b bridge vdda vdda sg13_hv_pmos w=2.5u l=4u
+XNL7 common_wait_b bridge vss vss sg13_hv_nmos w=1u l=4u
+XPL8 common_wait common_wait_b vdda vdda sg13_hv_pmos w=2.5u l=4u
+XNL8 common_wait common_wait_b vss vss sg13_hv_nmos w=1u l=4u
 
 * NON-OVERLAP, DRIVE PAIR
 XPO1 direct_or swap vdda vdda sg13_hv_pmos w=5u l=0.4u

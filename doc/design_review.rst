@@ -6,8 +6,12 @@ kept the faults it could show (rows 1 to 7). A second reading of the plan and th
 nothing simulated, added four cases (rows 8 to 11); each held for the plan and is fixed as below.
 The switched logic supply changed the architecture, so it was reviewed in the same way, with the
 specification and the new plan only, and with sub-second ngspice runs of single kit cells and devices
-(rows 12 to 14). Each row below gives the failing case, its severity, the fix and the test or run
-that covers it.
+(rows 12 to 14). The differential chopped mode was reviewed in the same way before it was built
+(rows 15 to 23). Building it changed five points of that plan (the switch wells sit on the park node
+rather than on ref, the test mux lifts only XPH1's well, held2's hold keeps its well on out, the chopper's
+decode, and sample2's own isolation gate), and these changes were reviewed once more with the
+specification and the changed plan only (row 24). Each row below gives the failing case, its severity, the
+fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -120,3 +124,77 @@ that covers it.
        reset_asleep and reset_awake): en pulses of one, two and three cycles, en dropping on the switch-on edge and in
        every state, with live and switch_on both low two edges after en_sync falls and no isolated
        output at 1 while live is 0.
+   * - 15
+     - At slow_cold out slews at 0.93 V/us into 72.5 pF of Miller capacitance, so a 2.1 V phase change
+       in four cycles of PRECHARGE2 hands Cf over 40 to 70 mV off and SETTLE2 leaves 1.5 to 2.5 mV.
+     - serious
+     - PRECHARGE2 is 6 cycles. The phase B hold edge comes about 95.5 us after en.
+     - chain_diff bench, row diff_wakeup (at most 100 us, both captured samples within 1 mV of their
+       settled values) at every corner; model bench, row model_settle_residual_b.
+   * - 16
+     - With the park plate on ref, Cf's pre-charge current through the bridge's 1 kohm into the
+       non-inverting input is a positive feedback path, and its right-half-plane zero takes the
+       pre-charge margin to about 55 to 59 degrees.
+     - serious
+     - khobridge_ref_buffer, a unity-gain follower of ref, drives the park plate in the differential
+       mode. In the single-ended mode the buffer is off and the plate sits on vcm through a switch in
+       the buffer cell.
+     - loop_diff bench (both phases, tracking and pre-charge, and the buffer's own loop), row pm_diff at
+       every corner; the same bench at the crossings on the schematic, in the crossings notes.
+   * - 17
+     - Short mode with chop = 1 ties the mid tap to ref, a bridge output, so bridge current flows and
+       the difference reads about 0.98 vd.
+     - serious
+     - In short mode the chopper keeps ref on vcm in both phases.
+     - test_modes_diff bench, row tm_short_rejection_diff (at most -40 dB).
+   * - 18
+     - At 3.0 V, with the common mode 50 mV below vcm and vd = 100 mV, held reaches the op-amp's lower
+       limit and held2 - held spans 2.1 V.
+     - serious
+     - The differential full scale is vd within 90 mV with the bridge's common mode within 30 mV of vcm.
+       The common-mode row runs at vd = 0.
+     - chain_diff bench at vd = +90 and -90 mV (rows diff_function and diff_wakeup); common_mode bench,
+       row cm_rejection.
+   * - 19
+     - A hold switch well on vdda keeps held's junctions reverse-biased in phase B but droops held by
+       24 uV/us at fast_hot, which breaks the locked wake-up row in the single-ended mode.
+     - minor
+     - The hold switch and its PMOS dummy sit in a well that follows out, and moves to vdda only while
+       swap is high and the switch holds. The test mux's held path parks its middle node on vdda in the
+       same case.
+     - chain_diff bench, held_move_mv (held's largest move between its hold edge and ready); chain
+       bench, locked row wakeup.
+   * - 20
+     - ref reaches vcm + 130 mV, and switch wells on vcm then leak about 130 pA into sum at 125 C.
+     - minor
+     - The wells of the short, park and sum switches sit on ref, as do the chopper's ref switches.
+     - offset_chop and common_mode benches (rows chop_offset and cm_rejection); switches bench, row
+       switch_leakage.
+   * - 21
+     - Four or five new isolation gates and an always-on inverter per new shifter take the power
+       control past 20 cells and sleep to about 1.7 uA.
+     - minor
+     - Only swap, chop and track2 are shifted. The ref selection is decoded on vdda in the chopper, and
+       sample2 is the isolated track2. The power control has 23 kit cells.
+     - power bench, row sleep at fast_hot; the flow's cell count.
+   * - 22
+     - The mode's rows with mismatch at every corner need about 150 two-phase transients.
+     - minor
+     - The chopped offset runs under mismatch at tt only, the differential gain is 1 + G_A + G_B from the
+       gain bench's two phase configurations, and the wake-up is one transient a corner.
+     - CI time in the README.
+   * - 23
+     - track_b already names the complement of track, so a second hold wired to it would track while
+       the first holds.
+     - minor
+     - The second phase's names end in 2 (track2, sample2, held2).
+     - seq bench, scenarios of the differential mode (row seq_bench).
+   * - 24
+     - The power control's own budget in the plan is 1.1 uA at fast_hot with the clock running. Its 20 cells
+       already drew 1.35 uA in the last single-ended run (0.64 uA of leakage and 0.71 uA of clock
+       toggling), and 23 cells give about 1.45 uA. The sleep row still holds at about 1.6 uA against 2 uA,
+       and the power control sits at its cell limit.
+     - minor
+     - None in this mode, because the block budget was missed before the mode was added. Clock gating of
+       the always-on flops in SLEEP is the planned route to it and to a lower sleep current.
+     - power bench, row sleep at fast_hot; the flow's cell count (23, with fill cells only).

@@ -20,6 +20,8 @@ TITLES = {
     "khobridge_test_mux": "Test mux alone, drawn",
     "khobridge_level_shifters": "Level shifters alone, drawn",
     "khobridge_logic_switch": "Logic supply header alone, drawn",
+    "khobridge_chopper": "Input chopper alone, drawn",
+    "khobridge_ref_buffer": "Park plate buffer alone, drawn",
 }
 LOGIC_MACROS = ["khobridge_power_control", "khobridge_sequencer"]
 COMMAND_SOURCES = {"model": "model", "seq": "RTL simulation", "flow": "routed macros"}
@@ -517,6 +519,15 @@ MODEL_FIGURES = [
     ("ibias_ua", "Bias current", "uA"),
     ("opamp_dc_gain_db", "Op-amp DC gain", "dB"),
     ("opamp_gbw_mhz", "Op-amp unity-gain frequency", "MHz"),
+    ("model_diff_gain", "Differential gain at 1 kHz, model", "V/V"),
+    ("diff_noise_agree_db", "Differential noise, model against .noise in both phases", "dB"),
+    ("model_diff_noise_uv", "Noise of held2 - held with kT/C and frozen noise, model", "uV"),
+    ("chain_diff_noise_uv", "Noise of held2 - held with kT/C, .noise in both phases", "uV"),
+    ("precharge2_error_mv", "Shortfall of out after PRECHARGE2 for a 1.89 V phase change", "mV"),
+    ("settle_residual_b_uv", "Phase B residual at its hold edge", "uV"),
+    ("drive_ron_ohm", "Chopper drive path resistance", "ohm"),
+    ("ref_ron_ohm", "Chopper ref path resistance", "ohm"),
+    ("buffer_offset_mv", "Park plate buffer offset", "mV"),
 ]
 FIGURE_LINE = re.compile(r"^([a-z0-9_]+) = (\S+)$", re.M)
 

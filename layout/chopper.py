@@ -10,10 +10,11 @@ PORTS = ["vin", "vin_n", "vcm", "drive", "ref", "swap", "swap_b", "chop", "chop_
 SPARE = ["swap_b", "chop_b", "in_short_b"]
 
 # LOGIC ROWS
-# Inputs, decode and the NOR pairs in one row, the delay inverters and gate drivers in the next; the
-# NMOS and PMOS rows hold the same gates in the same order.
-DECODE = ["I1", "I2", "A1", "A2", "I3", "O1", "O2", "O3", "O4", "O5", "O6", "O7", "O8"]
-DRIVERS = ["L1", "L2", "D1", "D2", "L3", "L4", "D3", "D4", "L5", "L6", "D5", "D6", "L7", "L8", "D7", "D8"]
+# Inputs, decode and the NOR pairs in one row, the gate drivers in the next, with the long delay
+# inverters split between the two to keep the rows of equal length. The NMOS and PMOS rows hold the
+# same gates in the same order.
+DECODE = ["I1", "L3", "L4", "I2", "A1", "A2", "I3", "O1", "O2", "O3", "O4", "O5", "O6", "O7", "O8"]
+DRIVERS = ["L1", "L2", "D1", "D2", "D3", "D4", "L5", "L6", "D5", "D6", "L7", "L8", "D7", "D8"]
 LOCAL = ["nand_mid", "direct_or", "crossed_or", "bridge_or", "common_or"]
 
 # SWITCH ROWS

@@ -99,6 +99,7 @@ def test_model_table_takes_each_corner(tmp_path):
     assert "Model bench, run T1" in text
     assert "| Model against .noise | 3 | 6 | 9 | dB |" in text
     assert "| Op-amp unity-gain frequency | 20 | 40 | 60 | MHz |" in text
+    assert "| Park plate buffer offset | 29 | 58 | 87 | mV |" in text
 
 
 def test_model_table_fails_on_a_missing_or_garbled_log(tmp_path):

@@ -8,16 +8,19 @@ transmission-gate sample-and-hold. The analog blocks run on sg13_hv MOS from vdd
 through a bank of level shifters.
 
 ```
- bridge: vcm + vin behind 1 kohm
+ bridge: vin and vin_n, each behind 1 kohm (single-ended mode: vin alone, about vcm)
    |
-  vin --Ra 20k--+--Rb 20k--+-- sum --(-)                        track
-                |          |    |     op-amp -- out --+--[TG]--+-- held --> ADC (switch on sample, 1 pF)
-     short: to vcm   Cinj 2 pF  |  vcm (+)     |      |        Chold 10 pF
-                plate: vcm/vtest|              |      +--[test mux]-- atb <-- held
-                                +-- Cf 19.4 pF (plate cfa: vcm or sum) --+-- fb (joined to out)
-                                +-- Rf 410k ----------------------------+
-  [bias: beta multiplier, start-up] --> op-amp tail and second stage; bias_good -->+
-  [level shifters: 8 up, 1 down] <--> power control on vddd (clk, en, ready, sample)
+  [chopper] drive = vin or vin_n;  ref = vcm, vin_n or vin --> op-amp (+) and [ref buffer] --> park
+   |
+  drive --Ra 20k--+--Rb 20k--+-- sum --(-)                        track
+                  |          |    |     op-amp -- out --+--[TG]--+-- held --> ADC (switch on sample, 1 pF)
+       short: to vcm   Cinj 2 pF  |  ref (+)     |      |        Chold 10 pF
+                  plate: vcm/vtest|              |      +--[TG]-- held2 --> ADC (on sample2), phase B only
+                                  |              |      +--[test mux]-- atb <-- held
+                                  +-- Cf 19.4 pF (plate cfa: park or sum) --+-- fb (joined to out)
+                                  +-- Rf 410k -----------------------------+
+  [bias: beta multiplier, start-up] --> op-amp tail, second stage and ref buffer; bias_good -->+
+  [level shifters: 11 up, 1 down] <--> power control on vddd (clk, en, tmode, atb_sel, chop, ready, sample, sample2)
                                         |  header, isolation, gated clock
                                    sequencer on vddd_seq (off in SLEEP)
 ```
@@ -33,6 +36,17 @@ hv NMOS decoupling) connects vddd to its rail vddd_seq, and a power control of 2
 keeps running from the free clock, synchronises en, opens the header one cycle before it releases the
 sequencer's reset and clock, and holds every output that leaves the switched rail at 0 through an AND
 gate with live. A wake-up therefore takes two cycles more than the sequencer alone.
+
+With chop = 1 a wake-up takes two samples with the bridge's outputs exchanged, and the ADC converts
+their difference. khobridge_chopper drives Ra from vin in phase A and from vin_n in phase B, and puts the
+other output on the op-amp's non-inverting input (ref), so held = vin_n - 10 vd and held2 = vin + 10 vd
+with vd = vin - vin_n, and held2 - held = 21 vd. The op-amp's offset and flicker noise, the hand-over
+residual and the bridge's common mode are the same in both phases and cancel in the difference. During
+pre-charge the park plate of Cf follows ref through khobridge_ref_buffer, a 20 uA follower that is on only
+in this mode, and the wells of the Cf and short switches sit on the same node. After the phase A hold edge
+the sequencer goes through HOLD_A, PRECHARGE2 (6 cycles), GAP2 and SETTLE2 (32 cycles), and holds phase B
+on held2 through a second sample-and-hold. held's switch lifts its well to vdda while out moves to phase
+B, so no junction on held forward-biases. The single-ended mode is unchanged and stays the default.
 
 Both logic modules go through the kit's stock OpenROAD flow, each as a macro of its own because their
 rails differ (flow/run.py, with slow and fast Liberty and a 5 % derate). The power control's macro gets

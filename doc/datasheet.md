@@ -16,16 +16,19 @@ are left to settle with the 8 us filter time constant. The sample is held 32 cyc
 ## Block diagram
 
 ```
- bridge: vcm + vin behind 1 kohm
+ bridge: vin and vin_n, each behind 1 kohm (single-ended mode: vin alone, about vcm)
    |
-  vin --Ra 20k--+--Rb 20k--+-- sum --(-)                        track
-                |          |    |     op-amp -- out --+--[TG]--+-- held --> ADC (switch on sample)
-     short: to vcm   Cinj 2 pF  |  vcm (+)     |      |        Chold 10 pF
-                plate: vcm/vtest|              |      +--[test mux]-- atb <-- held
-                                +-- Cf 19.4 pF (plate cfa: vcm or sum) --+-- fb (joined to out)
-                                +-- Rf 410k ----------------------------+
-  [bias: beta multiplier, start-up] --> op-amp tail and second stage; bias_good -->+
-  [level shifters: 8 up, 1 down] <--> power control on vddd (clk, en, tmode, atb_sel, ready, sample)
+  [chopper] drive = vin or vin_n;  ref = vcm, vin_n or vin --> op-amp (+) and [ref buffer] --> park
+   |
+  drive --Ra 20k--+--Rb 20k--+-- sum --(-)                        track
+                  |          |    |     op-amp -- out --+--[TG]--+-- held --> ADC (switch on sample, 1 pF)
+       short: to vcm   Cinj 2 pF  |  ref (+)     |      |        Chold 10 pF
+                  plate: vcm/vtest|              |      +--[TG]-- held2 --> ADC (on sample2), phase B only
+                                  |              |      +--[test mux]-- atb <-- held
+                                  +-- Cf 19.4 pF (plate cfa: park or sum) --+-- fb (joined to out)
+                                  +-- Rf 410k -----------------------------+
+  [bias: beta multiplier, start-up] --> op-amp tail, second stage and ref buffer; bias_good -->+
+  [level shifters: 11 up, 1 down] <--> power control on vddd (clk, en, tmode, atb_sel, chop, ready, sample, sample2)
                                         |  header, isolation, gated clock
                                    sequencer on vddd_seq (off in SLEEP)
 ```
@@ -49,10 +52,15 @@ are left to settle with the 8 us filter time constant. The sample is held 32 cyc
 | atb_sel | input | vddd | test bus source (0 filter output, 1 held output), registered with tmode |
 | sample | output | vddd | equals track, so the ADC's sampling switch follows it and opens on the hold edge |
 | ready | output | vddd | the held sample is valid, until en falls |
+| vin_n | input | vdda | the bridge's second output, 1 kohm source, read in the differential mode only |
+| chop | input | vddd | 1 selects the differential chopped mode, registered on leaving SLEEP like tmode |
+| held2 | output | vdda | phase B held sample, vin + 10 vd, differential mode only |
+| sample2 | output | vddd | equals track2, so the ADC's second sampling switch follows it and opens on the phase B hold edge |
 
 The analog top cell khobridge carries the vdda-side pins above and the logic's side of the level shifters:
-the inputs pwr_l, cf_vcm_l, cf_sum_l, track_l, inj_l, in_short_l, atb_out_l and atb_held_l from the power
-control's isolation gates, and the output bias_good_l to the sequencer, all at vddd levels.
+the inputs pwr_l, cf_vcm_l, cf_sum_l, track_l, inj_l, in_short_l, atb_out_l, atb_held_l, swap_l, chop_l and
+track2_l from the power control's isolation gates, and the output bias_good_l to the sequencer, all at
+vddd levels.
 
 ## Operating conditions
 
@@ -62,7 +70,9 @@ control's isolation gates, and the output bias_good_l to the sequencer, all at v
 | vddd | 1.08 | 1.2 | 1.32 | V |
 | Temperature | -40 | 27 | 125 | C |
 | vcm | | vdda/2 | | V |
-| vin - vcm | -100 | | 100 | mV |
+| vin - vcm, single-ended mode | -100 | | 100 | mV |
+| vd = vin - vin_n, differential mode | -90 | | 90 | mV |
+| Bridge common mode (vin + vin_n)/2 - vcm, differential mode | -30 | | 30 | mV |
 | Bridge source resistance | | 1 | | kohm |
 | clk frequency | | 1 | | MHz |
 | ADC sampling capacitance on held | | | 2 | pF |
@@ -96,6 +106,57 @@ PRECHARGE count restarts in every cycle in which the synchronised bias_good is l
 leaves the op-amp 16 cycles with its bias up. A low en, or a low bias_good after PRECHARGE, returns the
 sequencer to SLEEP at once. Two edges after en_sync falls, live and switch_on are both low and the rail is
 off.
+
+### Differential chopped mode
+
+With chop = 1 each wake-up takes two samples with the bridge's outputs exchanged between them. The
+chopper drives Ra's input (drive) and the op-amp's non-inverting input (ref):
+
+| Phase | drive | ref | Held sample |
+|---|---|---|---|
+| single-ended | vin | vcm | held = vcm - 10 (vin - vcm) + 11 Vos |
+| differential, phase A | vin | vin_n | held = vin_n - 10 vd + 11 Vos |
+| differential, phase B | vin_n | vin | held2 = vin + 10 vd + 11 Vos |
+
+The ADC converts held2 - held = (1 + G_A + G_B) vd = 21 vd, so the full scale of vd is 90 mV for the
+same output range as the single-ended mode. The op-amp's offset, its flicker noise well below the 40 us
+between the two hold edges, the hand-over residual and the bridge's common mode are the same in both
+phases and cancel. The noise frozen on Cf at each hand-over does not cancel, because each pre-charge
+freezes a sample of its own. During pre-charge the park plate of Cf is driven by khobridge_ref_buffer, a
+follower of ref that is powered only in this mode, and in the single-ended mode the plate stays on vcm.
+In short mode ref stays on vcm in both phases, so the difference shows the chopped residual offset alone.
+After the phase A hold edge held's hold switch lifts its well to vdda, so held keeps its sample while out
+moves to phase B. Its droop after the hold edge does not reach the ADC, whose two capacitors are released
+on their own hold edges.
+
+| Step | Cycles at 1 MHz | swap | track | track2 | cf_vcm | cf_sum | ready |
+|---|---|---|---|---|---|---|---|
+| PRECHARGE | 16 after bias_good, 18 in all | 0 | 1 | 1 | 1 | 0 | 0 |
+| GAP | 1 | 0 | 1 | 1 | 0 | 0 | 0 |
+| SETTLE | 32 | 0 | 1 | 1 | 0 | 1 | 0 |
+| STEP (step mode only) | 8 | 0 | 1 | 1 | 0 | 1 | 0 |
+| HOLD_A | 1 | 0 | 0 | 1 | 0 | 1 | 0 |
+| PRECHARGE2 | 6 | 1 | 0 | 1 | 1 | 0 | 0 |
+| GAP2 | 1 | 1 | 0 | 1 | 0 | 0 | 0 |
+| SETTLE2 | 32 | 1 | 0 | 1 | 0 | 1 | 0 |
+| HOLD | until en falls | 1 | 0 | 0 | 0 | 1 | 1 from the second cycle |
+
+```
+ edge after en   0    4 5                     55 56     63  95 96
+ en              _/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+ pwr             ______/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+ cf_vcm          ______/~~~~~~~~\_________________/~~~~\________________
+ cf_sum          ________________/~~~~~~~~~~~~~~~~\____/~~~~~~~~~~~~~~~
+ track, sample   ______/~~~~~~~~~~~~~~~~~~~~~~~~~\_______________________
+ swap            __________________________________/~~~~~~~~~~~~~~~~~~~~
+ track2, sample2 ______/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\______
+ ready           ______________________________________________________/~
+```
+
+With en half a cycle before an edge, phase A is held about 55.5 us after en, phase B about 95.5 us after
+en, and ready rises at 96.5 us. swap changes only on the edges into PRECHARGE2 and into SLEEP, never on a
+hold edge and never while Cf is on the summing node. chop is registered on leaving SLEEP, so a chop pin
+that moves while awake cannot change the mode of a sample in progress.
 
 ### Test modes
 

@@ -282,3 +282,68 @@ simulations in ngspice unless an entry says otherwise.
   recipe, and the Verilog's own rule had none, so make kept its old time and did not rebuild the
   gate-level testbench after the RTL changed. The faulted copy then passed on the gate netlists. The
   rule now has a recipe of its own.
+
+## Differential chopped mode
+
+- **Switch wells on ref stopped the wake-up.** With the wells of the short, park and sum switches on ref,
+  the whole-circuit wake-up stopped with a timestep too small at the pwr edge in both modes, and so did a
+  500 ohm resistor from vcm to ref in place of the chopper. ref is a high impedance behind the ref switch
+  and, in the differential mode, the bridge. A junction on sum, mid or cfa that the wake-up lifts above its
+  well lifts ref, ref lifts out through the non-inverting gain of 11, and out lifts sum through Rf again.
+  The wells now sit on the park node, which the ref buffer holds at ref in the differential mode and the
+  buffer cell ties to vcm in the single-ended mode. With the wells on vcm, the leakage into sum at fast_hot
+  was 255 pA once ref sat 130 mV above vcm, against about 1 pA on a well that follows ref.
+- **The chopper's non-overlap latch stopped the operating point.** Cross-coupled NOR gates, each fed back
+  from the other path's gate, made break before make. Dynamic gmin, true gmin and source stepping and the
+  transient operating point of the awake circuit all failed with them, and the chopper alone converged
+  only by source stepping. Each path's NOR now takes its own select twice, once directly and once through
+  two long-channel inverters, so a path opens at once and closes only after the delay, and nothing loops
+  back through the switch gates. With L = 2 um in that chain the gap was 0.2 to 0.4 ns, because the closing
+  path skips one 1 pF driver stage; L = 4 um gives 2.9 ns at slow_cold on the schematic.
+- **Break before make too short.** With the NORs fed straight from the other path's NMOS gate, the gap was
+  0.3 ns at pessimistic thresholds. Two L = 2 um inverters in each path raised it to 1.6 ns on the schematic
+  and 6.2 ns extracted.
+- **Chopper wiring in the 20 ohm path.** The rc extraction put about 4 ohm of wiring into the drive path
+  and took the ref path from 131 to 204 ohm. The drive switches grew from 150u/375u to 200u/500u, and the
+  drive and ref nets got a Metal2 track every 3 um with a via on every column (13.7 ohm and 156 ohm at tt).
+- **Metal2 tracks shorted in the chopper drawing.** Tracks spaced 0.19 um apart shorted vin, vin_n and
+  drive. A row's list of nets had repeated each net once per column, and is now built without repeats.
+- **Ref buffer off state.** Pulling the first stage's output to vdda let the second input device conduct
+  backwards into the tail and on through the mirror. The first stage and the tail go to vss instead, and
+  the PMOS follower's drain is opened by a series NMOS.
+- **Ref buffer slew.** A plain five-transistor follower at 15 to 24 uA of tail would have let Cf's 20 to
+  60 uA of pre-charge current drag the park plate by about 1 V. The buffer has a class-AB source-follower
+  output at about 17 uA quiescent, and the park plate moves 78 to 102 mV during a 2 V ramp of out at 3 V/us.
+- **Timestep too small in the extracted buffer's loop bench.** The transient stopped at the corner of an
+  11 us ramp with a 2 ns step. Pull-downs on the first stage and the tail in the off state and a 1 ns step
+  carried it through.
+- **held clamped through the hold switch's well.** With the well on out, held followed out down by 1.3 V
+  in phase B. While isolate is high and the switch holds, the well now moves to vdda.
+- **Well lift and tie overlapped.** A NAND-only decode had the lift and the tie conducting together for about
+  110 ps over four edges. A NOR and three-inverter chain that waits for the other side's last stage removes
+  the overlap at all three corners.
+- **Pedestal grew with the new decode rows.** The wider rows lengthened the driver tracks, coupling gate_n
+  and gate_p by 41 fF in place of 18 fF, and the extracted pedestal rose from 0.32 to 1.0 mV at tt. The
+  decode rows now sit above the switch, no wider than the driver rows.
+- **The mux's middle node on vdda drooped held.** Tying the held path's middle node to vdda left XPH1 at
+  zero gate drive with 2.8 V across it, and held moved 12.8 mV over 44 us at fast_hot. The middle node stays
+  on out, and only XPH1's well moves to vdda (4.5 mV on the schematic).
+- **held2 stepped after its hold edge.** With isolate on swap, the second hold lifted its well right after
+  its own hold edge and held2 stepped by 1.1 to 1.7 mV. out does not move after the phase B hold, so the
+  second hold's isolate is tied low.
+- **Two fanout buffers in the power control.** The fourteen isolation gates and three control loads on live
+  passed the kit's fanout limit of 8, and the flow added two buffers (24 cells). The header is now driven
+  from the switch flop's second output and the gates are split between live and the reset gate's output,
+  23 cells with one flow buffer.
+- **The reset gate was folded away.** Synthesis merged seq_rst_n = live and rst_n into three-input isolation
+  gates, which undid the split. The reset gate is an instanced kit AND2.
+- **The routed netlist refused sample2.** sample2 = track2 made one net with two port names, whose buffer
+  the flow's placement removed. sample2 now leaves a gate of its own on the reset gate's net.
+- **Timestep too small at the pwr edge with the new leaves.** The chain benches stopped at 14.5 us, where
+  the bias, the op-amp and several shifters switch at once, and the stop came and went with small changes
+  to unrelated cells. A tenth of the default charge tolerance carries the sequenced benches through, as it
+  did the power bench.
+- **Control vectors lost between plots.** In ngspice each analysis opens a plot of its own, so a vector made
+  before a transient or in one ac run cannot be read after the next one. The phase gains, the differences of
+  the common-mode bench and the half supply are kept as variables, and the common-mode bench checks that the
+  bridge sits where its case put it, so that a failed alter cannot give a silent zero.
