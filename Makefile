@@ -7,7 +7,7 @@ LAYOUT_CELLS := khobridge_opamp khobridge_passives khobridge_bias khobridge_samp
                 khobridge_test_mux khobridge_level_shifters khobridge_logic_switch khobridge_chopper \
                 khobridge_ref_buffer
 LAYOUT_GDS   := $(LAYOUT_CELLS:%=build/layout/%.gds)
-CROSSING_BENCHES := bias_start opamp_ol loop sh_pedestal switches_ron mux_ron level_shift powerup rail
+CROSSING_BENCHES := bias_start opamp_ol loop loop_diff sh_pedestal switches_ron mux_ron level_shift powerup rail
 
 all: seq-gates seq-cosim flow flow-netlists layout
 

@@ -13,20 +13,20 @@ Vddd vddd 0 pwl(0 0 4u 0 5u {vddd})
 .param common = {vdd/2+0.03}
 Vcm vcm_source 0 pwl(0 0 1u 0 3u {vdd/2})
 Rcm vcm_source vcm 100
-Vbridge bridge 0 pwl(0 0 1u 0 3u {common+0.045} 160u {common+0.045} 161u {common-0.045})
+Vbridge bridge 0 pwl(0 0 1u 0 3u {common+0.045} 135u {common+0.045} 136u {common-0.045})
 Rbridge bridge vin 1k
-Vbridge_n bridge_n 0 pwl(0 0 1u 0 3u {common-0.045} 160u {common-0.045} 161u {common+0.045})
+Vbridge_n bridge_n 0 pwl(0 0 1u 0 3u {common-0.045} 135u {common-0.045} 136u {common+0.045})
 Rbridge_n bridge_n vin_n 1k
 Vtest vtest_source 0 pwl(0 0 1u 0 3u {vdd/2})
 Rtest vtest_source vtest 1k
 
 * CLOCK AND PINS FROM THE CHIP, 5 NS EDGES
-* Each wake-up holds en for 140 us, 44 us past the phase B hold edge, so that out settles there.
+* Each wake-up holds en for 120 us, 24 us past the phase B hold edge, where out gives phase B its settled value.
 Vclk clk_source 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u)
 Rclk clk_source clk 1k
 Vrst rst_source 0 pwl(0 0 6u 0 6.005u {vddd})
 Rrst rst_source rst_n 1k
-Ven en_source 0 pwl(0 0 10u 0 10.005u {vddd} 150u {vddd} 150.005u 0 170u 0 170.005u {vddd} 310u {vddd} 310.005u 0)
+Ven en_source 0 pwl(0 0 10u 0 10.005u {vddd} 130u {vddd} 130.005u 0 140u 0 140.005u {vddd} 260u {vddd} 260.005u 0)
 Ren en_source en 1k
 Rtmode0 tmode0 0 1k
 Rtmode1 tmode1 0 1k
@@ -50,12 +50,12 @@ Catb_tester atb 0 22p
 Sadc held adc sample 0 adc_switch
 Cadc adc 0 1p
 Sreset adc adc_reset 0 en adc_reset_switch
-Vadc_reset adc_reset_source 0 pwl(0 {vdd/2+1} 160u {vdd/2+1} 161u {vdd/2-1})
+Vadc_reset adc_reset_source 0 pwl(0 {vdd/2+1} 135u {vdd/2+1} 136u {vdd/2-1})
 Radc_reset adc_reset_source adc_reset 100
 Sadc2 held2 adc2 sample2 0 adc_switch
 Cadc2 adc2 0 1p
 Sreset2 adc2 adc2_reset 0 en adc_reset_switch
-Vadc2_reset adc2_reset_source 0 pwl(0 {vdd/2-1} 160u {vdd/2-1} 161u {vdd/2+1})
+Vadc2_reset adc2_reset_source 0 pwl(0 {vdd/2-1} 135u {vdd/2-1} 136u {vdd/2+1})
 Radc2_reset adc2_reset_source adc2_reset 100
 .model adc_switch sw vt={vddd/2} vh=0.05 ron=200 roff=1e12
 .model adc_reset_switch sw vt={-vddd/2} vh=0.05 ron=200 roff=1e12
@@ -96,7 +96,7 @@ save v(bias_good_l) v(xdut.pwr) v(xdut.cf_vcm) v(xdut.cf_sum) v(xdut.track) v(xd
 save v(xdut.atb_out) v(xdut.atb_held) v(xdut.swap) v(xdut.chop) v(xdut.track2) v(xdut.pwr_b)
 save v(xdut.cf_vcm_b) v(xdut.cf_sum_b) v(xdut.track_b) v(xdut.inj_b) v(xdut.in_short_b) v(xdut.atb_out_b)
 save v(xdut.atb_held_b) v(xdut.swap_b) v(xdut.chop_b) v(xdut.track2_b)
-tran 100n 320u
+tran 100n 265u
 wrdata chain_diff.txt v(en) v(sample) v(sample2) v(ready) v(held) v(held2) v(adc) v(adc2) v(xdut.out) v(ref_out)
 .endc
 .end

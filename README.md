@@ -205,6 +205,8 @@ a configuration of its own, with its area, the kit's KLayout DRC and an LVS matc
 | khobridge_test_mux.toml | on-resistance of either path onto the test bus |
 | khobridge_level_shifters.toml | slowest shifter edge into 1 pF |
 | khobridge_logic_switch.toml | the rail's droop at 0.56 pC clock edges |
+| khobridge_chopper.toml | drive-path on-resistance over the signal range, on the rc extraction |
+| khobridge_ref_buffer.toml | phase margin of the park plate buffer's own loop into the parked plate |
 
 `make test` also measures LU.b and the wide-line spacing on every drawn cell with layout/rules.py.
 
@@ -224,6 +226,7 @@ Planted faults, each a patch in tests/faults/ that signoff applies to a copy, ch
 | opamp_ties_dropped | the op-amp's NMOS rows drawn without substrate ties | the kit's DRC (LU.b), khobridge_opamp.toml |
 | logic_switch_on_held | the power control's switch_on holds itself instead of following en_sync or live | seq_bench (seq bench), khobridge.toml |
 | logic_switch_no_decap | the decoupling left off vddd_seq | switch_rail_min (switch_rail bench), khobridge_logic_switch.toml |
+| sequencer_swap_on_hold | the sequencer raises swap on the phase A hold edge instead of one cycle later | seq_bench (seq bench), khobridge.toml |
 
 passives_rf_short also moves the model's figures. The model bench on a copy with the fault (`signoff
 sim` of the model bench at tt, 2026-12-25, extracted core) read model_gain_1k = -9.498 against -9.984
