@@ -685,7 +685,7 @@ Xdut inp sum out ibias pwr pwr_b vdda 0 khobridge_opamp
 set num_threads=1
 tran 5n {stop:.9g}
 meas tran handed find v(out) at={handover:.9g}
-meas tran settled find v(out) at={stop:.9g}
+meas tran settled find v(out) at={settled:.9g}
 let precharge_error = handed - settled
 echo "precharge_error_v = $&precharge_error"
 .endc
@@ -820,7 +820,7 @@ def simulate(folder, header, netlist, temp_c):
                                  + figures["drive_ron_ohm"], rf=figures["rf_ohm"], cf=figures["cf_f"],
                                  ron=figures["ron_ohm"], c_track=figures["chold_f"] + ADC_F + HELD_WIRE_F,
                                  ibias=figures["ibias_a"], swing=DIFF_STEP_V, out_wire=OUT_WIRE_F,
-                                 handover=handover, stop=handover + 20e-6)
+                                 handover=handover, settled=handover + 19e-6, stop=handover + 20e-6)
     log = run_deck(deck, folder, "precharge")
     figures.update(figures_of(log, ["precharge_error_v"], "precharge"))
 

@@ -235,6 +235,25 @@ of CPU time, and no run printed an error or a timestep failure.
 | fs_36_125_bcs | 0.9748 | 0.122 |
 
 
+## Differential mode loops
+
+The loop_diff bench (both chopper phases tracking and pre-charging, pre-charge with the test bus on, and
+the park plate buffer's own loop into the parked plate and into its own node) was run on 2026-12-26 at
+the 27 corners with every leaf from its schematic (`signoff sim sweeps/crossings.toml loop_diff
+--schematic`), on the sources committed with this note, while other jobs shared the machine. The plan
+asks for at least 60 degrees there.
+
+| Loop | Worst at the locked corners | Worst at the crossings that ran |
+|---|---|---|
+| filter loop, differential pre-charge with the test bus on | 72.2 deg (fast_hot) | 69.3 deg (sf_36_m40_bcs) |
+| park plate buffer into the parked plate | 68.0 deg (fast_hot) | 65.8 deg (sf_36_m40_bcs) |
+
+- 25 of the 27 corners completed and met 60 degrees in every case, with at least 5.8 degrees to spare.
+- At sf_30_125_wcs and sf_30_125_bcs (slow NMOS, fast PMOS, 3.0 V, 125 C) the runs did not finish within
+  signoff's 30 minutes. The first two cases printed the same unity crossing (1379 kHz) for tracking and
+  pre-charge, which means that the operating point there was not the awake circuit's, and rppd warned of
+  voltages beyond its range. These two corners are open, and signoff/pending lists them.
+
 ## Run notes
 
 No run log holds an error, a failed measure or a timestep failure. The only warnings are rppd vmax
