@@ -11,7 +11,7 @@ class WaveformError(ValueError):
 def read_columns(path, names):
     """wrdata writes an (x, y) pair for every vector; keep the x of the first and each y.
 
-    Every line must hold exactly 2 * len(names) numbers, all finite, with x increasing.
+    Every line must hold exactly 2 * len(names) numbers, all finite, with x never decreasing.
     """
     path = Path(path)
     if not path.is_file():
@@ -35,9 +35,15 @@ def read_columns(path, names):
     if len(rows) < 2:
         raise WaveformError(f"{path}: fewer than two rows")
     table = np.array(rows)
-    x = table[:, 0]
-    if not np.all(np.diff(x) > 0):
+    # Steps far below the printed precision write one time twice. The later row of such a pair is kept,
+    # and a time that goes back is still an error.
+    steps = np.diff(table[:, 0])
+    if np.any(steps < 0):
         raise WaveformError(f"{path}: the first column does not increase")
+    table = table[np.concatenate((steps > 0, [True]))]
+    if len(table) < 2:
+        raise WaveformError(f"{path}: fewer than two distinct times")
+    x = table[:, 0]
     for index in range(1, len(names)):
         if not np.allclose(table[:, 2 * index], x, rtol=0, atol=1e-15 + 1e-12 * np.abs(x).max()):
             raise WaveformError(f"{path}: column {2 * index + 1} does not share the first x column")

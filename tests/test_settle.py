@@ -139,7 +139,8 @@ def test_pedestal_moves_the_final_value(tmp_path):
     ("0 0 0 0 0 0 0 0 0 0\n1e-6 0 1e-6 0 1e-6 0 1e-6 0 1e-6 0\n", "en never rises"),
     ("0 0 0 0 0 0 0 0\n", "expected 10 columns"),
     ("0 0 0 0 0 0 0 0 0 x\n", "could not convert"),
-    ("0 0 0 0 0 0 0 0 0 0\n0 1 0 1 0 1 0 1 0 1\n", "does not increase"),
+    ("0 0 0 0 0 0 0 0 0 0\n0 1 0 1 0 1 0 1 0 1\n", "fewer than two distinct times"),
+    ("1e-6 0 1e-6 0 1e-6 0 1e-6 0 1e-6 0\n0 1 0 1 0 1 0 1 0 1\n", "does not increase"),
 ])
 def test_garbled_waveform_fails(tmp_path, capsys, text, message):
     path = tmp_path / "bad.txt"
@@ -193,3 +194,17 @@ def test_ready_margin_is_the_least_of_two_in_either_order(tmp_path, capsys, firs
 def test_ready_margin_with_two_wake_ups_for_one_level_fails(tmp_path, capsys):
     assert run(two(tmp_path, 40e-6, 45e-6), "--vin-mv", "100", "--ready-margin") == 2
     assert "2 wake-ups found for one input level" in capsys.readouterr().err
+
+
+def test_a_time_written_twice_keeps_the_later_row(tmp_path):
+    time = np.arange(0, 200e-6, STEP)
+    path = write(tmp_path / "w.txt", time, [wake(time, 10e-6, VCM - 1.0, 5e-6, 50e-6)])
+    lines = path.read_text().splitlines()
+    fields = lines[100].split()
+    repeated = " ".join(fields[:7] + [f"{float(fields[7]) + 0.5:.9e}"] + fields[8:])
+    path.write_text("\n".join(lines[:101] + [repeated] + lines[101:]) + "\n")
+    time_values, columns = settle.read_columns(path, settle.SIGNALS)
+    assert len(time_values) == len(time)
+    assert columns["held"][100] == pytest.approx(float(fields[7]) + 0.5)
+    assert len(settle.wakeups(time_values, columns, 1e-3, 0.6)) == 1
+

@@ -32,7 +32,7 @@ leaves only millivolts to settle with the 8 us filter time constant, and the sam
 later.
 
 In SLEEP the sequencer has no supply. A thick-oxide PMOS header (khobridge_logic_switch, with 16.7 pF of
-hv NMOS decoupling) connects vddd to its rail vddd_seq, and a power control of 20 kit cells on vddd, which
+hv NMOS decoupling) connects vddd to its rail vddd_seq, and a power control of 23 kit cells on vddd, which
 keeps running from the free clock, synchronises en, opens the header one cycle before it releases the
 sequencer's reset and clock, and holds every output that leaves the switched rail at 0 through an AND
 gate with live. A wake-up therefore takes two cycles more than the sequencer alone.
@@ -65,7 +65,9 @@ modes, timing, area and every row.
 
 The tables below are written by khobridge/datasheet.py from the signoff results of one whole CI run
 (`.ci/run` on a clean clone with an empty HOME), named in their first line, and the khobridge datasheet
-carries the same tables with the plots and the area of every cell. Every leaf cell is simulated from its
+carries the same tables with the plots and the area of every cell. They are from run S6, the last whole
+run that ended SIGNOFF PASS, made before the differential chopped mode was added. The rows of the mode
+and the single-ended figures with its leaves in place follow them, from run S8. Every leaf cell is simulated from its
 extracted layout (Magic, capacitance only) in every bench, and only the wiring between the leaves is an
 estimate, so a figure from the whole circuit is marked "extracted leaves". The first line of the tables
 names the cells that were drawn in their run. The limits of the rows up to flow_violations are the
@@ -183,6 +185,35 @@ Planted faults in run S6:
 | khobridge_opamp | opamp_ties_dropped | caught by drc:khobridge_opamp/LU.b |
 | khobridge_passives | passives_rf_short | caught by spec:ratio: 9.49162 (at least 9.97, at most 10.03) at fast_hot |
 <!-- results end -->
+
+### Differential chopped mode, run S8
+
+Run S8 is `.ci/run` on a clean clone of commit 0c1b0b5 with an empty HOME (2026-12-26), with every leaf
+extracted, the chopper and the park plate buffer included. It did not end SIGNOFF PASS. The model bench
+stopped on a measure that read past the end of its pre-charge transient, which was mended afterwards, and
+the chain_diff runs hit signoff's 30-minute time-out, which was raised to 90 minutes afterwards. The
+figures of those two benches come from `signoff sim` runs of the committed sources at the three corners,
+named in the table. The project's rows of the mode, with the bridge's common mode 30 mV above vcm:
+
+| Row | Limit | tt | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|
+| diff_gain, 1 + G_A + G_B at 1 kHz, mean plus and minus 3 sigma of 20 samples | 20.79 to 21.21 | 20.93 to 21.00 | 20.96 to 21.03 | 20.90 to 20.97 | extracted leaves, S8 |
+| chop_offset, referred to the bridge, mean plus and minus 3 sigma of 20 samples | -100 to 100 uV (goal 20) | -3.28 to 0.44 | | | extracted leaves, S8 |
+| cm_rejection, held2 - held for a 100 mV common-mode move at vd = 0 | -0.1 to 0.1 mV | 0.001 | 0.002 | 0.002 | extracted leaves, S8 |
+| diff_noise, held2 - held, .noise in each phase plus kT/C, root sum of squares (estimate, upper bound) | at most 150 uV | 85.2 | 73.3 | 101.9 | extracted leaves, S8 |
+| pm_diff, worst of six loop cases (the park plate buffer's own loop into the parked plate) | at least 55 deg | 67.6 | 67.7 | 66.9 | extracted leaves, S8 |
+| tm_step_diff, held - held2 in step mode at vd = 0 | -25 to -12 mV | -18.54 | -21.54 | -15.34 | extracted leaves, S8 |
+| tm_short_rejection_diff | at most -40 dB | -58.7 | -57.6 | -58.2 | extracted leaves, S8 |
+CHAIN_DIFF_ROWS
+| model_diff_gain | 20.79 to 21.21 | 20.963 | 20.990 | 20.928 | model, signoff sim of the model bench |
+| model_diff_agreement, model against .noise in both phases | -1.5 to 1.5 dB | -0.092 | | | model, signoff sim of the model bench |
+| model_settle_residual_b, phase B hand-over residual at its hold edge | at most 100 uV | 30.8 | 187.8 (missed) | 7.6 | model, signoff sim of the model bench |
+
+The filter loop's worst differential case is pre-charge with the test bus on (74.4, 75.3 and 72.8 degrees),
+and every differential case is listed in the loop_diff runs. In the same run the single-ended rows with the
+chopper in place read: held gain -9.989 at tt, active current 314.0 uA at tt, sleep 1.537 uA at fast_hot,
+held output noise 59.3 to 71.0 uV, phase margin 72.0 degrees at worst, tm_step -16.0 to -22.1 mV and
+tm_short_rejection -51.1 dB at worst, all from the extracted leaves.
 
 Sleep current reads nearly the same before the first wake-up and after one, because the sequencer's rail
 is off in both, and the always-on power control and its running clock are most of it. The held output
