@@ -188,12 +188,14 @@ Planted faults in run S6:
 
 ### Differential chopped mode, run S8
 
-Run S8 is `.ci/run` on a clean clone of commit 0c1b0b5 with an empty HOME (2026-12-26), with every leaf
+Run S8 is `.ci/run` on a clean clone of commit 1b81c71 with an empty HOME (2026-12-26), with every leaf
 extracted, the chopper and the park plate buffer included. It did not end SIGNOFF PASS. The model bench
 stopped on a measure that read past the end of its pre-charge transient, which was mended afterwards, and
 the chain_diff runs hit signoff's 30-minute time-out, which was raised to 90 minutes afterwards. The
 figures of those two benches come from `signoff sim` runs of the committed sources at the three corners,
-named in the table. The project's rows of the mode, with the bridge's common mode 30 mV above vcm:
+named in the table. The single-ended chain and late-vdda benches at fast_hot printed no wake-up there,
+because their waveforms wrote one time twice, which the settling extractor then refused. It now keeps the
+later row, and the same waveforms give the figures below. The project's rows of the mode, with the bridge's common mode 30 mV above vcm:
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -211,7 +213,8 @@ CHAIN_DIFF_ROWS
 
 The filter loop's worst differential case is pre-charge with the test bus on (74.4, 75.3 and 72.8 degrees),
 and every differential case is listed in the loop_diff runs. In the same run the single-ended rows with the
-chopper in place read: held gain -9.989 at tt, active current 314.0 uA at tt, sleep 1.537 uA at fast_hot,
+chopper in place read: wake-up 56.5 us, held gain -9.968 to -10.012, active current 314.0 uA at tt,
+sleep 1.537 uA at fast_hot, late_vdda_ready margin 0.997 us at worst,
 held output noise 59.3 to 71.0 uV, phase margin 72.0 degrees at worst, tm_step -16.0 to -22.1 mV and
 tm_short_rejection -51.1 dB at worst, all from the extracted leaves.
 

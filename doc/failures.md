@@ -347,3 +347,16 @@ simulations in ngspice unless an entry says otherwise.
   before a transient or in one ac run cannot be read after the next one. The phase gains, the differences of
   the common-mode bench and the half supply are kept as variables, and the common-mode bench checks that the
   bridge sits where its case put it, so that a failed alter cannot give a silent zero.
+- **A time written twice.** At the lower charge tolerance the single-ended chain and late-vdda benches at
+  fast_hot took steps under 1e-15 s, wrdata printed one time twice, and the settling extractor refused the
+  file, so the locked wake-up and function rows had no value there (run S8). The reader now keeps the
+  later of two rows at one time and still refuses a time that goes back.
+- **The whole circuit's benches grew three to five times slower.** With the chopper and the park plate
+  buffer extracted, run S8 took 945 s for the single-ended chain at slow_cold (156 s in S6), 27 minutes for
+  the test-mode and power benches at one corner, and the differential chain ran past signoff's 30-minute
+  time-out at every corner. A schematic chain bench ran 2.4 times faster with the buffer replaced by a
+  resistor, and the tenth of the charge tolerance costs a further factor of 1.4. The time-outs are raised
+  to the measured times; shortening the runs is open.
+- **The model's pre-charge measure read past its transient.** The shortfall after PRECHARGE2 was measured
+  at the stop time itself, which ngspice's find refuses as out of interval, so the model printed no figures
+  in run S8. The settled value is now read 1 us before the stop.
