@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from khobridge.settle import SettleError, crossings, edge_after
+from khobridge.settle import SettleError, crossings, edge_after, level_gain
 from khobridge.waveform import WaveformError, read_columns
 
 SIGNALS = ["en", "sample", "sample2", "ready", "held", "held2", "adc", "adc2", "out", "out_ref"]
@@ -86,11 +86,7 @@ def chopped_wakeups(time, columns, threshold):
 
 
 def differential_gain(results, vd):
-    if len(results) != len(vd):
-        raise SettleError(f"{len(results)} wake-ups found for {len(vd)} input levels")
-    if len(vd) < 2 or vd[0] == vd[-1]:
-        raise SettleError("the gain needs two different input levels")
-    return (results[0].difference - results[-1].difference) / (vd[0] - vd[-1])
+    return level_gain([result.difference for result in results], vd)
 
 
 def main(argv=None):

@@ -102,12 +102,17 @@ def wakeups(time, columns, band, threshold):
     return results
 
 
-def held_gain(results, vin):
-    if len(results) != len(vin):
-        raise SettleError(f"{len(results)} wake-ups found for {len(vin)} input levels")
-    if len(vin) < 2 or vin[0] == vin[-1]:
+def level_gain(values, levels):
+    """Gain from the first and last wake-up's values against their input levels."""
+    if len(values) != len(levels):
+        raise SettleError(f"{len(values)} wake-ups found for {len(levels)} input levels")
+    if len(levels) < 2 or levels[0] == levels[-1]:
         raise SettleError("the gain needs two different input levels")
-    return (results[0].held - results[-1].held) / (vin[0] - vin[-1])
+    return (values[0] - values[-1]) / (levels[0] - levels[-1])
+
+
+def held_gain(results, vin):
+    return level_gain([result.held for result in results], vin)
 
 
 def main(argv=None):

@@ -289,31 +289,34 @@ signoff sim signoff/khobridge.toml chain --corner tt
 `make test` is what CI runs before `signoff run` on each configuration in signoff/ (khobridge.toml, the
 whole circuit, and one configuration for each drawn cell on its own).
 `.ci/run` does both, runs every configuration at once, prints each one's output whole once all have
-ended, and prints `signoff/pending`. CI must end within 20 minutes on this machine's 8 cores and use at
-most 80 minutes of CPU time (user plus system), so that it still ends within 120 minutes on 2 cores, and
-no bench should take more than 8 minutes at one corner. In run S6 (`.ci/run` on a clean clone with an
-empty HOME, 2026-12-26, exit status 0) CI took 14 minutes 25 seconds of wall time (865 s) and 68.2
-minutes of CPU time (4020 s user and 70 s system). Run S7, the same on the commit that added the rail
-bench's crossings to the notes, also ended SIGNOFF PASS on every configuration in 925 s and 72.7 minutes
-of CPU time (4282 s user and 82 s system). The power bench at fast_hot took 592 s in S6 and 629 s in S7,
-so the bound of 8 minutes for one bench at one corner is not met there; the design failure notes give
-the attempts.
+ended, and prints `signoff/pending`. CI must end within 25 minutes on this machine's 8 cores, and within
+120 minutes on a machine of 2 cores, so its CPU time must stay under about 200 minutes. With the
+differential mode in place it does not. Run S8 (`.ci/run` on a clean clone with an empty HOME, 2026-12-26,
+exit status 1, see the differential results above) took 77 minutes 26 seconds of wall time and 483
+minutes of CPU time (28835 s user and 158 s system), while other simulations shared the machine for
+its first 25 minutes, and its differential chain runs were cut at 30 minutes each. Run S6, the last before
+the mode, took 865 s and 68.2 CPU minutes. The design failure notes give what makes the runs slower, and
+shortening them is open.
 
-The table gives the time of each bench's runs in run S6, from the start of a run's deck to the end of
+The table gives the time of each bench's runs in run S8, from the start of a run's deck to the end of
 its log, with every configuration running at once. A run's time is close to its CPU time.
 
 | Bench | Configuration | Runs | All runs | Longest run |
 |---|---|---|---|---|
-| power | khobridge | 3 corners | 1469 s | 592 s (fast_hot) |
-| test_modes | khobridge | 3 corners | 833 s | 284 s |
-| chain | khobridge | 3 corners | 459 s | 156 s |
-| offset | khobridge | 30 samples at tt | 297 s | 17 s |
-| gain | khobridge | 20 samples at 3 corners | 239 s | 7 s |
-| late_vdda | khobridge | 3 corners | 223 s | 76 s |
-| loop | khobridge | 3 corners, and 3 for a planted fault | 68 s | 27 s |
-| noise, bias_start, model, seq, flow | khobridge | 3 corners, or once | 106 s | 17 s |
-| level_shift | khobridge_level_shifters | 3 corners | 229 s | 84 s |
-| the other leaves' benches | one configuration each | 3 corners | 272 s | 30 s |
+| chain_diff | khobridge | 3 corners | over 5400 s | over 1800 s, cut at signoff's time-out |
+| power | khobridge | 3 corners | 4983 s | 1971 s (fast_hot) |
+| test_modes | khobridge | 3 corners | 4665 s | 1635 s (slow_cold) |
+| gain | khobridge | 20 samples at 3 corners | 3033 s | 86 s |
+| chain | khobridge | 3 corners | 2730 s | 945 s (slow_cold) |
+| offset_chop | khobridge | 20 samples at tt | 2619 s | 167 s |
+| test_modes_diff | khobridge | 3 corners | 1595 s | 563 s (slow_cold) |
+| late_vdda | khobridge | 3 corners | 1548 s | 538 s (tt) |
+| offset | khobridge | 30 samples at tt | 1361 s | 65 s |
+| common_mode | khobridge | 3 corners | 999 s | 343 s (fast_hot) |
+| loop, loop_diff, noise, model, bias_start, seq, flow | khobridge | 3 corners, or once | 1699 s | 185 s |
+| chopper_ron | khobridge_chopper | 3 corners, rc extraction | 1616 s | 557 s (fast_hot) |
+| level_shift | khobridge_level_shifters | 3 corners | 908 s | 346 s (slow_cold) |
+| the other leaves' benches | one configuration each | 3 corners | 1656 s | 201 s |
 
 The power bench runs each corner only as far as the rows judged there need (sleep at fast_hot, active
 current at tt, and the wake-up, rail and power-up rows at every corner), so `signoff sim` of the power

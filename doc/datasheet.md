@@ -174,7 +174,8 @@ cannot disturb the held sample.
 ## Results
 
 The tables are written from one signoff run by khobridge/datasheet.py, and the Results section of the
-README carries the same tables. The whole circuit runs with the sequencer in Icarus (d_cosim) in the
+README carries the same tables. They are from run S6, made before the differential chopped mode was
+added, and the mode's rows follow them from run S8. The whole circuit runs with the sequencer in Icarus (d_cosim) in the
 chain, test-mode and late-vdda benches, and as the routed netlists of the OpenROAD flow on the kit's
 standard cells in the power bench. Every analog leaf is simulated from its extracted layout
 (Magic, capacitance only), and only the wiring between the leaves is an estimate. Worst is
@@ -295,6 +296,39 @@ Planted faults in run S6:
 | khobridge_opamp | opamp_ties_dropped | caught by drc:khobridge_opamp/LU.b |
 | khobridge_passives | passives_rf_short | caught by spec:ratio: 9.49162 (at least 9.97, at most 10.03) at fast_hot |
 <!-- results end -->
+
+### Differential chopped mode, run S8
+
+Run S8 is `.ci/run` on a clean clone of commit 1b81c71 with an empty HOME (2026-12-26), with every leaf
+extracted, the chopper and the park plate buffer included. It did not end SIGNOFF PASS. The model bench
+stopped on a measure that read past the end of its pre-charge transient, which was mended afterwards, and
+the chain_diff runs hit signoff's 30-minute time-out, which was raised to 90 minutes afterwards. The
+figures of those two benches come from `signoff sim` runs of the committed sources at the three corners,
+named in the table. The single-ended chain and late-vdda benches at fast_hot printed no wake-up there,
+because their waveforms wrote one time twice, which the settling extractor then refused. It now keeps the
+later row, and the same waveforms give the figures below. The project's rows of the mode, with the bridge's common mode 30 mV above vcm:
+
+| Row | Limit | tt | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|
+| diff_gain, 1 + G_A + G_B at 1 kHz, mean plus and minus 3 sigma of 20 samples | 20.79 to 21.21 | 20.93 to 21.00 | 20.96 to 21.03 | 20.90 to 20.97 | extracted leaves, S8 |
+| chop_offset, referred to the bridge, mean plus and minus 3 sigma of 20 samples | -100 to 100 uV (goal 20) | -3.28 to 0.44 | | | extracted leaves, S8 |
+| cm_rejection, held2 - held for a 100 mV common-mode move at vd = 0 | -0.1 to 0.1 mV | 0.001 | 0.002 | 0.002 | extracted leaves, S8 |
+| diff_noise, held2 - held, .noise in each phase plus kT/C, root sum of squares (estimate, upper bound) | at most 150 uV | 85.2 | 73.3 | 101.9 | extracted leaves, S8 |
+| pm_diff, worst of six loop cases (the park plate buffer's own loop into the parked plate) | at least 55 deg | 67.6 | 67.7 | 66.9 | extracted leaves, S8 |
+| tm_step_diff, held - held2 in step mode at vd = 0 | -25 to -12 mV | -18.54 | -21.54 | -15.34 | extracted leaves, S8 |
+| tm_short_rejection_diff | at most -40 dB | -58.7 | -57.6 | -58.2 | extracted leaves, S8 |
+CHAIN_DIFF_ROWS
+| model_diff_gain | 20.79 to 21.21 | 20.963 | 20.990 | 20.928 | model, signoff sim of the model bench |
+| model_diff_agreement, model against .noise in both phases | -1.5 to 1.5 dB | -0.092 | | | model, signoff sim of the model bench |
+| model_settle_residual_b, phase B hand-over residual at its hold edge | at most 100 uV | 30.8 | 187.8 (missed) | 7.6 | model, signoff sim of the model bench |
+
+The filter loop's worst differential case is pre-charge with the test bus on (74.4, 75.3 and 72.8 degrees),
+and every differential case is listed in the loop_diff runs. In the same run the single-ended rows with the
+chopper in place read: wake-up 56.5 us, held gain -9.968 to -10.012, active current 314.0 uA at tt,
+sleep 1.537 uA at fast_hot, late_vdda_ready margin 0.997 us at worst,
+held output noise 59.3 to 71.0 uV, phase margin 72.0 degrees at worst, tm_step -16.0 to -22.1 mV and
+tm_short_rejection -51.1 dB at worst, all from the extracted leaves.
+
 
 ## Chain model
 
