@@ -317,7 +317,9 @@ later row, and the same waveforms give the figures below. The project's rows of 
 | pm_diff, worst of six loop cases (the park plate buffer's own loop into the parked plate) | at least 55 deg | 67.6 | 67.7 | 66.9 | extracted leaves, S8 |
 | tm_step_diff, held - held2 in step mode at vd = 0 | -25 to -12 mV | -18.54 | -21.54 | -15.34 | extracted leaves, S8 |
 | tm_short_rejection_diff | at most -40 dB | -58.7 | -57.6 | -58.2 | extracted leaves, S8 |
-CHAIN_DIFF_ROWS
+| diff_function, (held2 - held)/vd from the ADC's two captured samples at vd = +90 and -90 mV | 20.79 to 21.21 | 20.993 | 21.032 | 20.948 | extracted leaves, signoff sim of the chain_diff bench |
+| diff_wakeup, en to the phase B hold edge with both captured samples within 1 mV of their settled values | at most 100 us | 95.505 | 95.504 | 95.503 | extracted leaves, signoff sim of the chain_diff bench |
+| diff_held_move, held's largest move from its hold edge to ready | at most 20 mV | 4.34 | 3.85 | 6.09 | extracted leaves, signoff sim of the chain_diff bench |
 | model_diff_gain | 20.79 to 21.21 | 20.963 | 20.990 | 20.928 | model, signoff sim of the model bench |
 | model_diff_agreement, model against .noise in both phases | -1.5 to 1.5 dB | -0.092 | | | model, signoff sim of the model bench |
 | model_settle_residual_b, phase B hand-over residual at its hold edge | at most 100 uV | 30.8 | 187.8 (missed) | 7.6 | model, signoff sim of the model bench |
