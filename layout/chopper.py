@@ -1,5 +1,5 @@
 from layout import kit
-from layout.rows import (TIE_GAP, TIE_WIDTH, WELL_MARGIN, Layout, channel, draw_trunks, read_leaf, row_stack,
+from layout.rows import (TIE_GAP, TIE_WIDTH, WELL_MARGIN, Layout, channel_nets, draw_trunks, read_leaf, row_stack,
                          single_of, stacked_row, strip_end, tie_strip, trunk_positions)
 
 NAME = "khobridge_chopper"
@@ -72,18 +72,6 @@ def switch_rows(layout, y, rows, pmos, tie_net, width):
         extra_tracks(layout, row_y, blocks, {net: offsets[1:] for net, offsets in tracks.items()})
         row_y += max(block["height"] for block in blocks) + TIE_GAP + TIE_WIDTH + TIE_GAP
     return end
-
-
-def channel_nets(blocks):
-    below, above = [], []
-    for block in blocks:
-        for _, net in block["columns"]:
-            if net not in below:
-                below.append(net)
-        for _, _, net, _ in block["fingers"]:
-            if net not in above:
-                above.append(net)
-    return channel(below, -0.5), channel(above)
 
 
 def draw():

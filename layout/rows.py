@@ -382,6 +382,16 @@ def channel(nets, first=0.5):
     return {net: first + index * step for index, net in enumerate(nets)}
 
 
+def channel_nets(blocks, first=()):
+    """Tracks below a row for the nets of its source and drain columns, after the nets in first, and
+    above it for its gate nets, each net once in the order met."""
+    below, above = list(first), []
+    for block in blocks:
+        below += [net for _, net in block["columns"] if net not in below]
+        above += [finger[2] for finger in block["fingers"] if finger[2] not in above]
+    return channel(below, -0.5), channel(above)
+
+
 # MIM TILES
 MIM_MAX_AREA = 5625.0  # largest MIM device, um2 (MIM.g)
 MIM_GAP = 3.0          # plate to plate

@@ -1,5 +1,5 @@
 from layout import kit
-from layout.rows import (MIM_GAP, TIE_WIDTH, WELL_MARGIN, Layout, channel, device, draw_trunks, mim_pieces, mim_row,
+from layout.rows import (MIM_GAP, TIE_WIDTH, WELL_MARGIN, Layout, channel, channel_nets, device, draw_trunks, mim_pieces, mim_row,
                          read_leaf, single_of, stacked_row, strip_end, tie_strip, trunk_positions)
 
 NAME = "khobridge_sample_hold"
@@ -21,14 +21,6 @@ TRUNKS = ([("track_b", 1.0), ("track", 1.0), ("phase_b", 1.0), ("phase", 1.0), (
            ("isolate", 0.6), ("follow", 0.6), ("lift", 0.6), ("lift_b", 0.6), ("tie_b", 0.6), ("tie_early", 0.6),
            ("tie_p", 0.6), ("tie", 0.6), ("well", 0.6), ("vdda", 2.0), ("out", 2.0), ("vss", 2.4), ("held", 2.4)])
 WELL_GAP = 4.0         # NWell to NWell, and NWell to the NMOS ties
-
-
-def channel_nets(blocks, first=()):
-    below, above = list(first), []
-    for block in blocks:
-        below += [net for _, net in block["columns"] if net not in below]
-        above += [finger[2] for finger in block["fingers"] if finger[2] not in above]
-    return channel(below, -0.5), channel(above)
 
 
 # DRAWING

@@ -1,5 +1,5 @@
 from layout import kit
-from layout.rows import (WELL_MARGIN, Layout, channel, draw_trunks, read_leaf, row_stack, row_width, single_of,
+from layout.rows import (WELL_MARGIN, Layout, channel_nets, draw_trunks, read_leaf, row_stack, row_width, single_of,
                          stacked_row, strip_end, tie_strip, trunk_positions)
 
 NAME = "khobridge_test_mux"
@@ -14,14 +14,6 @@ DECODE_NETS = ["follow", "lift", "lift_b", "tie_b", "tie_early", "tie_p", "tie",
 WELLS = [("XPO", "vdda"), ("XPH2", "vdda"), ("XPT", "vdda"), ("XPH1", "well")]
 TRUNK_GAP = 1.0
 WELL_GAP = 4.0         # NWell to NWell, and NWell to the NMOS ties
-
-
-def channel_nets(blocks, first=()):
-    below, above = list(first), []
-    for block in blocks:
-        below += [net for _, net in block["columns"] if net not in below]
-        above += [finger[2] for finger in block["fingers"] if finger[2] not in above]
-    return channel(below, -0.5), channel(above)
 
 
 def draw():
