@@ -20,10 +20,9 @@ Rbridge_n bridge_n vin_n 1k
 Vtest vtest_source 0 pwl(0 0 1u 0 3u {vdd/2})
 Rtest vtest_source vtest 1k
 
-* CLOCK AND PINS FROM THE CHIP, 5 NS EDGES
+* CLOCK, AND PINS FROM THE CHIP WITH 5 NS EDGES
 * Each wake-up holds en for 120 us, 24 us past the phase B hold edge, where out gives phase B its settled value.
-Vclk clk_source 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u)
-Rclk clk_source clk 1k
+.include $ROOT/benches/cosim_clock.inc
 Vrst rst_source 0 pwl(0 0 6u 0 6.005u {vddd})
 Rrst rst_source rst_n 1k
 Ven en_source 0 pwl(0 0 10u 0 10.005u {vddd} 130u {vddd} 130.005u 0 140u 0 140.005u {vddd} 260u {vddd} 260.005u 0)

@@ -42,18 +42,17 @@ wrdata noise.txt onoise_spectrum
 * DIFFERENTIAL, PHASE A ON HELD, PHASE B ON HELD2
 * Each phase is a .noise run of its own with the bridge's common mode 30 mV above vcm. The two held
 * samples are taken apart in time, so their noise adds in power in the difference; the flicker noise that
-* chopping cancels is counted too, so the figure is an upper bound.
+* chopping cancels is counted too, so the figure is an upper bound. Each noise analysis finds its own
+* operating point, and the bias generator was checked at the single-ended one.
 alter vbridge dc = $bridge_cm
 alter vbridge_n dc = $bridge_cm
 alter vchop dc = $high
 alter vtrack2 dc = $high
 alter vswap dc = 0
-op
 noise v(held) vbridge dec 20 1 1e6
 setplot noise3
 wrdata noise_a.txt onoise_spectrum
 alter vswap dc = $high
-op
 noise v(held2) vbridge dec 20 1 1e6
 setplot noise5
 wrdata noise_b.txt onoise_spectrum

@@ -18,9 +18,8 @@ Rbridge_n bridge_n vin_n 1k
 Vtest vtest_source 0 pwl(0 0 3u 0 5u {vdd/2+0.5} 145u {vdd/2+0.5} 146u {vdd/2-0.5} 180u {vdd/2-0.5} 181u {vdd/2+0.5})
 Rtest vtest_source vtest 1k
 
-* CLOCK AND PINS, 5 NS EDGES
-Vclk clk_source 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u)
-Rclk clk_source clk 1k
+* CLOCK, AND PINS WITH 5 NS EDGES
+.include $ROOT/benches/cosim_clock.inc
 Vrst rst_source 0 pwl(0 0 3u 0 3.005u {vddd})
 Rrst rst_source rst_n 1k
 
