@@ -174,8 +174,9 @@ cannot disturb the held sample.
 ## Results
 
 The tables are written from one signoff run by khobridge/datasheet.py, and the Results section of the
-README carries the same tables. They are from run S6, made before the differential chopped mode was
-added, and the mode's rows follow them from run S8. The whole circuit runs with the sequencer in Icarus (d_cosim) in the
+README carries the same tables. They are from run S9, the first whole run with the differential chopped
+mode in place that printed every row; its whole circuit ended SIGNOFF OPEN on model_settle_residual_b
+alone, which is missed at slow_cold and stands in signoff/pending. The whole circuit runs with the sequencer in Icarus (d_cosim) in the
 chain, test-mode and late-vdda benches, and as the routed netlists of the OpenROAD flow on the kit's
 standard cells in the power bench. Every analog leaf is simulated from its extracted layout
 (Magic, capacitance only), and only the wiring between the leaves is an estimate. Worst is
@@ -187,150 +188,148 @@ transient, so the figure is the .noise density at the held node while tracking, 
 1 MHz, plus kT/C of the hold capacitor at the corner's temperature.
 
 <!-- results begin: written by khobridge/datasheet.py, do not edit -->
-Run S6 of 2026-12-26. Verdicts: khobridge PASS, khobridge_bias PASS, khobridge_level_shifters PASS, khobridge_logic_switch PASS, khobridge_opamp PASS, khobridge_passives PASS, khobridge_sample_hold PASS, khobridge_switches PASS, khobridge_test_mux PASS. In the whole circuit, "extracted leaves" means every leaf cell (khobridge_bias, khobridge_level_shifters, khobridge_logic_switch, khobridge_opamp, khobridge_passives, khobridge_sample_hold, khobridge_switches, khobridge_test_mux) from its extracted layout, the levels above them from their schematics with estimated wire loads between the leaves, and the kit's standard cells from the kit's netlists; signoff labels such figures as schematic.
+Run S9 of 2026-12-26. Verdicts: khobridge OPEN, khobridge_bias PASS, khobridge_chopper PASS, khobridge_level_shifters PASS, khobridge_logic_switch PASS, khobridge_opamp PASS, khobridge_passives PASS, khobridge_ref_buffer PASS, khobridge_sample_hold PASS, khobridge_switches PASS, khobridge_test_mux PASS. In the whole circuit, "extracted leaves" means every leaf cell (khobridge_bias, khobridge_chopper, khobridge_level_shifters, khobridge_logic_switch, khobridge_opamp, khobridge_passives, khobridge_ref_buffer, khobridge_sample_hold, khobridge_switches, khobridge_test_mux) from its extracted layout, the levels above them from their schematics with estimated wire loads between the leaves, and the kit's standard cells from the kit's netlists; signoff labels such figures as schematic.
 
-Whole circuit (khobridge, run S6):
-
-| Row | Description | Limit | tt | Worst | Where | Source | Status |
-|---|---|---|---|---|---|---|---|
-| wakeup | Wake-up, enable to held output within 1 mV of final, 100 mV input | at most 100 us | 56.5 | 56.5 us | slow_cold | extracted leaves, S6 | met |
-| wakeup_stretch | Wake-up, stretch goal | at most 80 us, stretch | 56.5 | 56.5 us | slow_cold | extracted leaves, S6 | met (stretch) |
-| noise | Held output noise, .noise 1 Hz to 1 MHz plus kT/C (estimate), bridge included | at most 150 uV | 59.26 | 70.9 uV | fast_hot | extracted leaves, S6 | met |
-| noise_stretch | Held output noise, stretch goal | at most 90 uV, stretch | 59.26 | 70.9 uV | fast_hot | extracted leaves, S6 | met (stretch) |
-| pm | Phase margin of the filter loop, sample-and-hold and test mux as load | at least 55 deg | 73.7 to 128.4 | 72.05 deg | fast_hot | extracted leaves, S6 | met |
-| offset | Offset referred to the bridge input, mean plus and minus three sigma, before trim | -6 to 6 mV | -0.4422 to 0.6709 | 0.6709 mV | tt, 3sigma of 30 samples | extracted leaves, S6 | met |
-| gain | Gain at 1 kHz from the bridge open-circuit voltage, over corners and mismatch | -10.1 to -9.9 V/V | -10 to -9.964 | -9.947 V/V | fast_hot, 3sigma of 20 samples | extracted leaves, S6 | met |
-| active | Active current, all supplies, sequencer included on transistors | at most 1000 uA | 313.9 | 313.9 uA | tt | extracted leaves, S6 | met |
-| sleep | Sleep current, all supplies, sequencer included on transistors with the clock running | at most 2 uA |  | 1.446 uA | fast_hot | extracted leaves, S6 | met |
-| function_tt | Whole circuit with sequencer, held-sample gain from two wake-ups at +100 and -100 mV | -10.1 to -9.9 V/V | -9.993 | -9.993 V/V | tt | extracted leaves, S6 | met |
-| function | Whole circuit with sequencer, held-sample gain at every corner | -10.1 to -9.9 V/V | -9.993 | -9.97 V/V | fast_hot | extracted leaves, S6 | met |
-| bias_start | Beta-multiplier start-up, enable to 95 percent of final current | at most 10 us | 0.3218 | 0.4623 us | slow_cold | extracted leaves, S6 | met |
-| model_agreement | Model output noise against the transistor chain | -1.5 to 1.5 dB | -0.0354 | -0.0354 dB | tt | model, S6 | met |
-| seq_bench | Sequencer self-checking bench against its reference model, failures | at most 0 | 0 | 0 | tt | RTL simulation, S6 | met |
-| seq_reset | Sequencer outputs unknown after reset | at most 0 | 0 | 0 | tt | RTL simulation, S6 | met |
-| flow_setup | Sequencer setup slack after routing, slow and fast | at least 0 ns | 299.9 to 799.7 | 299.9 ns | tt | routed macros, S6 | met |
-| flow_hold | Sequencer hold slack after routing, slow and fast | at least 0 ns | 0.1216 to 0.3692 | 0.1216 ns | tt | routed macros, S6 | met |
-| flow_violations | Sequencer routing and DRC violations | at most 0 | 0 | 0 | tt | routed macros, S6 | met |
-| pwr_delay | en to pwr at the level shifter's output: two synchroniser edges, switch_on, live and the first gated edge (4.2 us at a 1 MHz clock) | at most 5 us | 4.208 | 4.21 us | slow_cold | extracted leaves, S6 | met |
-| rail_min | Lowest vddd_seq over the awake clock edges, as a fraction of vddd | at least 0.95 V/V | 0.9761 | 0.973 V/V | fast_hot | extracted leaves, S6 | met |
-| rail_up | vddd_seq from switch_on to 0.95 of vddd | at most 1 us | 0.1215 | 0.2113 us | slow_cold | extracted leaves, S6 | met |
-| model_gain | Gain at 1 kHz by the model, from its bridge, pole-droop and loop-gain terms | -10.1 to -9.9 V/V | -9.984 | -9.967 V/V | fast_hot | model, S6 | met |
-| model_settle_residual | Pre-charge hand-over residual left at the hold edge, decayed over SETTLE, by the model | at most 100 uV | 2.711 | 3.754 uV | slow_cold | model, S6 | met |
-| model_frozen_noise | Pre-charge noise frozen on Cf when its plate leaves vcm, decayed over SETTLE, by the model | at most 10 uV | 3.181 | 5.173 uV | slow_cold | model, S6 | met |
-| tm_step | Step mode, held step from a +0.5 V vtest | -25 to -12 mV | -19.22 | -22.1 mV | slow_cold | extracted leaves, S6 | met |
-| tm_short_rejection | Short mode, held change for a 200 mV bridge change against the normal gain of 10: the short keeps the bridge below 1 percent of its normal effect | at most -40 dB | -52.18 | -51.09 dB | slow_cold | extracted leaves, S6 | met |
-| tm_vtest_coupling | Normal mode, held change when vtest moves by 1 V during SETTLE: the injection plate stays on vcm | -0.1 to 0.1 mV | 0.0082 | 0.009 mV | slow_cold | extracted leaves, S6 | met |
-| tm_step_atb | Step mode with atb_sel high, the test bus against the held node | -0.1 to 0.1 mV | 0 | 0 mV | tt | extracted leaves, S6 | met |
-| tm_short_atb | Short mode with atb_sel low, the test bus against the filter output | -0.1 to 0.1 mV | 0 | 0 mV | tt | extracted leaves, S6 | met |
-| late_vdda_ready | vddd, rst_n and en up, vdda ramping 40 us after en: ready rises only once held is within 1 mV of its final value | at least 0 us | 0.998 | 0.9973 us | slow_cold | extracted leaves, S6 | met |
-| shifter_high_vdda_first | Supplies from 0 V, vdda first: highest true level-shifter output or bias_good_l before en | at most 400 mV | 161.2 | 204.4 mV | slow_cold | extracted leaves, S6 | met |
-| shifter_low_vdda_first | Supplies from 0 V, vdda first: largest shortfall of a complement output from vdda between power-up and en | at most 50 mV | 1.888e-05 | 3.832e-04 mV | fast_hot | extracted leaves, S6 | met |
-| shifter_high_vddd_first | As shifter_high_vdda_first, with vddd first | at most 400 mV | 158.9 | 198.2 mV | slow_cold | extracted leaves, S6 | met |
-| shifter_low_vddd_first | As shifter_low_vdda_first, with vddd first | at most 50 mV | 0.1011 | 0.107 mV | fast_hot | extracted leaves, S6 | met |
-| shifter_high_power | As shifter_high_vdda_first, with vddd first and the logic on the kit's cells | at most 400 mV | 158.6 | 197.9 mV | slow_cold | extracted leaves, S6 | met |
-| shifter_low_power | As shifter_low_vdda_first, with vddd first and the logic on the kit's cells | at most 50 mV | 0.101 | 0.107 mV | fast_hot | extracted leaves, S6 | met |
-
-Bias generator alone, drawn (khobridge_bias, run S6):
+Whole circuit (khobridge, run S9):
 
 | Row | Description | Limit | tt | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|---|
-| bias_load_start | Start-up into the op-amp's bias mirror, pwr to 95 percent of the final current (the block's budget in the architecture, Blocks) | at most 10 us | 0.3205 | 0.4614 us | slow_cold | extracted layout, S6 | met |
-| area | Area of the drawn cell's bounding box, printed for the datasheet | at most 10000 um2, stretch |  | 8607 um2 | the bounding box of khobridge_bias | drawn layout, S6 | met (stretch) |
+| wakeup | Wake-up, enable to held output within 1 mV of final, 100 mV input | at most 100 us | 56.5 | 56.5 us | slow_cold | extracted leaves, S9 | met |
+| wakeup_stretch | Wake-up, stretch goal | at most 80 us, stretch | 56.5 | 56.5 us | slow_cold | extracted leaves, S9 | met (stretch) |
+| noise | Held output noise, .noise 1 Hz to 1 MHz plus kT/C (estimate), bridge included | at most 150 uV | 59.35 | 71.01 uV | fast_hot | extracted leaves, S9 | met |
+| noise_stretch | Held output noise, stretch goal | at most 90 uV, stretch | 59.35 | 71.01 uV | fast_hot | extracted leaves, S9 | met (stretch) |
+| pm | Phase margin of the filter loop, sample-and-hold and test mux as load | at least 55 deg | 73.66 to 128 | 72 deg | fast_hot | extracted leaves, S9 | met |
+| offset | Offset referred to the bridge input, mean plus and minus three sigma, before trim | -6 to 6 mV | -0.4584 to 0.6432 | 0.6432 mV | tt, 3sigma of 30 samples | extracted leaves, S9 | met |
+| gain | Gain at 1 kHz from the bridge open-circuit voltage, over corners and mismatch | -10.1 to -9.9 V/V | -10 to -9.966 | -9.948 V/V | fast_hot, 3sigma of 20 samples | extracted leaves, S9 | met |
+| active | Active current, all supplies, sequencer included on transistors | at most 1000 uA | 314 | 314 uA | tt | extracted leaves, S9 | met |
+| sleep | Sleep current, all supplies, sequencer included on transistors with the clock running | at most 2 uA |  | 1.539 uA | fast_hot | extracted leaves, S9 | met |
+| function_tt | Whole circuit with sequencer, held-sample gain from two wake-ups at +100 and -100 mV | -10.1 to -9.9 V/V | -9.991 | -9.991 V/V | tt | extracted leaves, S9 | met |
+| function | Whole circuit with sequencer, held-sample gain at every corner | -10.1 to -9.9 V/V | -9.991 | -9.968 V/V | fast_hot | extracted leaves, S9 | met |
+| bias_start | Beta-multiplier start-up, enable to 95 percent of final current | at most 10 us | 0.3218 | 0.4623 us | slow_cold | extracted leaves, S9 | met |
+| model_agreement | Model output noise against the transistor chain | -1.5 to 1.5 dB | -0.05193 | -0.05193 dB | tt | model, S9 | met |
+| seq_bench | Sequencer self-checking bench against its reference model, failures | at most 0 | 0 | 0 | tt | RTL simulation, S9 | met |
+| seq_reset | Sequencer outputs unknown after reset | at most 0 | 0 | 0 | tt | RTL simulation, S9 | met |
+| flow_setup | Sequencer setup slack after routing, slow and fast | at least 0 ns | 299.9 to 799.5 | 299.9 ns | tt | routed macros, S9 | met |
+| flow_hold | Sequencer hold slack after routing, slow and fast | at least 0 ns | 0.1205 to 0.3728 | 0.1205 ns | tt | routed macros, S9 | met |
+| flow_violations | Sequencer routing and DRC violations | at most 0 | 0 | 0 | tt | routed macros, S9 | met |
+| diff_function | Differential mode with the sequencer, (held2 - held)/vd from the ADC's two captured samples, two wake-ups at vd = +90 and -90 mV | 20.79 to 21.21 V/V | 20.99 | 20.95 V/V | fast_hot | extracted leaves, S9 | met |
+| diff_wakeup | Differential mode, en to the phase B hold edge with both captured samples within 1 mV of their settled values | at most 100 us | 95.5 | 95.5 us | fast_hot | extracted leaves, S9 | met |
+| diff_held_move | held's largest move from its hold edge to ready while out moves to phase B: its switch well sits on vdda, and a forward-biased junction would clamp held by hundreds of millivolts | at most 20 mV | 4.341 | 6.087 mV | fast_hot | extracted leaves, S9 | met |
+| pwr_delay | en to pwr at the level shifter's output: two synchroniser edges, switch_on, live and the first gated edge (4.2 us at a 1 MHz clock) | at most 5 us | 4.208 | 4.21 us | slow_cold | extracted leaves, S9 | met |
+| rail_min | Lowest vddd_seq over the awake clock edges, as a fraction of vddd | at least 0.95 V/V | 0.9709 | 0.9662 V/V | fast_hot | extracted leaves, S9 | met |
+| rail_up | vddd_seq from switch_on to 0.95 of vddd | at most 1 us | 0.1264 | 0.2214 us | slow_cold | extracted leaves, S9 | met |
+| model_gain | Gain at 1 kHz by the model, from its bridge, pole-droop and loop-gain terms | -10.1 to -9.9 V/V | -9.984 | -9.967 V/V | fast_hot | model, S9 | met |
+| model_settle_residual | Pre-charge hand-over residual left at the hold edge, decayed over SETTLE, by the model | at most 100 uV | 2.711 | 3.754 uV | slow_cold | model, S9 | met |
+| model_frozen_noise | Pre-charge noise frozen on Cf when its plate leaves vcm, decayed over SETTLE, by the model | at most 10 uV | 3.181 | 5.173 uV | slow_cold | model, S9 | met |
+| model_diff_gain | Differential gain at 1 kHz by the model, 1 + 2 Rf/(1k + Ra + Rb + drive Ron) with the pole-droop and loop-gain terms | 20.79 to 21.21 V/V | 20.96 | 20.93 V/V | fast_hot | model, S9 | met |
+| model_diff_agreement | Model noise of held2 - held against .noise of the chain in both chopper phases, 1 Hz to 1 MHz | -1.5 to 1.5 dB | -0.09207 | -0.09207 dB | tt | model, S9 | met |
+| model_settle_residual_b | Phase B hand-over residual at its hold edge by the model: the pre-charge shortfall after PRECHARGE2 and the op-amp and buffer offset step, decayed over SETTLE2 | at most 100 uV | 30.82 | 187.8 uV | slow_cold | model, S9 | not met |
+| tm_step | Step mode, held step from a +0.5 V vtest | -25 to -12 mV | -19.28 | -22.13 mV | slow_cold | extracted leaves, S9 | met |
+| tm_short_rejection | Short mode, held change for a 200 mV bridge change against the normal gain of 10: the short keeps the bridge below 1 percent of its normal effect | at most -40 dB | -52.18 | -51.09 dB | slow_cold | extracted leaves, S9 | met |
+| tm_vtest_coupling | Normal mode, held change when vtest moves by 1 V during SETTLE: the injection plate stays on vcm | -0.1 to 0.1 mV | 0.0082 | 0.009 mV | slow_cold | extracted leaves, S9 | met |
+| tm_step_atb | Step mode with atb_sel high, the test bus against the held node | -0.1 to 0.1 mV | 0 | -1.000e-04 mV | fast_hot | extracted leaves, S9 | met |
+| tm_short_atb | Short mode with atb_sel low, the test bus against the filter output | -0.1 to 0.1 mV | 0 | 0 mV | tt | extracted leaves, S9 | met |
+| diff_gain | Differential gain at 1 kHz, 1 + G_A + G_B from the two chopper phases, over corners and mismatch | 20.79 to 21.21 V/V | 20.93 to 21 | 20.9 V/V | fast_hot, 3sigma of 20 samples | extracted leaves, S9 | met |
+| chop_offset | Chopped offset referred to the bridge, mean plus and minus three sigma | -100 to 100 uV | -3.276 to 0.4424 | -3.276 uV | tt, 3sigma of 20 samples | extracted leaves, S9 | met |
+| chop_offset_goal | Chopped offset, goal | -20 to 20 uV, stretch | -3.276 to 0.4424 | -3.276 uV | tt, 3sigma of 20 samples | extracted leaves, S9 | met (stretch) |
+| cm_rejection | Change of held2 - held at vd = 0 when the bridge's common mode moves from 30 to 130 mV above vcm | -0.1 to 0.1 mV | 0.001 | 0.002 mV | slow_cold | extracted leaves, S9 | met |
+| diff_noise | Noise of held2 - held, .noise 1 Hz to 1 MHz in each phase plus kT/C, root sum of squares (estimate, an upper bound that counts the flicker chopping cancels) | at most 150 uV | 85.19 | 101.9 uV | fast_hot | extracted leaves, S9 | met |
+| pm_diff | Phase margin of the filter loop in both chopper phases, tracking and pre-charge, and of the park plate buffer's own loop | at least 55 deg | 67.63 to 121.2 | 66.91 deg | fast_hot | extracted leaves, S9 | met |
+| tm_step_diff | Differential step mode at vd = 0, held - held2: the step lands on phase A alone | -25 to -12 mV | -18.54 | -15.34 mV | fast_hot | extracted leaves, S9 | met |
+| tm_short_rejection_diff | Differential short mode, change of held2 - held for vd from +90 to -90 mV against the differential gain of 21: ref stays on vcm in both phases | at most -40 dB | -58.66 | -57.62 dB | slow_cold | extracted leaves, S9 | met |
+| late_vdda_ready | vddd, rst_n and en up, vdda ramping 40 us after en: ready rises only once held is within 1 mV of its final value | at least 0 us | 0.9973 | 0.9973 us | tt | extracted leaves, S9 | met |
+| shifter_high_vdda_first | Supplies from 0 V, vdda first: highest true level-shifter output or bias_good_l before en | at most 400 mV | 241.1 | 296.6 mV | slow_cold | extracted leaves, S9 | met |
+| shifter_low_vdda_first | Supplies from 0 V, vdda first: largest shortfall of a complement output from vdda between power-up and en | at most 50 mV | 2.650e-05 | 3.797e-04 mV | fast_hot | extracted leaves, S9 | met |
+| shifter_high_vddd_first | As shifter_high_vdda_first, with vddd first | at most 400 mV | 222.9 | 276.7 mV | slow_cold | extracted leaves, S9 | met |
+| shifter_low_vddd_first | As shifter_low_vdda_first, with vddd first | at most 50 mV | 0.1015 | 0.1075 mV | fast_hot | extracted leaves, S9 | met |
+| shifter_high_power | As shifter_high_vdda_first, with vddd first and the logic on the kit's cells | at most 400 mV | 221.5 | 275 mV | slow_cold | extracted leaves, S9 | met |
+| shifter_low_power | As shifter_low_vdda_first, with vddd first and the logic on the kit's cells | at most 50 mV | 0.1015 | 0.1075 mV | fast_hot | extracted leaves, S9 | met |
 
-Level shifters alone, drawn (khobridge_level_shifters, run S6):
+Bias generator alone, drawn (khobridge_bias, run S9):
 
 | Row | Description | Limit | tt | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|---|
-| shifter_delay | Slowest edge of an up shifter's true or complement output into 1 pF, at most a twentieth of the sequencer's 1 us cycle, so that every switch has its new control early in the cycle in which the state changed | at most 50 ns | 5.044 | 6.206 ns | slow_cold | extracted layout, S6 | met |
-| area | Area of the drawn cell's bounding box, printed for the datasheet | at most 28000 um2, stretch |  | 24070 um2 | the bounding box of khobridge_level_shifters | drawn layout, S6 | met (stretch) |
+| bias_load_start | Start-up into the op-amp's bias mirror, pwr to 95 percent of the final current (the block's budget in the architecture, Blocks) | at most 10 us | 0.3205 | 0.4614 us | slow_cold | extracted layout, S9 | met |
+| area | Area of the drawn cell's bounding box, printed for the datasheet | at most 10000 um2, stretch |  | 8607 um2 | the bounding box of khobridge_bias | drawn layout, S9 | met (stretch) |
 
-Logic supply header alone, drawn (khobridge_logic_switch, run S6):
-
-| Row | Description | Limit | tt | Worst | Where | Source | Status |
-|---|---|---|---|---|---|---|---|
-| switch_rail_min | Lowest vddd_seq over five clock edges of 0.56 pC each, as a fraction of vddd, from the block's budget of 5 percent droop at every awake edge | at least 0.95 V/V | 0.975 | 0.9705 V/V | slow_cold | extracted layout, S6 | met |
-| area | Area of the drawn cell's bounding box, printed for the datasheet | at most 12000 um2, stretch |  | 9988 um2 | the bounding box of khobridge_logic_switch | drawn layout, S6 | met (stretch) |
-
-Op-amp alone, drawn (khobridge_opamp, run S6):
+Input chopper alone, drawn (khobridge_chopper, run S9):
 
 | Row | Description | Limit | tt | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|---|
-| opamp_unity_pm | Phase margin of the op-amp alone in unity gain into 40 pF, from the plan's budget for the block | at least 45 deg | 111.3 | 100.3 deg | fast_hot | extracted layout, S6 | met |
-| area | Area of the drawn cell's bounding box, printed for the datasheet | at most 100000 um2, stretch |  | 87650 um2 | the bounding box of khobridge_opamp | drawn layout, S6 | met (stretch) |
+| chop_drive_ron | Drive path on-resistance, worst over vcm +- 150 mV in both phases (0.05 % of the gain against the bridge's 1 kohm) | at most 20 ohm | 13.82 | 16.59 ohm | slow_cold | extracted layout, S9 | met |
+| area | Area of the drawn cell's bounding box, printed for the datasheet | at most 36000 um2, stretch |  | 35450 um2 | the bounding box of khobridge_chopper | drawn layout, S9 | met (stretch) |
 
-Filter passives alone, drawn (khobridge_passives, run S6):
-
-| Row | Description | Limit | tt | Worst | Where | Source | Status |
-|---|---|---|---|---|---|---|---|
-| ratio | Rf/(Ra+Rb+1k) with the bridge's 1 kohm, which does not track rppd over corners (within 0.3 percent of 10.00) | 9.97 to 10.03 | 10 | 9.978 | fast_hot | extracted layout, S6 | met |
-| area | Area of the drawn cell's bounding box, printed for the datasheet | at most 60000 um2, stretch |  | 49810 um2 | the bounding box of khobridge_passives | drawn layout, S6 | met (stretch) |
-
-Sample-and-hold alone, drawn (khobridge_sample_hold, run S6):
+Level shifters alone, drawn (khobridge_level_shifters, run S9):
 
 | Row | Description | Limit | tt | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|---|
-| sh_pedestal | Hold pedestal at three levels with the ADC's capacitor attached (the block's budget in the architecture, Blocks) | at most 1 mV | 0.323 | 0.606 mV | fast_hot | extracted layout, S6 | met |
-| area | Area of the drawn cell's bounding box, printed for the datasheet | at most 12000 um2, stretch |  | 11360 um2 | the bounding box of khobridge_sample_hold | drawn layout, S6 | met (stretch) |
+| shifter_delay | Slowest edge of an up shifter's true or complement output into 1 pF, at most a twentieth of the sequencer's 1 us cycle, so that every switch has its new control early in the cycle in which the state changed | at most 50 ns | 5.063 | 6.207 ns | slow_cold | extracted layout, S9 | met |
+| area | Area of the drawn cell's bounding box, printed for the datasheet | at most 28000 um2, stretch |  | 32670 um2 | the bounding box of khobridge_level_shifters | drawn layout, S9 | missed (stretch) |
 
-Filter switches alone, drawn (khobridge_switches, run S6):
-
-| Row | Description | Limit | tt | Worst | Where | Source | Status |
-|---|---|---|---|---|---|---|---|
-| switch_leakage | Leakage of the open switches into the summing node while holding and in pre-charge, sum 10 mV off vcm | at most 100 pA | 0.01889 | 7.126 pA | fast_hot | extracted layout, S6 | met |
-| area | Area of the drawn cell's bounding box, printed for the datasheet | at most 8000 um2, stretch |  | 6299 um2 | the bounding box of khobridge_switches | drawn layout, S6 | met (stretch) |
-
-Test mux alone, drawn (khobridge_test_mux, run S6):
+Logic supply header alone, drawn (khobridge_logic_switch, run S9):
 
 | Row | Description | Limit | tt | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|---|
-| mux_ron | On-resistance of either path onto the test bus, from 0.4 V to vdda - 0.4 V | at most 2000 ohm | 938.6 | 1232 ohm | slow_cold | extracted layout, S6 | met |
-| area | Area of the drawn cell's bounding box, printed for the datasheet | at most 3000 um2, stretch |  | 2794 um2 | the bounding box of khobridge_test_mux | drawn layout, S6 | met (stretch) |
+| switch_rail_min | Lowest vddd_seq over five clock edges of 0.56 pC each, as a fraction of vddd, from the block's budget of 5 percent droop at every awake edge | at least 0.95 V/V | 0.975 | 0.9705 V/V | slow_cold | extracted layout, S9 | met |
+| area | Area of the drawn cell's bounding box, printed for the datasheet | at most 12000 um2, stretch |  | 9988 um2 | the bounding box of khobridge_logic_switch | drawn layout, S9 | met (stretch) |
 
-Planted faults in run S6:
+Op-amp alone, drawn (khobridge_opamp, run S9):
+
+| Row | Description | Limit | tt | Worst | Where | Source | Status |
+|---|---|---|---|---|---|---|---|
+| opamp_unity_pm | Phase margin of the op-amp alone in unity gain into 40 pF, from the plan's budget for the block | at least 45 deg | 111.3 | 100.3 deg | fast_hot | extracted layout, S9 | met |
+| area | Area of the drawn cell's bounding box, printed for the datasheet | at most 100000 um2, stretch |  | 87650 um2 | the bounding box of khobridge_opamp | drawn layout, S9 | met (stretch) |
+
+Filter passives alone, drawn (khobridge_passives, run S9):
+
+| Row | Description | Limit | tt | Worst | Where | Source | Status |
+|---|---|---|---|---|---|---|---|
+| ratio | Rf/(Ra+Rb+1k) with the bridge's 1 kohm, which does not track rppd over corners (within 0.3 percent of 10.00) | 9.97 to 10.03 | 10 | 9.978 | fast_hot | extracted layout, S9 | met |
+| area | Area of the drawn cell's bounding box, printed for the datasheet | at most 60000 um2, stretch |  | 49810 um2 | the bounding box of khobridge_passives | drawn layout, S9 | met (stretch) |
+
+Park plate buffer alone, drawn (khobridge_ref_buffer, run S9):
+
+| Row | Description | Limit | tt | Worst | Where | Source | Status |
+|---|---|---|---|---|---|---|---|
+| ref_buffer_pm | Phase margin of the buffer's own loop, broken at fb, into the park switch and Cf | at least 55 deg | 67.57 | 66.87 deg | fast_hot | extracted layout, S9 | met |
+| area | Area of the drawn cell's bounding box, printed for the datasheet | at most 22000 um2, stretch |  | 20880 um2 | the bounding box of khobridge_ref_buffer | drawn layout, S9 | met (stretch) |
+
+Sample-and-hold alone, drawn (khobridge_sample_hold, run S9):
+
+| Row | Description | Limit | tt | Worst | Where | Source | Status |
+|---|---|---|---|---|---|---|---|
+| sh_pedestal | Hold pedestal at three levels with the ADC's capacitor attached (the block's budget in the architecture, Blocks) | at most 1 mV | 0.3817 | 0.587 mV | fast_hot | extracted layout, S9 | met |
+| area | Area of the drawn cell's bounding box, printed for the datasheet | at most 12000 um2, stretch |  | 7867 um2 | the bounding box of khobridge_sample_hold | drawn layout, S9 | met (stretch) |
+
+Filter switches alone, drawn (khobridge_switches, run S9):
+
+| Row | Description | Limit | tt | Worst | Where | Source | Status |
+|---|---|---|---|---|---|---|---|
+| switch_leakage | Leakage of the open switches into the summing node while holding and in pre-charge, sum 10 mV off vcm | at most 100 pA | 0.01889 | 7.126 pA | fast_hot | extracted layout, S9 | met |
+| area | Area of the drawn cell's bounding box, printed for the datasheet | at most 8000 um2, stretch |  | 6850 um2 | the bounding box of khobridge_switches | drawn layout, S9 | met (stretch) |
+
+Test mux alone, drawn (khobridge_test_mux, run S9):
+
+| Row | Description | Limit | tt | Worst | Where | Source | Status |
+|---|---|---|---|---|---|---|---|
+| mux_ron | On-resistance of either path onto the test bus, from 0.4 V to vdda - 0.4 V | at most 2000 ohm | 938.6 | 1232 ohm | slow_cold | extracted layout, S9 | met |
+| area | Area of the drawn cell's bounding box, printed for the datasheet | at most 3000 um2, stretch |  | 8246 um2 | the bounding box of khobridge_test_mux | drawn layout, S9 | missed (stretch) |
+
+Planted faults in run S9:
 
 | Configuration | Fault | Result |
 |---|---|---|
-| khobridge | logic_switch_on_held | caught by spec:seq_bench: 253 (at most 0) at tt |
-| khobridge | opamp_miller_quarter | caught by spec:pm: 29.5183 deg (at least 55) at fast_hot |
+| khobridge | logic_switch_on_held | caught by spec:seq_bench: 319 (at most 0) at tt |
+| khobridge | sequencer_swap_on_hold | caught by spec:seq_bench: 345 (at most 0) at tt |
+| khobridge | opamp_miller_quarter | caught by spec:pm: 29.4409 deg (at least 55) at fast_hot |
 | khobridge_logic_switch | logic_switch_no_decap | caught by spec:switch_rail_min: -6.12397 V/V (at least 0.95) at slow_cold |
 | khobridge_opamp | opamp_ties_dropped | caught by drc:khobridge_opamp/LU.b |
 | khobridge_passives | passives_rf_short | caught by spec:ratio: 9.49162 (at least 9.97, at most 10.03) at fast_hot |
 <!-- results end -->
 
-### Differential chopped mode, run S8
-
-Run S8 is `.ci/run` on a clean clone of commit 1b81c71 with an empty HOME (2026-12-26), with every leaf
-extracted, the chopper and the park plate buffer included. It did not end SIGNOFF PASS. The model bench
-stopped on a measure that read past the end of its pre-charge transient, which was mended afterwards, and
-the chain_diff runs hit signoff's 30-minute time-out, which was raised to 90 minutes afterwards. The
-figures of those two benches come from `signoff sim` runs of the committed sources at the three corners,
-named in the table. The single-ended chain and late-vdda benches at fast_hot printed no wake-up there,
-because their waveforms wrote one time twice, which the settling extractor then refused. It now keeps the
-later row, and the same waveforms give the figures below. The project's rows of the mode, with the bridge's common mode 30 mV above vcm:
-
-| Row | Limit | tt | slow_cold | fast_hot | Source |
-|---|---|---|---|---|---|
-| diff_gain, 1 + G_A + G_B at 1 kHz, mean plus and minus 3 sigma of 20 samples | 20.79 to 21.21 | 20.93 to 21.00 | 20.96 to 21.03 | 20.90 to 20.97 | extracted leaves, S8 |
-| chop_offset, referred to the bridge, mean plus and minus 3 sigma of 20 samples | -100 to 100 uV (goal 20) | -3.28 to 0.44 | | | extracted leaves, S8 |
-| cm_rejection, held2 - held for a 100 mV common-mode move at vd = 0 | -0.1 to 0.1 mV | 0.001 | 0.002 | 0.002 | extracted leaves, S8 |
-| diff_noise, held2 - held, .noise in each phase plus kT/C, root sum of squares (estimate, upper bound) | at most 150 uV | 85.2 | 73.3 | 101.9 | extracted leaves, S8 |
-| pm_diff, worst of six loop cases (the park plate buffer's own loop into the parked plate) | at least 55 deg | 67.6 | 67.7 | 66.9 | extracted leaves, S8 |
-| tm_step_diff, held - held2 in step mode at vd = 0 | -25 to -12 mV | -18.54 | -21.54 | -15.34 | extracted leaves, S8 |
-| tm_short_rejection_diff | at most -40 dB | -58.7 | -57.6 | -58.2 | extracted leaves, S8 |
-| diff_function, (held2 - held)/vd from the ADC's two captured samples at vd = +90 and -90 mV | 20.79 to 21.21 | 20.993 | 21.032 | 20.948 | extracted leaves, signoff sim of the chain_diff bench |
-| diff_wakeup, en to the phase B hold edge with both captured samples within 1 mV of their settled values | at most 100 us | 95.505 | 95.504 | 95.503 | extracted leaves, signoff sim of the chain_diff bench |
-| diff_held_move, held's largest move from its hold edge to ready | at most 20 mV | 4.34 | 3.85 | 6.09 | extracted leaves, signoff sim of the chain_diff bench |
-| model_diff_gain | 20.79 to 21.21 | 20.963 | 20.990 | 20.928 | model, signoff sim of the model bench |
-| model_diff_agreement, model against .noise in both phases | -1.5 to 1.5 dB | -0.092 | | | model, signoff sim of the model bench |
-| model_settle_residual_b, phase B hand-over residual at its hold edge | at most 100 uV | 30.8 | 187.8 (missed) | 7.6 | model, signoff sim of the model bench |
-
-The filter loop's worst differential case is pre-charge with the test bus on (74.4, 75.3 and 72.8 degrees),
-and every differential case is listed in the loop_diff runs. In the same run the single-ended rows with the
-chopper in place read: wake-up 56.5 us, held gain -9.968 to -10.012, active current 314.0 uA at tt,
-sleep 1.537 uA at fast_hot, late_vdda_ready margin 0.997 us at worst,
-held output noise 59.3 to 71.0 uV, phase margin 72.0 degrees at worst, tm_step -16.0 to -22.1 mV and
-tm_short_rejection -51.1 dB at worst, all from the extracted leaves.
-
+The bridge's common mode sits 30 mV above vcm in every differential row. The filter loop's worst
+differential case is pre-charge with the test bus on (74.4, 75.3 and 72.8 degrees at tt, slow_cold and
+fast_hot in run S9), and the worst of pm_diff is the park plate buffer's own loop into the parked plate.
 
 ## Chain model
 
@@ -344,15 +343,15 @@ hand-over at the hold edge, and the wideband noise frozen on Cf when its plate l
 the 32 cycles of SETTLE.
 
 <!-- model begin: written by khobridge/datasheet.py, do not edit -->
-Model bench, run S6 (khobridge_bias, khobridge_level_shifters, khobridge_logic_switch, khobridge_opamp, khobridge_passives, khobridge_sample_hold, khobridge_switches, khobridge_test_mux extracted):
+Model bench, run S9 (khobridge_bias, khobridge_chopper, khobridge_level_shifters, khobridge_logic_switch, khobridge_opamp, khobridge_passives, khobridge_ref_buffer, khobridge_sample_hold, khobridge_switches, khobridge_test_mux extracted):
 
 | Figure | tt | slow_cold | fast_hot | Unit |
 |---|---|---|---|---|
 | Held noise, 1 Hz to 1 MHz, model | 55.47 | 47.85 | 66.21 | uV |
-| Held noise, 1 Hz to 1 MHz, .noise of the whole chain | 55.69 | 48.02 | 66.51 | uV |
-| Model against .noise | -0.0354 | -0.03109 | -0.03966 | dB |
-| kT/C of the hold capacitor | 20.25 | 17.02 | 24.56 | uV |
-| Held noise with kT/C, model | 59.04 | 50.79 | 70.62 | uV |
+| Held noise, 1 Hz to 1 MHz, .noise of the whole chain | 55.8 | 48.13 | 66.64 | uV |
+| Model against .noise | -0.05193 | -0.05048 | -0.05608 | dB |
+| kT/C of the hold capacitor | 20.22 | 17 | 24.53 | uV |
+| Held noise with kT/C, model | 59.04 | 50.78 | 70.6 | uV |
 | Gain at 1 kHz, model | -9.984 | -9.998 | -9.967 | V/V |
 | Gain error, bridge term | 0.002683 | 0.2033 | -0.2133 | % |
 | Gain error, pole droop at 1 kHz | -0.1263 | -0.1809 | -0.08661 | % |
@@ -364,10 +363,19 @@ Model bench, run S6 (khobridge_bias, khobridge_level_shifters, khobridge_logic_s
 | Rf, extracted | 410 | 446.7 | 376.6 | kohm |
 | Cf, extracted | 19.53 | 21.46 | 17.6 | pF |
 | Hold switch on-resistance | 0.5749 | 0.6218 | 0.5843 | kohm |
-| Hold capacitance | 10.11 | 11.11 | 9.114 | pF |
+| Hold capacitance | 10.14 | 11.13 | 9.139 | pF |
 | Bias current | 10.01 | 7.483 | 14.48 | uA |
 | Op-amp DC gain | 101.4 | 102.7 | 97.8 | dB |
-| Op-amp unity-gain frequency | 4.228 | 3.989 | 4.399 | MHz |
+| Op-amp unity-gain frequency | 4.225 | 3.987 | 4.397 | MHz |
+| Differential gain at 1 kHz, model | 20.96 | 20.99 | 20.93 | V/V |
+| Differential noise, model against .noise in both phases | -0.09207 | -0.1009 | -0.08659 | dB |
+| Noise of held2 - held with kT/C and frozen noise, model | 84.52 | 72.92 | 101 | uV |
+| Noise of held2 - held with kT/C, .noise in both phases | 85.19 | 73.3 | 101.9 | uV |
+| Shortfall of out after PRECHARGE2 for a 1.89 V phase change | 1.401 | 5.188 | 0.2333 | mV |
+| Phase B residual at its hold edge | 30.82 | 187.8 | 7.582 | uV |
+| Chopper drive path resistance | 9.294 | 11.39 | 8.961 | ohm |
+| Chopper ref path resistance | 123.7 | 150.9 | 119.5 | ohm |
+| Park plate buffer offset | -0.4223 | -0.003488 | -0.9778 | mV |
 <!-- model end -->
 
 ## Plots
@@ -375,15 +383,15 @@ Model bench, run S6 (khobridge_bias, khobridge_level_shifters, khobridge_logic_s
 <!-- plots begin: written by khobridge/plots.py, do not edit -->
 ![Wake-up](wakeup.png)
 
-Two wake-ups at +100 and -100 mV from the chain bench at tt, run S6 (extracted leaves).
+Two wake-ups at +100 and -100 mV from the chain bench at tt, run S9 (extracted leaves).
 
 ![Held noise](noise.png)
 
-Held output noise density and its running integral from the noise bench at tt, run S6 (extracted leaves), with the kT/C of the hold capacitor. The total is an estimate from .noise plus kT/C.
+Held output noise density and its running integral from the noise bench at tt, run S9 (extracted leaves), with the kT/C of the hold capacitor. The total is an estimate from .noise plus kT/C.
 
 ![Loop gain](loop.png)
 
-Loop gain and phase in each loop case from the loop bench at tt, run S6 (extracted leaves).
+Loop gain and phase in each loop case from the loop bench at tt, run S9 (extracted leaves).
 <!-- plots end -->
 
 ## Area
@@ -397,18 +405,20 @@ The logic macros take the die area of the OpenROAD flow once it has run.
 <!-- area begin: written by khobridge/datasheet.py, do not edit -->
 | Cell | Area (um2) | Figure |
 |---|---|---|
-| khobridge_opamp | 87650 | drawn, bounding box from signoff, run S6 |
-| khobridge_passives | 49810 | drawn, bounding box from signoff, run S6 |
-| khobridge_switches | 6299 | drawn, bounding box from signoff, run S6 |
-| khobridge_bias | 8607 | drawn, bounding box from signoff, run S6 |
-| khobridge_sample_hold | 11360 | drawn, bounding box from signoff, run S6 |
-| khobridge_test_mux | 2794 | drawn, bounding box from signoff, run S6 |
-| khobridge_level_shifters | 24070 | drawn, bounding box from signoff, run S6 |
-| khobridge_logic_switch | 9988 | drawn, bounding box from signoff, run S6 |
-| khobridge_power_control | 4929 | die area from the OpenROAD flow, run S6 |
-| khobridge_sequencer | 11580 | die area from the OpenROAD flow, run S6 |
+| khobridge_opamp | 87650 | drawn, bounding box from signoff, run S9 |
+| khobridge_passives | 49810 | drawn, bounding box from signoff, run S9 |
+| khobridge_switches | 6850 | drawn, bounding box from signoff, run S9 |
+| khobridge_bias | 8607 | drawn, bounding box from signoff, run S9 |
+| khobridge_sample_hold | 7867 | drawn, bounding box from signoff, run S9 |
+| khobridge_test_mux | 8246 | drawn, bounding box from signoff, run S9 |
+| khobridge_level_shifters | 32670 | drawn, bounding box from signoff, run S9 |
+| khobridge_logic_switch | 9988 | drawn, bounding box from signoff, run S9 |
+| khobridge_chopper | 35450 | drawn, bounding box from signoff, run S9 |
+| khobridge_ref_buffer | 20880 | drawn, bounding box from signoff, run S9 |
+| khobridge_power_control | 4990 | die area from the OpenROAD flow, run S9 |
+| khobridge_sequencer | 15180 | die area from the OpenROAD flow, run S9 |
 
-The drawn cells measure khobridge_opamp 1.55, khobridge_passives 2.07, khobridge_switches 12.01, khobridge_bias 16.72, khobridge_sample_hold 1.68, khobridge_test_mux 21.21, khobridge_level_shifters 20.54 and khobridge_logic_switch 1.67 times their own device area, counted in the same way.
+The drawn cells measure khobridge_opamp 1.55, khobridge_passives 2.07, khobridge_switches 13.06, khobridge_bias 16.72, khobridge_sample_hold 1.15, khobridge_test_mux 37.06, khobridge_level_shifters 20.39, khobridge_logic_switch 1.67, khobridge_chopper 12.03 and khobridge_ref_buffer 7.98 times their own device area, counted in the same way.
 <!-- area end -->
 
 ## Layout

@@ -354,9 +354,37 @@ simulations in ngspice unless an entry says otherwise.
 - **The whole circuit's benches grew three to five times slower.** With the chopper and the park plate
   buffer extracted, run S8 took 945 s for the single-ended chain at slow_cold (156 s in S6), 27 minutes for
   the test-mode and power benches at one corner, and the differential chain ran past signoff's 30-minute
-  time-out at every corner. A schematic chain bench ran 2.4 times faster with the buffer replaced by a
-  resistor, and the tenth of the charge tolerance costs a further factor of 1.4. The time-outs are raised
-  to the measured times; shortening the runs is open.
+  time-out at every corner. The time-outs are raised to the measured times. Scratch runs of the chain deck
+  at tt (2026-12-26, ngspice on the decks that `signoff sim` wrote) then located the time:
+  - About 80 % of a run is spent loading devices, so a run's time follows the number of device instances
+    times the Newton iterations. The extraction gives every finger a device of its own: 823 MOS against 224
+    in the schematic (op-amp 237 from 11, level shifters 246, chopper 137 from 70, ref buffer 58 from 20).
+    The extracted chain took 566 s and the schematic one 277 s, each with about 53,000 iterations.
+  - The ref buffer is not the cause, against what an earlier scratch run suggested: the schematic chain with
+    the buffer replaced by a resistor stopped with a timestep too small at 144.5 us, the second pwr edge,
+    and was no faster per microsecond up to there (148 s to 144.5 us against 240 s for all 260 us).
+    Holding the buffer's mirror and mid nodes down while it is off changed nothing (240 s).
+  - In the quiet stretches of a wake-up the trapezoid clock, with four corners a period, took 40 steps a
+    period, and a clock with one corner 25. The d_cosim benches now take a clock with a 5 ns rise and a
+    linear fall: 417 s in place of 566 s (16,122 against 20,157 steps), with the same wake-up and gain.
+  - A clock made in the digital domain (an XSPICE d_osc into the cosim) took half the steps, but
+    every run stopped with a timestep too small half a nanosecond into the ramp of one of the sequencer's
+    dac_bridge outputs, at the first pwr edge or a later edge; the stop moved with d_cosim's output delay,
+    and a reduced deck of the shifters, the bias and the filter stopped at pwr_l itself. abstol 1e-11 with
+    vntol 5e-5, gmin 1e-10, backward Euler, 5 ns ramps, resistors in place of the kit buffers, and the kit's
+    lv or hv gate current switched off in a scratch copy of the models each still stopped, so the analog
+    clock stays.
+  - Without the tenth of the charge tolerance the schematic chain stopped at the second pwr edge, and with
+    reltol 1e-3 at the first.
+- **Operating points lost in mismatch samples.** `signoff sim` of the gain bench at tt on the schematic lost
+  the operating point in 4 of its 20 samples: gmin stepping, source stepping and the transient operating
+  point all failed, every node read nan, and ngspice named vcm, the first node it checks. One of them
+  converged in 16 s with the gate-current switch of the kit's lv MOS (swigate) set to zero in a scratch
+  copy of its parameters, which points to the kit inverters at the level shifters' inputs; a copied model
+  is never used for a figure. Nodesets at mid-rail on the signal nodes moved the losses to 3 other samples,
+  so none was added. The 60 extracted gain runs of run S8 lost none, and signoff voids a run whose
+  operating point fails. Open. The gain bench now finds four operating points a sample in place of six,
+  since each ac analysis finds its own.
 - **The model's pre-charge measure read past its transient.** The shortfall after PRECHARGE2 was measured
   at the stop time itself, which ngspice's find refuses as out of interval, so the model printed no figures
   in run S8. The settled value is now read 1 us before the stop.
