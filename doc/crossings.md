@@ -252,7 +252,11 @@ asks for at least 60 degrees there.
 - At sf_30_125_wcs and sf_30_125_bcs (slow NMOS, fast PMOS, 3.0 V, 125 C) the runs did not finish within
   signoff's 30 minutes. The first two cases printed the same unity crossing (1379 kHz) for tracking and
   pre-charge, which means that the operating point there was not the awake circuit's, and rppd warned of
-  voltages beyond its range. These two corners are open, and signoff/pending lists them.
+  voltages beyond its range. A rerun of these two corners alone on the same day (`signoff sim
+  sweeps/crossings.toml loop_diff --corner sf_30_125_wcs,sf_30_125_bcs --schematic`, stopped by hand after
+  the first cases) lost the operating point in 4 of the first 6 analyses at each: gmin stepping, source
+  stepping and the transient operating point all failed (see the design failure notes, operating points
+  lost in mismatch samples). These two corners are open, and signoff/pending lists them.
 
 ## Run notes
 
