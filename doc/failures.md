@@ -385,10 +385,11 @@ simulations in ngspice unless an entry says otherwise.
 - **Operating points lost in mismatch samples.** `signoff sim` of the gain bench at tt on the schematic lost
   the operating point in 4 of its 20 samples: gmin stepping, source stepping and the transient operating
   point all failed, every node read nan, and ngspice named vcm, the first node it checks. One of them
-  converged in 16 s with the gate-current switch of the kit's lv MOS (swigate) set to zero in a scratch
-  copy of its parameters, which points to the kit inverters at the level shifters' inputs; a copied model
-  is never used for a figure. Nodesets at mid-rail on the signal nodes moved the losses to 3 other samples,
-  so none was added. The 60 extracted gain runs of runs S8 and S9 lost none, and signoff voids a run whose
+  converged with the gate-current switch of the kit's lv MOS (swigate) set to zero in a scratch copy of its
+  parameters, or with the kit inverters at the level shifters' inputs made of hv MOS in a scratch copy of
+  the cell netlist, but with those inverters the 20 samples still lost 6, so the inverters are not the
+  whole cause; a copied model or cell is never used for a figure. Nodesets at mid-rail on the signal nodes
+  moved the losses to 3 other samples, so none was added. The 60 extracted gain runs of runs S8 and S9 lost none, and signoff voids a run whose
   operating point fails. The differential loop bench loses most of its operating points the same way at
   the crossings sf_30_125_wcs and sf_30_125_bcs (schematic), and in run S9 the differential chain's first
   operating point at slow_cold, with every supply at 0 V, needed the transient fallback; a scratch copy of
