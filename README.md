@@ -299,7 +299,9 @@ CPU minutes. The design failure notes give what makes the runs slower and what w
 them to the bounds is open.
 
 The table gives the time of each bench's runs in run S9, from the start of a run's deck to the end of
-its log, with every configuration running at once. A run's time is close to its CPU time.
+its log, with every configuration running at once. In the first minutes more runs than cores were going,
+so those runs took longer than their CPU time: chopper_ron at tt took 507 s in the run and 168 s alone on
+the idle machine. The table's times add up to 506 minutes against the run's 455 CPU minutes.
 
 | Bench | Configuration | Runs | All runs | Longest run |
 |---|---|---|---|---|
