@@ -246,7 +246,9 @@ simulations in ngspice unless an entry says otherwise.
   small at the hold edge (8.0015 us, node vcm). It is back at 20 ns steps, and reads held 2 us after the
   hold edge in place of 10 us, which shortens each run by half and gives the same offset within 0.4 uV
   (0.6709 against 0.6713 mV at 3 sigma, `signoff sim` of the offset bench at tt with 30 samples,
-  extracted leaves).
+  extracted leaves). The hold edge now comes 2 us after the start in place of 8 us, since the run starts
+  from the settled tracking state: the 30 samples gave the same -0.4584 to 0.6432 mV as run S9
+  (`signoff sim` at tt, extracted leaves, 2026-12-26) in about half the time.
 
 ## Sleep current
 
