@@ -248,7 +248,8 @@ simulations in ngspice unless an entry says otherwise.
   (0.6709 against 0.6713 mV at 3 sigma, `signoff sim` of the offset bench at tt with 30 samples,
   extracted leaves). The hold edge now comes 2 us after the start in place of 8 us, since the run starts
   from the settled tracking state: the 30 samples gave the same -0.4584 to 0.6432 mV as run S9
-  (`signoff sim` at tt, extracted leaves, 2026-12-26) in about half the time.
+  (`signoff sim` at tt, extracted leaves, 2026-12-26), and one sample run alone took 16.3 s in place of
+  21.5 s, most of it the operating point.
 
 ## Sleep current
 
