@@ -294,8 +294,11 @@ ended, and prints `signoff/pending`. CI must end within 25 minutes on this machi
 120 minutes on a machine of 2 cores, so its CPU time must stay under about 200 minutes. With the
 differential mode in place it does not. Run S9 (`.ci/run` on a clean clone of commit 427bb8b with an
 empty HOME, 2026-12-26, exit status 0, the tables above) took 61 minutes 57 seconds of wall time and 455
-minutes of CPU time (27145 s user and 150 s system). Run S6, the last before the mode, took 865 s and 68.2
-CPU minutes. The design failure notes give what makes the runs slower and what was tried; shortening
+minutes of CPU time (27145 s user and 150 s system). Run S10 (the same on commit 47441c8, after the
+offset and chopper_ron runs were shortened, with the same verdicts and the same miss) took 64 minutes 44
+seconds and 464 CPU minutes, while a scratch simulation left running shared one core for its first 23
+minutes, so the two shortenings are within the spread between runs. Run S6, the last before the mode,
+took 865 s and 68.2 CPU minutes. The design failure notes give what makes the runs slower and what was tried; shortening
 them to the bounds is open.
 
 The table gives the time of each bench's runs in run S9, from the start of a run's deck to the end of
