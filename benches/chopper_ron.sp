@@ -88,8 +88,8 @@ echo chop_ref_ron_ohm = $ref_worst
 * threshold on the pessimistic side, so the real gap is longer than the one printed.
 save v(xdut.direct_n) v(xdut.crossed_n) v(xdut.bridge_n) v(xdut.common_n)
 + v(xdut.direct_p) v(xdut.crossed_p) v(xdut.bridge_p) v(xdut.common_p) i(vdd) v(vdda)
-* The gate edges set their own short steps: a 1 ns bound on the step gave the same gap at tt (12.14 ns)
-* in 168 s in place of 116 s.
+* The gate edges set their own short steps: a 1 ns bound on the step gave the same gap at tt (12.14 ns),
+* and the whole run there took 168 s in place of 116 s on an idle machine.
 tran 10n 4.5u
 let level = v(vdda)[0] / 2
 set opening = ( direct crossed direct crossed common bridge common bridge )

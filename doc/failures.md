@@ -385,19 +385,20 @@ simulations in ngspice unless an entry says otherwise.
     it was not taken.
   - The stops at the pwr edge follow the bias generator's start: with the generator held on, the deck with
     the digital clock ran through that edge, and stopped at a later one (trouble with node out).
-- **Operating points lost in mismatch samples.** `signoff sim` of the gain bench at tt on the schematic lost
-  the operating point in 4 of its 20 samples: gmin stepping, source stepping and the transient operating
-  point all failed, every node read nan, and ngspice named vcm, the first node it checks. One of them
-  converged with the gate-current switch of the kit's lv MOS (swigate) set to zero in a scratch copy of its
-  parameters, or with the kit inverters at the level shifters' inputs made of hv MOS in a scratch copy of
-  the cell netlist, but with those inverters the 20 samples still lost 6, so the inverters are not the
-  whole cause; a copied model or cell is never used for a figure. Nodesets at mid-rail on the signal nodes
-  moved the losses to 3 other samples, so none was added. The 60 extracted gain runs of runs S8 and S9 lost none, and signoff voids a run whose
-  operating point fails. The differential loop bench loses most of its operating points the same way at
-  the crossings sf_30_125_wcs and sf_30_125_bcs (schematic), and in run S9 the differential chain's first
-  operating point at slow_cold, with every supply at 0 V, needed the transient fallback; a scratch copy of
-  that deck found it directly with the filter or the second sample-and-hold left out. Open. The gain bench now finds four operating points a sample in place of six,
-  since each ac analysis finds its own.
+- **Operating points lost in mismatch samples.** `signoff sim` of the gain bench at tt on the schematic
+  lost the operating point in 4 of its 20 samples: gmin stepping, source stepping and the transient
+  operating point all failed, every node read nan, and ngspice named vcm, the first node it checks. One of
+  them converged with the gate-current switch of the kit's lv MOS (swigate) set to zero in a scratch copy
+  of its parameters, or with the kit inverters at the level shifters' inputs made of hv MOS in a scratch
+  copy of the cell netlist, but with those inverters the 20 samples still lost 6, so the inverters are not
+  the whole cause; a copied model or cell is never used for a figure. Nodesets at mid-rail on the signal
+  nodes moved the losses to 3 other samples, so none was added. The 60 extracted gain runs of runs S8 and
+  S9 lost none, and signoff voids a run whose operating point fails. The differential loop bench loses
+  most of its operating points the same way at the crossings sf_30_125_wcs and sf_30_125_bcs (schematic),
+  and in run S9 the differential chain's first operating point at slow_cold, with every supply at 0 V,
+  needed the transient fallback; a scratch copy of that deck found it directly with the filter or the
+  second sample-and-hold left out. Open. The gain bench now finds four operating points a sample in place
+  of six, since each ac analysis finds its own.
 - **The model's pre-charge measure read past its transient.** The shortfall after PRECHARGE2 was measured
   at the stop time itself, which ngspice's find refuses as out of interval, so the model printed no figures
   in run S8. The settled value is now read 1 us before the stop.
