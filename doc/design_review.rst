@@ -198,3 +198,8 @@ fix and the test or run that covers it.
      - None in this mode, because the block budget was missed before the mode was added. Clock gating of
        the always-on flops in SLEEP is the planned route to it and to a lower sleep current.
      - power bench, row sleep at fast_hot; the flow's cell count (23, with fill cells only).
+   * - 25
+     - en high on a 1 ms vdda ramp: bias_good rises well below 3.0 V, so ready rises over a wrong sample.
+     - minor
+     - The datasheet asks for vdda within 3.0 to 3.6 V before en.
+     - None; the late_vdda bench ramps vdda in 10 us.

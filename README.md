@@ -126,7 +126,7 @@ Whole circuit (khobridge, run S9):
 | pm_diff | Phase margin of the filter loop in both chopper phases, tracking and pre-charge, and of the park plate buffer's own loop | at least 55 deg | 67.63 to 121.2 | 66.91 deg | fast_hot | extracted leaves, S9 | met |
 | tm_step_diff | Differential step mode at vd = 0, held - held2: the step lands on phase A alone | -25 to -12 mV | -18.54 | -15.34 mV | fast_hot | extracted leaves, S9 | met |
 | tm_short_rejection_diff | Differential short mode, change of held2 - held for vd from +90 to -90 mV against the differential gain of 21: ref stays on vcm in both phases | at most -40 dB | -58.66 | -57.62 dB | slow_cold | extracted leaves, S9 | met |
-| late_vdda_ready | vddd, rst_n and en up, vdda ramping 40 us after en: ready rises only once held is within 1 mV of its final value | at least 0 us | 0.9973 | 0.9973 us | tt | extracted leaves, S9 | met |
+| late_vdda_ready | vddd, rst_n and en up, vdda ramping in 10 us from 40 us after en: ready rises only once held is within 1 mV of its final value | at least 0 us | 0.9973 | 0.9973 us | tt | extracted leaves, S9 | met |
 | shifter_high_vdda_first | Supplies from 0 V, vdda first: highest true level-shifter output or bias_good_l before en | at most 400 mV | 241.1 | 296.6 mV | slow_cold | extracted leaves, S9 | met |
 | shifter_low_vdda_first | Supplies from 0 V, vdda first: largest shortfall of a complement output from vdda between power-up and en | at most 50 mV | 2.650e-05 | 3.797e-04 mV | fast_hot | extracted leaves, S9 | met |
 | shifter_high_vddd_first | As shifter_high_vdda_first, with vddd first | at most 400 mV | 222.9 | 276.7 mV | slow_cold | extracted leaves, S9 | met |
@@ -187,7 +187,7 @@ Sample-and-hold alone, drawn (khobridge_sample_hold, run S9):
 
 | Row | Description | Limit | tt | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|---|
-| sh_pedestal | Hold pedestal at three levels with the ADC's capacitor attached (the block's budget in the architecture, Blocks) | at most 1 mV | 0.3817 | 0.587 mV | fast_hot | extracted layout, S9 | met |
+| sh_pedestal | Hold pedestal at three levels with out driven through 1 kohm and the ADC's capacitor attached (the block's budget in the architecture, Blocks) | at most 1 mV | 0.3817 | 0.587 mV | fast_hot | extracted layout, S9 | met |
 | area | Area of the drawn cell's bounding box, printed for the datasheet | at most 12000 um2, stretch |  | 7867 um2 | the bounding box of khobridge_sample_hold | drawn layout, S9 | met (stretch) |
 
 Filter switches alone, drawn (khobridge_switches, run S9):
@@ -235,7 +235,7 @@ a configuration of its own, with its area, the kit's KLayout DRC and an LVS matc
 | khobridge_opamp.toml | phase margin of the op-amp alone in unity gain into 40 pF |
 | khobridge_passives.toml | the gain ratio Rf/(Ra+Rb+1k) |
 | khobridge_bias.toml | start-up into the op-amp's bias mirror |
-| khobridge_sample_hold.toml | hold pedestal with the ADC's capacitor attached |
+| khobridge_sample_hold.toml | hold pedestal with out driven through 1 kohm and the ADC's capacitor attached |
 | khobridge_switches.toml | leakage of the open switches into the summing node |
 | khobridge_test_mux.toml | on-resistance of either path onto the test bus |
 | khobridge_level_shifters.toml | slowest shifter edge into 1 pF |

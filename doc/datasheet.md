@@ -77,6 +77,8 @@ vddd levels.
 | clk frequency | | 1 | | MHz |
 | ADC sampling capacitance on held | | | 2 | pF |
 
+vdda must be within 3.0 to 3.6 V before en rises.
+
 The test bus is modelled as 5 pF on chip plus the pad and a 20 pF tester. Every result below is taken at
 three corners: tt (3.3 V, 27 C, vddd 1.2 V), slow_cold (ss, 3.0 V, -40 C, passives wcs, vddd 1.08 V) and
 fast_hot (ff, 3.6 V, 125 C, passives bcs, vddd 1.32 V).
@@ -101,11 +103,14 @@ below. Every control leaves a flop, and the power control ANDs each with live.
 | HOLD | sequencer | until en falls | pwr, cf_sum (and inj in step mode), ready from the second cycle |
 
 The sequencer enters PRECHARGE on the fifth clock edge after en, holds the sample on the 56th and raises
-ready on the 57th, so with en half a cycle before an edge the sample is ready 56.5 us after en. The
-PRECHARGE count restarts in every cycle in which the synchronised bias_good is low, so a late vdda always
-leaves the op-amp 16 cycles with its bias up. A low en, or a low bias_good after PRECHARGE, returns the
-sequencer to SLEEP at once. Two edges after en_sync falls, live and switch_on are both low and the rail is
-off.
+ready on the 57th, so with en half a cycle before an edge the sample is ready 56.5 us after en. In the
+whole circuit the op-amp drives out more stiffly than the pedestal bench's 1 kohm, so held's pedestal
+there is larger, and exceeds 1 mV at fast_hot. The PRECHARGE count restarts in every cycle in which the
+synchronised bias_good is low, so a vdda that arrives late but quickly (a 10 us ramp) still leaves the
+op-amp 16 cycles with its bias up. bias_good rises once vdda clears about two device thresholds, well
+below 3.0 V, so with en high on a slow vdda ramp (1 ms) ready rises over a wrong sample. A low en, or a
+low bias_good after PRECHARGE, returns the sequencer to SLEEP at once. Two edges after en_sync falls, live
+and switch_on are both low and the rail is off.
 
 ### Differential chopped mode
 
@@ -237,7 +242,7 @@ Whole circuit (khobridge, run S9):
 | pm_diff | Phase margin of the filter loop in both chopper phases, tracking and pre-charge, and of the park plate buffer's own loop | at least 55 deg | 67.63 to 121.2 | 66.91 deg | fast_hot | extracted leaves, S9 | met |
 | tm_step_diff | Differential step mode at vd = 0, held - held2: the step lands on phase A alone | -25 to -12 mV | -18.54 | -15.34 mV | fast_hot | extracted leaves, S9 | met |
 | tm_short_rejection_diff | Differential short mode, change of held2 - held for vd from +90 to -90 mV against the differential gain of 21: ref stays on vcm in both phases | at most -40 dB | -58.66 | -57.62 dB | slow_cold | extracted leaves, S9 | met |
-| late_vdda_ready | vddd, rst_n and en up, vdda ramping 40 us after en: ready rises only once held is within 1 mV of its final value | at least 0 us | 0.9973 | 0.9973 us | tt | extracted leaves, S9 | met |
+| late_vdda_ready | vddd, rst_n and en up, vdda ramping in 10 us from 40 us after en: ready rises only once held is within 1 mV of its final value | at least 0 us | 0.9973 | 0.9973 us | tt | extracted leaves, S9 | met |
 | shifter_high_vdda_first | Supplies from 0 V, vdda first: highest true level-shifter output or bias_good_l before en | at most 400 mV | 241.1 | 296.6 mV | slow_cold | extracted leaves, S9 | met |
 | shifter_low_vdda_first | Supplies from 0 V, vdda first: largest shortfall of a complement output from vdda between power-up and en | at most 50 mV | 2.650e-05 | 3.797e-04 mV | fast_hot | extracted leaves, S9 | met |
 | shifter_high_vddd_first | As shifter_high_vdda_first, with vddd first | at most 400 mV | 222.9 | 276.7 mV | slow_cold | extracted leaves, S9 | met |
@@ -298,7 +303,7 @@ Sample-and-hold alone, drawn (khobridge_sample_hold, run S9):
 
 | Row | Description | Limit | tt | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|---|
-| sh_pedestal | Hold pedestal at three levels with the ADC's capacitor attached (the block's budget in the architecture, Blocks) | at most 1 mV | 0.3817 | 0.587 mV | fast_hot | extracted layout, S9 | met |
+| sh_pedestal | Hold pedestal at three levels with out driven through 1 kohm and the ADC's capacitor attached (the block's budget in the architecture, Blocks) | at most 1 mV | 0.3817 | 0.587 mV | fast_hot | extracted layout, S9 | met |
 | area | Area of the drawn cell's bounding box, printed for the datasheet | at most 12000 um2, stretch |  | 7867 um2 | the bounding box of khobridge_sample_hold | drawn layout, S9 | met (stretch) |
 
 Filter switches alone, drawn (khobridge_switches, run S9):
