@@ -297,7 +297,12 @@ empty HOME, 2026-12-26, exit status 0, the tables above) took 61 minutes 57 seco
 minutes of CPU time (27145 s user and 150 s system). Run S10 (the same on commit 47441c8, after the
 offset and chopper_ron runs were shortened, with the same verdicts and the same miss) took 64 minutes 44
 seconds and 464 CPU minutes, while a scratch simulation left running shared one core for its first 23
-minutes, so the two shortenings are within the spread between runs. Run S6, the last before the mode,
+minutes, so the two shortenings are within the spread between runs. Run S11 (the same on commit
+42839cf, 2026-12-27, whose commits since S10 change no deck, cell or logic) exited 0 with the same
+verdicts and the same miss, and the tables that khobridge/datasheet.py writes from it match the tables
+above in every figure. It took 76 minutes 2 seconds of wall time and 553 CPU minutes (32946 s user and
+224 s system), with no other job of this session beside it; its chain_diff, power and test_modes runs
+each took about 20 to 30 % longer than in S9, for no cause found. Run S6, the last before the mode,
 took 865 s and 68.2 CPU minutes. The design failure notes give what makes the runs slower and what was tried; shortening
 them to the bounds is open.
 
